@@ -1,0 +1,1 @@
+"""kudrel: measurement, table building and correction reference for the kudrel pipeline ADC."""
