@@ -1,0 +1,154 @@
+"""The adc bench: tables from this corner's block runs, the whole converter on
+the specification's ramp in transistors, the correction RTL in Icarus on its
+decisions, and the figures max_err_lsb, raw_err_lsb and idd_ma.
+
+Run by signoff as a command bench (python3 -m kudrel.adc) in $SIGNOFF_DIR, with
+the corner's header and netlist from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+Exits non-zero when a simulation fails.
+"""
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import codes, correct, decks, rtl, spice, tables
+
+WARMUP = 3     # conversions before the ramp, from the converged operating point
+FLUSH = 4      # conversions after it, so that the last sample's flash bits are captured
+STAGES = (1, 2, 3)
+
+
+def falls(wave, node, level):
+    return spice.crossings(wave["time"], wave[node], level, rising=False)
+
+
+def block_curves(b, workdir):
+    """{(stage, d): (x, y)} from the stage blocks with forced decisions, volts."""
+    points = decks.sweep(b.vref)
+    spice.run(decks.stage_deck(b, points, WARMUP, "stages.raw"), "stages", workdir)
+    wave = spice.read_raw(Path(workdir) / "stages.raw")
+    t = wave["time"]
+    half = b.vdd / 2
+    se = {"odd": falls(wave, "p1e", half), "even": falls(wave, "p2e", half)}
+    curves = {}
+    for k in STAGES:
+        own, nxt = (se["odd"], se["even"]) if k % 2 else (se["even"], se["odd"])
+        diff = wave[f"b{k}op"] - wave[f"b{k}on"]
+        for i, (d, x) in enumerate(points):
+            start = decks.block_start(b, k, i + WARMUP)
+            s = own[own > start][0]
+            u = nxt[nxt > s][0]
+            xs, ys = curves.setdefault((k, d), ([], []))
+            xs.append(x)
+            ys.append(float(np.interp(u, t, diff)))
+    return {key: (np.array(x), np.array(y)) for key, (x, y) in curves.items()}
+
+
+def edges(wave, vdd):
+    """[(R|F, time, bits)] at each CLK edge of the run; bits as 0/1 text in rtl.ORDER."""
+    t = wave["time"]
+    half = vdd / 2
+    out = [("R", tt) for tt in spice.crossings(t, wave["clk"], half, True)]
+    out += [("F", tt) for tt in spice.crossings(t, wave["clk"], half, False)]
+    out.sort(key=lambda e: e[1])
+    while out and out[0][0] != "R":
+        out.pop(0)
+    rows = []
+    for kind, tt in out:
+        bits = "".join("1" if np.interp(tt, t, wave[n.lower()]) > half else "0" for n in rtl.ORDER)
+        rows.append((kind, tt, bits))
+    return rows
+
+
+def samples_from_edges(rows, count):
+    """Per-sample decisions ((d1..d5), f) from the edge rows, for samples 0..count-1.
+
+    Sample n: d1 at rising edge n+1, d2 at the falling edge after it, d3 at rising
+    edge n+2, d4 after it, d5 at rising edge n+3 and the flash after it.
+    """
+    rising = [r for r in rows if r[0] == "R"]
+    falling = {i: next(f for f in rows if f[0] == "F" and f[1] > r[1]) for i, r in enumerate(rising)
+               if any(f[0] == "F" and f[1] > r[1] for f in rows)}
+
+    def dec(bits, k):
+        p, n = bits[2 * k - 2] == "1", bits[2 * k - 1] == "1"
+        return int(p) - int(n)
+
+    out = []
+    for n in range(count):
+        b1, b3, b5 = rising[n + 1][2], rising[n + 2][2], rising[n + 3][2]
+        b2, b4, bf = falling[n + 1][2], falling[n + 2][2], falling[n + 3][2]
+        f = sum(c == "1" for c in bf[10:13])
+        out.append(((dec(b1, 1), dec(b2, 2), dec(b3, 3), dec(b4, 4), dec(b5, 5)), f))
+    return out
+
+
+def main():
+    b = decks.bench_from_env()
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "build/adc"))
+    clock = time.monotonic()
+    curves = block_curves(b, workdir)
+    t_blocks = time.monotonic() - clock
+    image = tables.image(curves, bank=b.speed, vref=b.vref)
+    (workdir / "tables.txt").write_text(
+        "# table image written by kudrel.adc from this run's block simulations: TBL_ADDR TBL_DATA (hex)\n"
+        + "".join(f"{a:03x} {w & 0xfff:03x}\n" for a, w in image))
+
+    vin = codes.ramp(b.vref)
+    drive = np.concatenate([[vin[0]] * WARMUP, vin, [vin[-1]] * FLUSH])
+    clock = time.monotonic()
+    spice.run(decks.ramp_deck(b, drive, WARMUP, FLUSH, "adc.raw"), "adc", workdir)
+    t_adc = time.monotonic() - clock
+    wave = spice.read_raw(workdir / "adc.raw")
+    rows = edges(wave, b.vdd)
+    samples = samples_from_edges(rows, len(drive) - FLUSH)[WARMUP:]
+    # a stage with DP and DN both high, on the edges that carry the ramp's decisions
+    first = [i for i, r in enumerate(rows) if r[0] == "R"][WARMUP + 1]
+    bad = sum(1 for r in rows[first:] for k in range(5) if r[2][2 * k] == "1" and r[2][2 * k + 1] == "1")
+
+    pad = rows[-2:] * (rtl.LATENCY + 4)
+    out = rtl.run([(k, bits) for k, _, bits in rows + pad], image, b.speed, workdir / "rtl")
+    dout = [out[n + WARMUP + rtl.LATENCY][0] for n in range(len(vin))]
+    ovr = [out[n + WARMUP + rtl.LATENCY][1] for n in range(len(vin))]
+    raw = codes.raw_dout(samples)
+    err = codes.best_fit_error(vin, np.array(dout) / codes.DOUT_PER_LSB)
+    raw_err = codes.best_fit_error(vin, np.array(raw) / codes.DOUT_PER_LSB)
+
+    t = wave["time"]
+    T = b.period
+    t0, t1 = b.edge(WARMUP) - T / 4, b.edge(WARMUP + len(vin)) - T / 4
+    inside = (t >= t0) & (t <= t1)
+    idd = -np.trapezoid(wave["vdd#branch"][inside], t[inside]) / (t[inside][-1] - t[inside][0])
+
+    print(f"# kudrel adc bench: corner {os.environ.get('SIGNOFF_CORNER', '?')}, speed {b.speed}, "
+          f"{len(vin)} ramp conversions after {WARMUP} warm-up")
+    print(f"# run times on one thread: block runs {t_blocks:.0f} s, whole-converter transient {t_adc:.0f} s")
+    print("# sample  vin_mv  d1 d2 d3 d4 d5 f  raw_dout raw_code  dout code ovr  err_lsb")
+    for n, (v, (d, f), r, o, c, e) in enumerate(zip(vin, samples, raw, dout, ovr, err)):
+        print(f"  {n:3d} {v * 1e3:8.2f}  " + " ".join(f"{x:2d}" for x in d) + f" {f}  "
+              f"{r:6d} {correct.code7(r):6d}  {o:6d} {correct.code7(o):4d} {c:3d}  {e:7.3f}")
+    for (k, d), (x, y) in sorted(curves.items()):
+        print(f"# stage {k} d={d:+d}: gain {tables.gain(x, y):.4f}")
+    gains = {k: [tables.gain(*curves[(k, d)]) for d in (-1, 0, 1)] for k in STAGES}
+    flash = sorted({f for _, f in samples})
+    print(f"max_err_lsb = {np.max(np.abs(err)):.4f}")
+    print(f"raw_err_lsb = {np.max(np.abs(raw_err)):.4f}")
+    print(f"idd_ma = {idd * 1e3:.4f}")
+    print(f"flash_codes = {len(flash)}")
+    print(f"both_decisions = {bad}")
+    for k in STAGES:
+        print(f"g{k}_min = {min(gains[k]):.4f}")
+        print(f"g{k}_max = {max(gains[k]):.4f}")
+    print(f"g_min = {min(min(g) for g in gains.values()):.4f}")
+    print(f"g_max = {max(max(g) for g in gains.values()):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, RuntimeError, ValueError, IndexError, KeyError) as exc:
+        print(f"adc bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

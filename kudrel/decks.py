@@ -1,0 +1,159 @@
+"""The decks of the command benches: the whole converter on a ramp, and the
+stage blocks with forced decisions that the tables are built from.
+
+Both use the specification's bench: ideal references and input, IREF from an
+ideal source, and the bench clock from an ideal 50 % pulse through a kit
+inverter (sg13g2_inv_2) with its own supply, so VDD carries the converter's
+current alone. CLK rises at t_n = T/2 + n T; sample n's stage 1 tracks from t_n
+and samples near t_n + T/2.
+"""
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+PARENTS = ["kudrel_stage1", "kudrel_stage2", "kudrel_stage3", "kudrel_flash", "kudrel_adc"]
+DECISIONS = ("d1p", "d1n", "d2p", "d2n", "d3p", "d3n", "d4p", "d4n", "d5p", "d5n", "f1", "f2", "f3")
+IREF = 10e-6
+EDGE = 50e-12     # edges of the ideal sources before the kit inverter
+
+
+@dataclass
+class Bench:
+    """What a deck needs from the corner: the header and netlist that signoff wrote, and the mode."""
+    header: str
+    netlist: str
+    speed: int
+    vdd: float
+    vcm: float = 0.5
+    vref: float = 0.4
+
+    @property
+    def period(self):
+        return 25e-9 if self.speed else 100e-9
+
+    def edge(self, n):
+        """Time of CLK's rising edge n (before the kit inverter's delay)."""
+        return self.period / 2 + n * self.period
+
+
+def bench_from_env():
+    env = os.environ
+    return Bench(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
+                 speed=int(float(env.get("SIGNOFF_SPEED", 1))), vdd=float(env["SIGNOFF_VDD"]),
+                 vcm=float(env.get("SIGNOFF_VCM", 0.5)), vref=float(env.get("SIGNOFF_VREF", 0.4)))
+
+
+def preamble(b, title):
+    # the header holds the models, the corner and the kit's standard cells ([spice] include)
+    lines = [f"* {title}", f'.include "{b.header}"', f'.include "{b.netlist}"']
+    lines += [f'.include "{ROOT / "design" / (p + ".spice")}"' for p in PARENTS]
+    T = b.period
+    lines += [
+        f".param speed={b.speed}",
+        # reltol 1e-3 (0.4 mV on a 0.4 V residue, 1/16 LSB): 1e-4 doubled the run time
+        ".option method=gear reltol=1e-3",
+        "Vdd vdd 0 {vdd}",
+        "Vddb vddb 0 {vdd}                    ; bench supply: clock inverter and IREF",
+        "Vspeed speed 0 {speed*vdd}",
+        "Vrefp vrefp 0 {vcm+vref/2}",
+        "Vrefn vrefn 0 {vcm-vref/2}",
+        "Vcm vcm 0 {vcm}",
+        f"Iref vddb iref {IREF}",
+        f"Vck ckin 0 pulse({{vdd}} 0 {T / 2 - EDGE / 2:.6g} {EDGE} {EDGE} {T / 2 - EDGE:.6g} {T:.6g})",
+        "Xckinv clk ckin vddb 0 sg13g2_inv_2   ; the bench clock's real edges",
+    ]
+    return lines
+
+
+def pwl(times, values, edge=50e-12):
+    """A PWL source text holding values[i] from times[i] on, with short ramps between."""
+    pts = [f"0 {values[0]:.6g}"]
+    for t, v0, v in zip(times[1:], values[:-1], values[1:]):
+        pts.append(f"{t:.6g} {v0:.6g} {t + edge:.6g} {v:.6g}")
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def ramp_deck(b, vin, warmup, flush, raw):
+    """The whole converter converting vin[n] for each sample n (warm-up and flush samples included)."""
+    T = b.period
+    n = len(vin)
+    starts = [0.0] + [b.edge(k) - T / 4 for k in range(1, n)]
+    lines = preamble(b, f"kudrel: whole converter, ramp of {n - warmup - flush} samples, speed {b.speed}")
+    lines += [
+        f"Vinp vinp 0 {pwl(starts, [b.vcm + v / 2 for v in vin])}",
+        f"Vinn vinn 0 {pwl(starts, [b.vcm - v / 2 for v in vin])}",
+        "Xadc vdd 0 clk speed vinp vinn vrefp vrefn vcm iref " + " ".join(DECISIONS) + " kudrel_adc",
+        ".control",
+        "save clk vdd#branch " + " ".join(DECISIONS),
+        f"tran {T / 50:.4g} {b.edge(n - 1) + 3.5 * T + 1e-9:.6g}",
+        f"write {raw} clk vdd#branch " + " ".join(DECISIONS),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# Forced-decision sweeps: each decision's input range widened by the comparator
+# offset budget (60 mV past the +/-Vref/4 thresholds) and by 15 % past full scale.
+SWEEP_POINTS = 12
+
+
+def sweep(vref=0.4):
+    """[(d, x)] of the block runs: for each decision, SWEEP_POINTS inputs across its range."""
+    ranges = {-1: (-1.15 * vref, -vref / 4 + 0.06), 0: (-vref / 4 - 0.06, vref / 4 + 0.06),
+              1: (vref / 4 - 0.06, 1.15 * vref)}
+    return [(d, float(x)) for d in (-1, 0, 1) for x in np.linspace(*ranges[d], SWEEP_POINTS)]
+
+
+def block_start(b, k, i):
+    """When block k's input and forced decision move to point i: a quarter period into
+    its sampling phase, after its previous amplify phase (which the decision drives) ended.
+    Odd stages sample while CLK is high (from edge i), even stages while it is low."""
+    return b.edge(i) + b.period / 4 + (0 if k % 2 else b.period / 2)
+
+
+def stage_deck(b, points, warmup, raw):
+    """Stages 1, 2 and 3 as blocks with forced decisions, each on its real next-stage load.
+
+    Block k's input is ideal; its decisions come from sources; its residue is read
+    by the next stage (core and comparators) at that stage's sampling instant.
+    """
+    T = b.period
+    pts = [points[0]] * warmup + list(points)
+    n = len(pts)
+    lines = preamble(b, f"kudrel: stage blocks 1-3 with forced decisions, speed {b.speed}")
+    lines += [
+        "Xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb kudrel_clkgen",
+        "Xbias vdd 0 iref speed vbp vbn vtcm kudrel_bias",
+        "Xlad vrefp vrefn t040 t045 t050 t055 t060 0 kudrel_ladder",
+    ]
+    odd = "p1 p1b p1e p1eb p2 p2b"
+    even = "p2 p2b p2e p2eb p1 p1b"
+    for k, core, phases, load, lphases in ((1, "kudrel_core1", odd, "kudrel_stage2", even),
+                                           (2, "kudrel_core2", even, "kudrel_stage3", odd),
+                                           (3, "kudrel_core3", odd, "kudrel_stage3", even)):
+        starts = [0.0] + [block_start(b, k, i) for i in range(1, n)]
+        xs = [x for _, x in pts]
+        lines += [
+            f"Vb{k}p b{k}inp 0 {pwl(starts, [b.vcm + x / 2 for x in xs])}",
+            f"Vb{k}n b{k}inn 0 {pwl(starts, [b.vcm - x / 2 for x in xs])}",
+            f"Vb{k}dp b{k}dp 0 {pwl(starts, [b.vdd * (d > 0) for d, _ in pts])}",
+            f"Vb{k}dn b{k}dn 0 {pwl(starts, [b.vdd * (d < 0) for d, _ in pts])}",
+            f"Xb{k} vdd 0 b{k}inp b{k}inn b{k}op b{k}on vrefp vrefn vcm {phases} b{k}dp b{k}dn "
+            f"speed vbp vbn vtcm {core}",
+            f"Xl{k} vdd 0 b{k}op b{k}on l{k}op l{k}on vrefp vrefn vcm {lphases} speed vbp vbn vtcm "
+            f"t045 t055 l{k}dp l{k}dn {load}",
+        ]
+    saved = "clk p1e p2e " + " ".join(f"b{k}op b{k}on" for k in (1, 2, 3))
+    lines += [
+        ".control",
+        f"save {saved}",
+        f"tran {T / 50:.4g} {b.edge(n) + T:.6g}",
+        f"write {raw} {saved}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
