@@ -1,0 +1,72 @@
+gain_modes: kudrel stage-1 gain in both modes from one deck (second review, case 1)
+* Second review of the plan, case 1: scaling the load and degeneration
+* resistors by exactly 4 at quarter bias raises the degeneration loop gain and
+* moves G by about 7.7 % between modes; the plan allows 1 %. This deck runs the
+* stage-1 core (decision forced to 0) on its real stage-2 load (kudrel_stage2),
+* with the real clock generator, bias and ladder, once at SPEED = 1 with a
+* 40 MHz clock and once at SPEED = 0 with a 10 MHz clock, and prints:
+*   g40, g10     least-squares slope of the residue over x = -0.1 .. +0.1 V
+*                (five conversions after eight of warm-up), read at the end of
+*                the amplify phase
+*   gmode_pct    100 (g10 / g40 - 1)
+.param speed=1
+.param per={25n + (1-speed)*75n}
+.param tr=50p
+.include design/kudrel_stage2.spice
+.option method=gear reltol=1e-4
+Vdd vdd 0 {vdd}
+Vddb vddb 0 {vdd}
+Vspeed spd 0 {speed*vdd}
+Vrefp vrefp 0 {vcm+vref/2}
+Vrefn vrefn 0 {vcm-vref/2}
+Vcm vcm 0 {vcm}
+Iref vddb iref 10u
+* bench clock: CLK rises at per/2 + n per (through the kit inverter)
+Vck ckin 0 pulse({vdd} 0 {per/2-tr/2} {tr} {tr} {per/2-tr} {per})
+Xckinv clk ckin vddb 0 sg13g2_inv_2
+* x for conversion n: 0 for n = 0..7 (warm-up from the operating point, whose
+* floating top plates take several conversions to forget), then -0.1, -0.05,
+* 0, +0.05, +0.1 V for n = 8..12; each moves a quarter period into the
+* sampling phase (CLK high from per/2 + n per)
+Bx x 0 v = (floor(time/{per} - 0.75) >= 8) && (floor(time/{per} - 0.75) <= 12) ?
++ -0.1 + 0.05*(floor(time/{per} - 0.75) - 8) : 0
+Binp vinp 0 v = {vcm} + v(x)/2
+Binn vinn 0 v = {vcm} - v(x)/2
+Vd0 d0 0 0
+Xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb kudrel_clkgen
+Xbias vdd 0 iref spd vbp vbn vtcm kudrel_bias
+Xlad vrefp vrefn t040 t045 t050 t055 t060 0 kudrel_ladder
+Xc1 vdd 0 vinp vinn o1p o1n vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b d0 d0 spd vbp vbn vtcm kudrel_core1
+Xl2 vdd 0 o1p o1n o2p o2n vrefp vrefn vcm p2 p2b p2e p2eb p1 p1b spd vbp vbn vtcm t045 t055 d2p d2n kudrel_stage2
+.control
+save o1p o1n
+let g = vector(2)
+let sp = 1
+while sp >= 0
+  alterparam speed = $&sp
+  reset
+  let per = 25e-9 + (1 - sp) * 75e-9
+  let tstop = 14 * per
+  tran 0.2n $&tstop
+  let vd = v(o1p) - v(o1n)
+  * residue of conversion n, read just before the next CLK rising edge
+  let sxy = 0
+  let sxx = 0
+  let n = 8
+  while n <= 12
+    let tt = (n + 1.5) * per - 0.2e-9
+    meas tran yy find vd at=$&tt
+    let xx = -0.1 + 0.05 * (n - 8)
+    let sxy = sxy + xx * yy
+    let sxx = sxx + xx * xx
+    let n = n + 1
+  end
+  let g[sp] = sxy / sxx
+  let sp = sp - 1
+end
+let g40 = g[1]
+let g10 = g[0]
+let gmode_pct = 100 * (g10 / g40 - 1)
+print g40 g10 gmode_pct
+.endc
+.end
