@@ -1,13 +1,11 @@
 settle: kudrel stage-1 core on its stage-2 load, residue transfer, settling, CM, current
-* Stage-1 core (kudrel_core1) with its real stage-2 load (kudrel_core2 sampling
-* on core1's amplify phase, plus 2 x 15 fF per side standing in for the two
-* stage-2 comparators' inputs), the bias generator, and ideal phases (pulse
-* sources, 100 ps edges, 0.5 ns non-overlap gap, early phases falling 0.25 ns
-* before their phase; period 25 ns at speed=1, 100 ns at speed=0). The lead
-* swaps in the real comparators and clock generator.
+* Stage-1 core (kudrel_core1) with its real stage-2 load (kudrel_stage2: core2
+* and its two comparators, sampling on core1's amplify phase), the bias
+* generator, the ladder, and the real clock generator on the bench clock (kit
+* inverter; period 25 ns at speed=1, 100 ns at speed=0).
 *
-* Conversions, one a period (x and the forced decision change in the gap
-* before the sampling phase):
+* Conversions, one a period (x and the forced decision change 2 ns into the
+* sampling phase, after the amplify phase has ended):
 *   n:  0   1    2    3  |  4    5    6    7   8    9    10  |  11    12
 *   x:  0  +0.1 -0.1  0  | -0.3 -0.2 -0.1  0  +0.1 +0.2 +0.3 | +0.4  -0.4  V
 *   d:  0   0    0    0  | -1   -1    0    0   0   +1   +1   | +1    -1
@@ -40,6 +38,7 @@ settle: kudrel stage-1 core on its stage-2 load, residue transfer, settling, CM,
 .param tr=100p gap=0.5n early=0.25n
 .csparam perc={per}
 .csparam vrefc={vref}
+.csparam vddh={vdd/2}
 
 * ---------------------------------------------------------------- supplies
 VDD1 vdd1 0 {vdd}
@@ -51,39 +50,29 @@ VRN vrefn 0 {vcm-vref/2}
 VCMS vcmi 0 {vcm}
 
 * ---------------------------------------------------------------- phases
-* P1 (CLK high): odd stages sample. P1 falls ending at per/2, rises at per+gap.
-VP1  p1r  0 PULSE({vdd} 0 {per/2-tr} {tr} {tr} {per/2+gap-tr} {per})
-VP1B p1br 0 PULSE(0 {vdd} {per/2-tr} {tr} {tr} {per/2+gap-tr} {per})
-VP1E  p1er  0 PULSE({vdd} 0 {per/2-tr-early} {tr} {tr} {per/2+gap+early-tr} {per})
-VP1EB p1ebr 0 PULSE(0 {vdd} {per/2-tr-early} {tr} {tr} {per/2+gap+early-tr} {per})
-* P2 (CLK low): rises at per/2+gap, falls ending at per.
-VP2  p2r  0 PULSE(0 {vdd} {per/2+gap} {tr} {tr} {per/2-gap-tr} {per})
-VP2B p2br 0 PULSE({vdd} 0 {per/2+gap} {tr} {tr} {per/2-gap-tr} {per})
-VP2E  p2er  0 PULSE(0 {vdd} {per/2+gap} {tr} {tr} {per/2-gap-tr-early} {per})
-VP2EB p2ebr 0 PULSE({vdd} 0 {per/2+gap} {tr} {tr} {per/2-gap-tr-early} {per})
-* freeze at time thold (set inside core1's amplify phase, where every phase
-* already has the held level, so nothing steps)
-BP1   p1   0 V = time < {thold} ? v(p1r) : 0
-BP1B  p1b  0 V = time < {thold} ? v(p1br) : {vdd}
-BP1E  p1e  0 V = time < {thold} ? v(p1er) : 0
-BP1EB p1eb 0 V = time < {thold} ? v(p1ebr) : {vdd}
-BP2   p2   0 V = time < {thold} ? v(p2r) : {vdd}
-BP2B  p2b  0 V = time < {thold} ? v(p2br) : 0
-BP2E  p2e  0 V = time < {thold} ? v(p2er) : {vdd}
-BP2EB p2eb 0 V = time < {thold} ? v(p2ebr) : 0
+* The real clock generator on the bench clock: an ideal 50 % pulse through a
+* kit inverter on its own supply (real edges), CLK high for the first half of
+* each period (P1: stage 1 samples), low for the second (P2: it amplifies).
+* Freeze at time thold (set inside core1's amplify phase): the bench clock
+* stops low, so P2 and P2E stay high and P1 low, exactly as they already are.
+VDDC vddc 0 {vdd}
+VCK ckr 0 PULSE(0 {vdd} {per/2-tr/2} {tr} {tr} {per/2-tr} {per})
+BCK ckin 0 V = time < {thold} ? v(ckr) : {vdd}
+XCKI clk ckin vddc 0 sg13g2_inv_2
+XCG vddc 0 clk p1 p1b p1e p1eb p2 p2b p2er p2ebr kudrel_clkgen
 
 * ---------------------------------------------------------------- input, decisions
-VX xs 0 PWL(0 0 {1*per+50p} 0 {1*per+150p} 0.1 {2*per+50p} 0.1 {2*per+150p} -0.1
-+ {3*per+50p} -0.1 {3*per+150p} 0 {4*per+50p} 0 {4*per+150p} -0.3
-+ {5*per+50p} -0.3 {5*per+150p} -0.2 {6*per+50p} -0.2 {6*per+150p} -0.1
-+ {7*per+50p} -0.1 {7*per+150p} 0 {8*per+50p} 0 {8*per+150p} 0.1
-+ {9*per+50p} 0.1 {9*per+150p} 0.2 {10*per+50p} 0.2 {10*per+150p} 0.3
-+ {11*per+50p} 0.3 {11*per+150p} 0.4 {12*per+50p} 0.4 {12*per+150p} -0.4)
+VX xs 0 PWL(0 0 {1*per+2n} 0 {1*per+2.1n} 0.1 {2*per+2n} 0.1 {2*per+2.1n} -0.1
++ {3*per+2n} -0.1 {3*per+2.1n} 0 {4*per+2n} 0 {4*per+2.1n} -0.3
++ {5*per+2n} -0.3 {5*per+2.1n} -0.2 {6*per+2n} -0.2 {6*per+2.1n} -0.1
++ {7*per+2n} -0.1 {7*per+2.1n} 0 {8*per+2n} 0 {8*per+2.1n} 0.1
++ {9*per+2n} 0.1 {9*per+2.1n} 0.2 {10*per+2n} 0.2 {10*per+2.1n} 0.3
++ {11*per+2n} 0.3 {11*per+2.1n} 0.4 {12*per+2n} 0.4 {12*per+2.1n} -0.4)
 BINP vinp 0 V={vcm}+0.5*v(xs)
 BINN vinn 0 V={vcm}-0.5*v(xs)
-VDP dpr 0 PWL(0 0 {9*per+50p} 0 {9*per+150p} {vdd} {12*per+50p} {vdd} {12*per+150p} 0)
-VDN dnr 0 PWL(0 0 {4*per+50p} 0 {4*per+150p} {vdd} {6*per+50p} {vdd} {6*per+150p} 0
-+ {12*per+50p} 0 {12*per+150p} {vdd})
+VDP dpr 0 PWL(0 0 {9*per+2n} 0 {9*per+2.1n} {vdd} {12*per+2n} {vdd} {12*per+2.1n} 0)
+VDN dnr 0 PWL(0 0 {4*per+2n} 0 {4*per+2.1n} {vdd} {6*per+2n} {vdd} {6*per+2.1n} 0
++ {12*per+2n} 0 {12*per+2.1n} {vdd})
 * decisions freeze with the phases, at the frozen conversion's d (dpf, dnf)
 BDP dp 0 V = time < {thold} ? v(dpr) : {dpf*vdd}
 BDN dn 0 V = time < {thold} ? v(dnr) : {dnf*vdd}
@@ -93,29 +82,28 @@ VD2 d2 0 0
 XB vdd1 0 iref spd vbp vbn vtcm kudrel_bias
 XC1 vdd1 0 vinp vinn voutp voutn vrefp vrefn vcmi p1 p1b p1e p1eb p2 p2b dp dn
 + spd vbp vbn vtcm kudrel_core1
-* stage-2 load: core2 samples on P2, amplifies on P1, decision 0.
+* stage-2 load: kudrel_stage2 (core2 and its two comparators on the ladder's
+* taps) samples on P2, amplifies on P1; its forced decision does not matter.
 * Its top plates float at t = 0 (its SE is low while P1 is high), which leaves
 * the operating point singular: its SE is also held high for the first 0.2 ns.
 VINI ini 0 PWL(0 {vdd} 0.2n {vdd} 0.3n 0)
-BSE2 p2es 0 V=max(v(p2e),v(ini))
-BSEB2 p2ebs 0 V=min(v(p2eb),{vdd}-v(ini))
-XC2 vdd2 0 voutp voutn o2p o2n vrefp vrefn vcmi p2 p2b p2es p2ebs p1 p1b d2 d2
-+ spd vbp vbn vtcm kudrel_core2
-* stand-in for the two stage-2 comparators' input capacitors
-CCP1 voutp 0 15f
-CCP2 voutp 0 15f
-CCN1 voutn 0 15f
-CCN2 voutn 0 15f
+BSE2 p2e 0 V=max(v(p2er),v(ini))
+BSEB2 p2eb 0 V=min(v(p2ebr),{vdd}-v(ini))
+XLAD vrefp vrefn t040 t045 t050 t055 t060 0 kudrel_ladder
+XS2 vdd2 0 voutp voutn o2p o2n vrefp vrefn vcmi p2 p2b p2e p2eb p1 p1b
++ spd vbp vbn vtcm t045 t055 d2p d2n kudrel_stage2
 
+.include design/kudrel_stage2.spice
 .option method=gear reltol=1e-4
-.save v(voutp) v(voutn) i(VDD1) i(VDD2)
+.save v(voutp) v(voutn) v(p2) i(VDD1) i(VDD2)
 
 .control
 let per = perc
-let gap = 0.5e-9
-let trr = 100e-12
-let ta12 = 12*per + per/2 + gap + trr/2
-let ta11 = 11*per + per/2 + gap + trr/2
+* amplify phase of conversion n starts about (n + 1/2) per plus the clock
+* generator's delay and gap (estimate, to place the freeze); the reads below use
+* the measured rise of P2
+let ta12 = 12*per + per/2 + 1e-9
+let ta11 = 11*per + per/2 + 1e-9
 let tq = 0.4*per
 * ---- run A: conversions 0..12, frozen 1 ns into n = 12's amplify phase
 let th = ta12 + 1e-9
@@ -125,6 +113,8 @@ let tstop = ta12 + 0.8*per + 0.1e-9
 let tmax = per/500
 tran 10p $&tstop 0 $&tmax
 let vd = v(voutp) - v(voutn)
+meas tran ta12m when v(p2)=$&vddh rise=13
+let ta12 = ta12m
 let y = vector(13)
 let n = 4
 while n < 13
@@ -204,6 +194,8 @@ reset
 let tstop = ta11 + 0.8*per + 0.1e-9
 tran 10p $&tstop 0 $&tmax
 let vd = v(voutp) - v(voutn)
+meas tran ta11m when v(p2)=$&vddh rise=12
+let ta11 = ta11m
 let t1 = ta11 + 10e-9
 let t2 = ta11 + tq
 let t3 = ta11 + 0.8*per

@@ -37,8 +37,11 @@ XMN1 ND1 IREF VSS VSS sg13_lv_nmos w=2u l=1u
 XMN2 ND1 IREF VSS VSS sg13_lv_nmos w=2u l=1u
 XMN3 ND1 IREF VSS VSS sg13_lv_nmos w=2u l=1u
 XMNS IREF SPEEDB ND1 VSS sg13_lv_nmos w=4u l=0.13u
-* VBN is the input diode's gate; 1 pF keeps comparator kick-back off it
-RBN IREF VBN 1
+* VBN is the input diode's gate through a 10 kohm rppd (gates only: no DC
+* drop); with the 1 pF it filters comparator kick-back (10 ns, well inside the
+* 2 us mode change). A 1 ohm ideal resistor here made a 1 ps pole that stopped
+* the 10 MS/s transient (doc/notes/bias-stiff-vbn-filter.md).
+XRBN IREF VBN VSS rppd w=0.5u l=19u
 XCBN VBN VSS cap_cmim w=25.8u l=25.8u
 * VBP: four NMOS units from VBN into four PMOS units (separate devices)
 XMN4 VBP VBN VSS VSS sg13_lv_nmos w=2u l=1u
