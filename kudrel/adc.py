@@ -15,8 +15,7 @@ import numpy as np
 
 from . import codes, correct, decks, rtl, spice, tables
 
-WARMUP = 3     # conversions before the ramp, from the converged operating point
-FLUSH = 4      # conversions after it, so that the last sample's flash bits are captured
+FLUSH = 4      # conversions after the ramp, so that the last sample's flash bits are captured
 STAGES = (1, 2, 3)
 
 
@@ -27,7 +26,7 @@ def falls(wave, node, level):
 def block_curves(b, workdir):
     """{(stage, d): (x, y)} from the stage blocks with forced decisions, volts."""
     points = decks.sweep(b.vref)
-    spice.run(decks.stage_deck(b, points, WARMUP, "stages.raw"), "stages", workdir)
+    spice.run(decks.stage_deck(b, points, b.warmup, "stages.raw"), "stages", workdir)
     wave = spice.read_raw(Path(workdir) / "stages.raw")
     t = wave["time"]
     half = b.vdd / 2
@@ -37,7 +36,7 @@ def block_curves(b, workdir):
         own, nxt = (se["odd"], se["even"]) if k % 2 else (se["even"], se["odd"])
         diff = wave[f"b{k}op"] - wave[f"b{k}on"]
         for i, (d, x) in enumerate(points):
-            start = decks.block_start(b, k, i + WARMUP)
+            start = decks.block_start(b, k, i + b.warmup)
             s = own[own > start][0]
             u = nxt[nxt > s][0]
             xs, ys = curves.setdefault((k, d), ([], []))
@@ -97,41 +96,41 @@ def main():
         + "".join(f"{a:03x} {w & 0xfff:03x}\n" for a, w in image))
 
     vin = codes.ramp(b.vref)
-    drive = np.concatenate([[vin[0]] * WARMUP, vin, [vin[-1]] * FLUSH])
+    drive = np.concatenate([[vin[0]] * b.warmup, vin, [vin[-1]] * FLUSH])
     clock = time.monotonic()
-    spice.run(decks.ramp_deck(b, drive, WARMUP, FLUSH, "adc.raw"), "adc", workdir)
+    spice.run(decks.ramp_deck(b, drive, b.warmup, FLUSH, "adc.raw"), "adc", workdir)
     t_adc = time.monotonic() - clock
     wave = spice.read_raw(workdir / "adc.raw")
     rows = edges(wave, b.vdd)
-    samples = samples_from_edges(rows, len(drive) - FLUSH)[WARMUP:]
+    samples = samples_from_edges(rows, len(drive) - FLUSH)[b.warmup:]
     # a stage with DP and DN both high, on the edges that carry the ramp's decisions
-    first = [i for i, r in enumerate(rows) if r[0] == "R"][WARMUP + 1]
+    first = [i for i, r in enumerate(rows) if r[0] == "R"][b.warmup + 1]
     bad = sum(1 for r in rows[first:] for k in range(5) if r[2][2 * k] == "1" and r[2][2 * k + 1] == "1")
 
     pad = rows[-2:] * (rtl.LATENCY + 4)
     out = rtl.run([(k, bits) for k, _, bits in rows + pad], image, b.speed, workdir / "rtl")
-    dout = [out[n + WARMUP + rtl.LATENCY][0] for n in range(len(vin))]
-    ovr = [out[n + WARMUP + rtl.LATENCY][1] for n in range(len(vin))]
+    dout = [out[n + b.warmup + rtl.LATENCY][0] for n in range(len(vin))]
+    ovr = [out[n + b.warmup + rtl.LATENCY][1] for n in range(len(vin))]
     raw = codes.raw_dout(samples)
     err = codes.best_fit_error(vin, np.array(dout) / codes.DOUT_PER_LSB)
     raw_err = codes.best_fit_error(vin, np.array(raw) / codes.DOUT_PER_LSB)
 
     t = wave["time"]
     T = b.period
-    t0, t1 = b.edge(WARMUP) - T / 4, b.edge(WARMUP + len(vin)) - T / 4
+    t0, t1 = b.edge(b.warmup) - T / 4, b.edge(b.warmup + len(vin)) - T / 4
     inside = (t >= t0) & (t <= t1)
     idd = -np.trapezoid(wave["vdd#branch"][inside], t[inside]) / (t[inside][-1] - t[inside][0])
 
     print(f"# kudrel adc bench: corner {os.environ.get('SIGNOFF_CORNER', '?')}, speed {b.speed}, "
-          f"{len(vin)} ramp conversions after {WARMUP} warm-up")
+          f"{len(vin)} ramp conversions after {b.warmup} warm-up")
     print(f"# run times on one thread: block runs {t_blocks:.0f} s, whole-converter transient {t_adc:.0f} s")
     print("# sample  vin_mv  d1 d2 d3 d4 d5 f  raw_dout raw_code  dout code ovr  err_lsb")
     for n, (v, (d, f), r, o, c, e) in enumerate(zip(vin, samples, raw, dout, ovr, err)):
         print(f"  {n:3d} {v * 1e3:8.2f}  " + " ".join(f"{x:2d}" for x in d) + f" {f}  "
               f"{r:6d} {correct.code7(r):6d}  {o:6d} {correct.code7(o):4d} {c:3d}  {e:7.3f}")
     for (k, d), (x, y) in sorted(curves.items()):
-        print(f"# stage {k} d={d:+d}: gain {tables.gain(x, y):.4f}")
-    gains = {k: [tables.gain(*curves[(k, d)]) for d in (-1, 0, 1)] for k in STAGES}
+        print(f"# stage {k} d={d:+d}: gain {tables.gain(x, y, b.vref):.4f}")
+    gains = {k: [tables.gain(*curves[(k, d)], b.vref) for d in (-1, 0, 1)] for k in STAGES}
     flash = sorted({f for _, f in samples})
     print(f"max_err_lsb = {np.max(np.abs(err)):.4f}")
     print(f"raw_err_lsb = {np.max(np.abs(raw_err)):.4f}")

@@ -6,6 +6,12 @@ ideal source, and the bench clock from an ideal 50 % pulse through a kit
 inverter (sg13g2_inv_2) with its own supply, so VDD carries the converter's
 current alone. CLK rises at t_n = T/2 + n T; sample n's stage 1 tracks from t_n
 and samples near t_n + T/2.
+
+No operating point is solved: the converter's floating top plates and
+bistable latches leave the DC problem without a unique answer (at ss_cold
+ngspice's fallbacks failed outright). Every node starts at 0 V (uic), VDD
+rises to its corner value in VDD_RISE, and the warm-up conversions span
+WARMUP_TIME, in which the bias, VTCM and the replica loops settle.
 """
 import os
 from dataclasses import dataclass
@@ -17,7 +23,9 @@ ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ["kudrel_stage1", "kudrel_stage2", "kudrel_stage3", "kudrel_flash", "kudrel_adc"]
 DECISIONS = ("d1p", "d1n", "d2p", "d2n", "d3p", "d3n", "d4p", "d4n", "d5p", "d5n", "f1", "f2", "f3")
 IREF = 10e-6
-EDGE = 50e-12     # edges of the ideal sources before the kit inverter
+EDGE = 50e-12        # edges of the ideal sources before the kit inverter
+VDD_RISE = 20e-9     # VDD's ramp from 0 V at the start of each transient
+WARMUP_TIME = 0.3e-6 # bias, VTCM and replica loops settle (powerup bench: CM within 5 mV in 0.2 us at tt)
 
 
 @dataclass
@@ -33,6 +41,11 @@ class Bench:
     @property
     def period(self):
         return 25e-9 if self.speed else 100e-9
+
+    @property
+    def warmup(self):
+        """Conversions before the measured ones: WARMUP_TIME after VDD is up."""
+        return int(np.ceil((WARMUP_TIME + VDD_RISE) / self.period)) + 1
 
     def edge(self, n):
         """Time of CLK's rising edge n (before the kit inverter's delay)."""
@@ -55,7 +68,7 @@ def preamble(b, title):
         f".param speed={b.speed}",
         # reltol 1e-3 (0.4 mV on a 0.4 V residue, 1/16 LSB): 1e-4 doubled the run time
         ".option method=gear reltol=1e-3",
-        "Vdd vdd 0 {vdd}",
+        f"Vdd vdd 0 pwl(0 0 {VDD_RISE:.4g} {{vdd}})   ; from 0 V: no operating point is solved",
         "Vddb vddb 0 {vdd}                    ; bench supply: clock inverter and IREF",
         "Vspeed speed 0 {speed*vdd}",
         "Vrefp vrefp 0 {vcm+vref/2}",
@@ -88,7 +101,7 @@ def ramp_deck(b, vin, warmup, flush, raw):
         "Xadc vdd 0 clk speed vinp vinn vrefp vrefn vcm iref " + " ".join(DECISIONS) + " kudrel_adc",
         ".control",
         "save clk vdd#branch " + " ".join(DECISIONS),
-        f"tran {T / 50:.4g} {b.edge(n - 1) + 3.5 * T + 1e-9:.6g}",
+        f"tran {T / 50:.4g} {b.edge(n - 1) + 3.5 * T + 1e-9:.6g} uic",
         f"write {raw} clk vdd#branch " + " ".join(DECISIONS),
         ".endc",
         ".end",
@@ -151,7 +164,7 @@ def stage_deck(b, points, warmup, raw):
     lines += [
         ".control",
         f"save {saved}",
-        f"tran {T / 50:.4g} {b.edge(n) + T:.6g}",
+        f"tran {T / 50:.4g} {b.edge(n) + T:.6g} uic",
         f"write {raw} {saved}",
         ".endc",
         ".end",

@@ -31,7 +31,7 @@ def main():
             print(f"  {k} {d:+d} {xv * 1e3:8.2f} {yv * 1e3:8.2f}")
     gains = []
     for (k, d), (x, y) in sorted(curves.items()):
-        g = tables.gain(x, y)
+        g = tables.gain(x, y, b.vref)
         gains.append(g)
         print(f"g{k}_{'mzp'[d + 1]} = {g:.4f}")
     print(f"g_min = {min(gains):.4f}")

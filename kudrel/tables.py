@@ -50,6 +50,11 @@ def image(curves, bank, vref=0.4):
     return out
 
 
-def gain(x, y):
-    """Small-signal stage gain of one decision's curve: slope of the least-squares line."""
-    return float(np.polyfit(np.asarray(x, float), np.asarray(y, float), 1)[0])
+def gain(x, y, vref=0.4):
+    """Stage gain of one decision's curve: slope of the least-squares line through
+    the points within full scale (|x| <= Vref); the over-range points beyond it
+    show the amplifier's output swing, not its gain."""
+    x = np.asarray(x, float)
+    y = np.asarray(y, float)
+    inside = np.abs(x) <= vref + 1e-12
+    return float(np.polyfit(x[inside], y[inside], 1)[0])

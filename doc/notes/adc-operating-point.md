@@ -1,0 +1,24 @@
+# The converter's operating point does not converge
+
+Symptom: the whole-converter and block decks of the adc bench reported "gmin
+stepping failed", "source stepping failed", then ngspice's transient
+operating point; at tt that finished, and the first CLK edge showed stages 2
+and 4 with DP and DN both high. At ss_cold the transient operating point failed
+too ("Transient op failed, timestep too small") and the bench stopped.
+
+Cause: the sampling capacitors' top plates and the comparators' input nodes
+float at DC in whichever phase is open at t = 0, and the latches are bistable:
+the DC problem has no unique answer. Starting from ngspice's fallback also left
+the slow loops (VTCM, the replica loops) far from their switching steady state:
+with one warm-up conversion the first stage-1 residue was 30 % off
+(bench/gain_modes.sp, tt).
+
+Fix: the adc bench's decks solve no operating point. Every node starts at 0 V
+(uic), VDD rises to its corner value in 20 ns, and the warm-up conversions span
+0.3 us after that (14 at 40 MS/s, 5 at 10 MS/s), the settling time that the
+powerup bench measured for the output common mode (0.2 us to 5 mV at tt).
+This is a power-up, which the silicon does too. It costs about 11 conversions
+of run time over the plan's "converged state and at most 4 warm-up
+conversions" (design review R8). gain_modes runs eight warm-up conversions
+after its operating point; settle keeps its own start (stage-2 top plates
+reset in the first 0.2 ns).
