@@ -25,7 +25,7 @@ DECISIONS = ("d1p", "d1n", "d2p", "d2n", "d3p", "d3n", "d4p", "d4n", "d5p", "d5n
 IREF = 10e-6
 EDGE = 50e-12        # edges of the ideal sources before the kit inverter
 VDD_RISE = 20e-9     # VDD's ramp from 0 V at the start of each transient
-WARMUP_TIME = 0.3e-6 # bias, VTCM and replica loops settle (powerup bench: CM within 5 mV in 0.2 us at tt)
+WARMUP_TIME = 0.5e-6 # bias, VTCM and replica loops settle: codes still moved by LSBs 0.3 us after power-up (tt)
 
 
 @dataclass

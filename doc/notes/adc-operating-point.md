@@ -15,10 +15,12 @@ with one warm-up conversion the first stage-1 residue was 30 % off
 
 Fix: the adc bench's decks solve no operating point. Every node starts at 0 V
 (uic), VDD rises to its corner value in 20 ns, and the warm-up conversions span
-0.3 us after that (14 at 40 MS/s, 5 at 10 MS/s), the settling time that the
-powerup bench measured for the output common mode (0.2 us to 5 mV at tt).
-This is a power-up, which the silicon does too. It costs about 11 conversions
-of run time over the plan's "converged state and at most 4 warm-up
-conversions" (design review R8). gain_modes runs eight warm-up conversions
+0.5 us after that (22 at 40 MS/s, 7 at 10 MS/s). A first try with 0.3 us (14
+conversions at 40 MS/s, from the powerup bench's 0.2 us for the output common
+mode to settle within 5 mV) was too short: at tt, 40 MS/s the warm-up codes of
+the constant input still moved by several LSB until about 0.3 us, and the first
+ramp sample came out 1.7 LSB off the line. This is a power-up, which the
+silicon does too; it costs about 18 conversions of run time over the plan's
+"converged state and at most 4 warm-up conversions" (design review R8). gain_modes runs eight warm-up conversions
 after its operating point; settle keeps its own start (stage-2 top plates
 reset in the first 0.2 ns).
