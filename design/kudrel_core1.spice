@@ -106,8 +106,9 @@ XFC6 FC FCB VDD VDD sg13_lv_pmos w=2u l=0.13u
 * threshold at 0.5 V; the kit's threshold falls with L, so at equal W/L a TG of
 * L = 0.3u has R_on 0.8/2.4/3.0 kohm at 0.3/0.5/0.7 V against 2.2/24/4.7 kohm
 * at L = 0.13u (N W/L = 10, P W/L = 20, simulated).
-* Input TGs, one per half: N 3u / P 6u at L = 0.3u, R_on <= 2.4 kohm at ss_cold
-* over 0.3-0.7 V (0.25 ns with a 100 fF half; tracking lasts 11 ns).
+* Input TGs, one per half: N 3u / P 6u at L = 0.3u, R_on <= 3.0 kohm at ss_cold
+* over 0.3-0.7 V (2.4 kohm at 0.5 V, 3.0 at 0.7 V: 0.30 ns with a 100 fF half;
+* tracking lasts 11 ns).
 XSPA1 VINP S  BPA VSS sg13_lv_nmos w=3u l=0.3u
 XSPA2 VINP SB BPA VDD sg13_lv_pmos w=6u l=0.3u
 XSPB1 VINP S  BPB VSS sg13_lv_nmos w=3u l=0.3u
@@ -131,7 +132,7 @@ XSTN1 TN SE  VTCM VSS sg13_lv_nmos w=4u l=0.3u
 XSTN2 TN SEB VTCM VDD sg13_lv_pmos w=4u l=0.3u
 
 * ---------------------------------------------------------------- DAC switches
-* TGs N 4u / P 8u at L = 0.3u: R_on <= 1.8 kohm at ss_cold, x 100 fF = 0.18 ns
+* TGs N 4u / P 8u at L = 0.3u: R_on <= 2.3 kohm at ss_cold (at VREFP), x 100 fF = 0.23 ns
 * P side, half a: VREFP (EA) or VCM (EC)
 XDPA1 BPA EA  VREFP VSS sg13_lv_nmos w=4u l=0.3u
 XDPA2 BPA EAB VREFP VDD sg13_lv_pmos w=8u l=0.3u
