@@ -6,15 +6,20 @@ gain_modes: kudrel stage-1 gain in both modes from one deck (second review, case
 * with the real clock generator, bias and ladder, once at SPEED = 1 with a
 * 40 MHz clock and once at SPEED = 0 with a 10 MHz clock, and prints:
 *   g40, g10     least-squares slope of the residue over x = -0.1 .. +0.1 V
-*                (five conversions after eight of warm-up), read at the end of
-*                the amplify phase
+*                (five conversions after 0.5 us of warm-up from power-up),
+*                read at the end of the amplify phase
 *   gmode_pct    100 (g10 / g40 - 1)
 .param speed=1
 .param per={25n + (1-speed)*75n}
+* warm-up conversions after power-up: 0.5 us (doc/notes/adc-operating-point.md);
+* 22 at 40 MS/s, 7 at 10 MS/s (set again with speed in the control section)
+.param nw=22
 .param tr=50p
 .include design/kudrel_stage2.spice
 .option method=gear reltol=1e-4
-Vdd vdd 0 {vdd}
+* no operating point is solved (floating top plates, bistable latches: at
+* ss_cold it fails): every node starts at 0 V and VDD rises in 20 ns
+Vdd vdd 0 pwl(0 0 20n {vdd})
 Vddb vddb 0 {vdd}
 Vspeed spd 0 {speed*vdd}
 Vrefp vrefp 0 {vcm+vref/2}
@@ -24,12 +29,12 @@ Iref vddb iref 10u
 * bench clock: CLK rises at per/2 + n per (through the kit inverter)
 Vck ckin 0 pulse({vdd} 0 {per/2-tr/2} {tr} {tr} {per/2-tr} {per})
 Xckinv clk ckin vddb 0 sg13g2_inv_2
-* x for conversion n: 0 for n = 0..7 (warm-up from the operating point, whose
-* floating top plates take several conversions to forget), then -0.1, -0.05,
-* 0, +0.05, +0.1 V for n = 8..12; each moves a quarter period into the
+* x for conversion n: 0 for n < nw (warm-up after power-up), then -0.1, -0.05,
+* 0, +0.05, +0.1 V for n = nw .. nw+4; each moves a quarter period into the
 * sampling phase (CLK high from per/2 + n per)
-Bx x 0 v = (floor(time/{per} - 0.75) >= 8) && (floor(time/{per} - 0.75) <= 12) ?
-+ -0.1 + 0.05*(floor(time/{per} - 0.75) - 8) : 0
+Vx x 0 pwl(0 0 {(nw+0.75)*per} 0 {(nw+0.75)*per+tr} -0.1
++ {(nw+1.75)*per} -0.1 {(nw+1.75)*per+tr} -0.05 {(nw+2.75)*per} -0.05 {(nw+2.75)*per+tr} 0
++ {(nw+3.75)*per} 0 {(nw+3.75)*per+tr} 0.05 {(nw+4.75)*per} 0.05 {(nw+4.75)*per+tr} 0.1)
 Binp vinp 0 v = {vcm} + v(x)/2
 Binn vinn 0 v = {vcm} - v(x)/2
 Vd0 d0 0 0
@@ -43,20 +48,22 @@ save o1p o1n
 let g = vector(2)
 let sp = 1
 while sp >= 0
+  let nw = 7 + 15 * sp
   alterparam speed = $&sp
+  alterparam nw = $&nw
   reset
   let per = 25e-9 + (1 - sp) * 75e-9
-  let tstop = 14 * per
-  tran 0.2n $&tstop
+  let tstop = (nw + 6) * per
+  tran 0.2n $&tstop 0 0.2n uic
   let vd = v(o1p) - v(o1n)
   * residue of conversion n, read just before the next CLK rising edge
   let sxy = 0
   let sxx = 0
-  let n = 8
-  while n <= 12
+  let n = nw
+  while n <= nw + 4
     let tt = (n + 1.5) * per - 0.2e-9
     meas tran yy find vd at=$&tt
-    let xx = -0.1 + 0.05 * (n - 8)
+    let xx = -0.1 + 0.05 * (n - nw)
     let sxy = sxy + xx * yy
     let sxx = sxx + xx * xx
     let n = n + 1

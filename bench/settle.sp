@@ -35,14 +35,22 @@ settle: kudrel stage-1 core on its stage-2 load, residue transfer, settling, CM,
 .param speed=1
 .param thold=1 dpf=0 dnf=1
 .param per={25n + (1-speed)*75n}
+* warm-up after power-up (doc/notes/adc-operating-point.md): 0.5 us, 22
+* conversions at 40 MS/s and 7 at 10 MS/s, with x = 0 and d = 0; the
+* conversions below count from t0
+.param t0={550n + (1-speed)*150n}
+.csparam t0c={t0}
 .param tr=100p gap=0.5n early=0.25n
 .csparam perc={per}
 .csparam vrefc={vref}
 .csparam vddh={vdd/2}
 
 * ---------------------------------------------------------------- supplies
-VDD1 vdd1 0 {vdd}
-VDD2 vdd2 0 {vdd}
+* No operating point is solved (floating top plates and bistable latches: at
+* ss_cold ngspice's fallbacks fail): every node starts at 0 V (uic) and the
+* supplies rise in 20 ns.
+VDD1 vdd1 0 pwl(0 0 20n {vdd})
+VDD2 vdd2 0 pwl(0 0 20n {vdd})
 VSPD spd 0 {speed*vdd}
 IREF 0 iref 10u
 VRP vrefp 0 {vcm+vref/2}
@@ -55,24 +63,24 @@ VCMS vcmi 0 {vcm}
 * each period (P1: stage 1 samples), low for the second (P2: it amplifies).
 * Freeze at time thold (set inside core1's amplify phase): the bench clock
 * stops low, so P2 and P2E stay high and P1 low, exactly as they already are.
-VDDC vddc 0 {vdd}
+VDDC vddc 0 pwl(0 0 20n {vdd})
 VCK ckr 0 PULSE(0 {vdd} {per/2-tr/2} {tr} {tr} {per/2-tr} {per})
 BCK ckin 0 V = time < {thold} ? v(ckr) : {vdd}
 XCKI clk ckin vddc 0 sg13g2_inv_2
 XCG vddc 0 clk p1 p1b p1e p1eb p2 p2b p2er p2ebr kudrel_clkgen
 
 * ---------------------------------------------------------------- input, decisions
-VX xs 0 PWL(0 0 {1*per+2n} 0 {1*per+2.1n} 0.1 {2*per+2n} 0.1 {2*per+2.1n} -0.1
-+ {3*per+2n} -0.1 {3*per+2.1n} 0 {4*per+2n} 0 {4*per+2.1n} -0.3
-+ {5*per+2n} -0.3 {5*per+2.1n} -0.2 {6*per+2n} -0.2 {6*per+2.1n} -0.1
-+ {7*per+2n} -0.1 {7*per+2.1n} 0 {8*per+2n} 0 {8*per+2.1n} 0.1
-+ {9*per+2n} 0.1 {9*per+2.1n} 0.2 {10*per+2n} 0.2 {10*per+2.1n} 0.3
-+ {11*per+2n} 0.3 {11*per+2.1n} 0.4 {12*per+2n} 0.4 {12*per+2.1n} -0.4)
+VX xs 0 PWL(0 0 {t0+1*per+2n} 0 {t0+1*per+2.1n} 0.1 {t0+2*per+2n} 0.1 {t0+2*per+2.1n} -0.1
++ {t0+3*per+2n} -0.1 {t0+3*per+2.1n} 0 {t0+4*per+2n} 0 {t0+4*per+2.1n} -0.3
++ {t0+5*per+2n} -0.3 {t0+5*per+2.1n} -0.2 {t0+6*per+2n} -0.2 {t0+6*per+2.1n} -0.1
++ {t0+7*per+2n} -0.1 {t0+7*per+2.1n} 0 {t0+8*per+2n} 0 {t0+8*per+2.1n} 0.1
++ {t0+9*per+2n} 0.1 {t0+9*per+2.1n} 0.2 {t0+10*per+2n} 0.2 {t0+10*per+2.1n} 0.3
++ {t0+11*per+2n} 0.3 {t0+11*per+2.1n} 0.4 {t0+12*per+2n} 0.4 {t0+12*per+2.1n} -0.4)
 BINP vinp 0 V={vcm}+0.5*v(xs)
 BINN vinn 0 V={vcm}-0.5*v(xs)
-VDP dpr 0 PWL(0 0 {9*per+2n} 0 {9*per+2.1n} {vdd} {12*per+2n} {vdd} {12*per+2.1n} 0)
-VDN dnr 0 PWL(0 0 {4*per+2n} 0 {4*per+2.1n} {vdd} {6*per+2n} {vdd} {6*per+2.1n} 0
-+ {12*per+2n} 0 {12*per+2.1n} {vdd})
+VDP dpr 0 PWL(0 0 {t0+9*per+2n} 0 {t0+9*per+2.1n} {vdd} {t0+12*per+2n} {vdd} {t0+12*per+2.1n} 0)
+VDN dnr 0 PWL(0 0 {t0+4*per+2n} 0 {t0+4*per+2.1n} {vdd} {t0+6*per+2n} {vdd} {t0+6*per+2.1n} 0
++ {t0+12*per+2n} 0 {t0+12*per+2.1n} {vdd})
 * decisions freeze with the phases, at the frozen conversion's d (dpf, dnf)
 BDP dp 0 V = time < {thold} ? v(dpr) : {dpf*vdd}
 BDN dn 0 V = time < {thold} ? v(dnr) : {dnf*vdd}
@@ -99,26 +107,27 @@ XS2 vdd2 0 voutp voutn o2p o2n vrefp vrefn vcmi p2 p2b p2e p2eb p1 p1b
 
 .control
 let per = perc
+let t0 = t0c
 * amplify phase of conversion n starts about (n + 1/2) per plus the clock
 * generator's delay and gap (estimate, to place the freeze); the reads below use
 * the measured rise of P2
-let ta12 = 12*per + per/2 + 1e-9
-let ta11 = 11*per + per/2 + 1e-9
+let ta12 = t0 + 12*per + per/2 + 1e-9
+let ta11 = t0 + 11*per + per/2 + 1e-9
 let tq = 0.4*per
 * ---- run A: conversions 0..12, frozen 1 ns into n = 12's amplify phase
 let th = ta12 + 1e-9
 alterparam thold=$&th
 reset
-let tstop = ta12 + 0.8*per + 0.1e-9
+let tstop = ta12 + 0.8*per + 3e-9
 let tmax = per/500
-tran 10p $&tstop 0 $&tmax
+tran 10p $&tstop 0 $&tmax uic
 let vd = v(voutp) - v(voutn)
-meas tran ta12m when v(p2)=$&vddh rise=13
+meas tran ta12m when v(p2)=$&vddh rise=13 td=$&t0
 let ta12 = ta12m
 let y = vector(13)
 let n = 4
 while n < 13
-  let tt = n*per + per - 0.3e-9
+  let tt = t0 + n*per + per - 0.3e-9
   meas tran yy find vd at=$&tt
   let y[n] = yy
   let n = n + 1
@@ -129,14 +138,14 @@ let t3 = ta12 + 0.8*per
 meas tran ys find vd at=$&t1
 meas tran yq find vd at=$&t2
 meas tran yf find vd at=$&t3
-let tva = 7*per + per - 0.3e-9
-let tvb = 7*per + per/2 - 0.5e-9
+let tva = t0 + 7*per + per - 0.3e-9
+let tvb = t0 + 7*per + per/2 - 0.5e-9
 meas tran vpa find v(voutp) at=$&tva
 meas tran vna find v(voutn) at=$&tva
 meas tran vpb find v(voutp) at=$&tvb
 meas tran vnb find v(voutn) at=$&tvb
-let ti1 = 4*per
-let ti2 = 11*per
+let ti1 = t0 + 4*per
+let ti2 = t0 + 11*per
 meas tran i1 avg i(VDD1) from=$&ti1 to=$&ti2
 meas tran i2 avg i(VDD2) from=$&ti1 to=$&ti2
 * least-squares gain against u = x - d vref/2
@@ -191,10 +200,10 @@ alterparam thold=$&th
 alterparam dpf=1
 alterparam dnf=0
 reset
-let tstop = ta11 + 0.8*per + 0.1e-9
-tran 10p $&tstop 0 $&tmax
+let tstop = ta11 + 0.8*per + 3e-9
+tran 10p $&tstop 0 $&tmax uic
 let vd = v(voutp) - v(voutn)
-meas tran ta11m when v(p2)=$&vddh rise=12
+meas tran ta11m when v(p2)=$&vddh rise=12 td=$&t0
 let ta11 = ta11m
 let t1 = ta11 + 10e-9
 let t2 = ta11 + tq
