@@ -66,8 +66,10 @@ def preamble(b, title):
     T = b.period
     lines += [
         f".param speed={b.speed}",
-        # reltol 1e-3 (0.4 mV on a 0.4 V residue, 1/16 LSB): 1e-4 doubled the run time
-        ".option method=gear reltol=1e-3",
+        # reltol 1e-3 (0.4 mV on a 0.4 V residue, 1/16 LSB): 1e-4 doubled the run time;
+        # KLU instead of Sparse: 17 % faster, the same decisions and residues within
+        # 0.001 mV (doc/notes/adc-transient-run-time.md)
+        ".option method=gear reltol=1e-3 klu",
         f"Vdd vdd 0 pwl(0 0 {VDD_RISE:.4g} {{vdd}})   ; from 0 V: no operating point is solved",
         "Vddb vddb 0 {vdd}                    ; bench supply: clock inverter and IREF",
         "Vspeed speed 0 {speed*vdd}",
