@@ -1,0 +1,48 @@
+# kudrel: the targets of the specification. Every simulation goes through
+# signoff (the project's sign-off tool), one bench at a time; `make test` runs
+# the unit tests and then the whole sign-off.
+CONFIG   := signoff/kudrel.toml
+SIM      := signoff sim $(CONFIG)
+PYTHON   ?= python3
+DEPS     := build/.deps
+
+.PHONY: all adc stage lut mc test pytest signoff deps clean
+
+all: adc
+
+# Python packages the project imports (numpy, pytest), once per checkout
+$(DEPS): requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p build && touch $@
+
+deps: $(DEPS)
+
+# the main job: the whole converter on the 96-conversion ramp at tt, 40 MS/s;
+# prints raw and corrected codes, max_err_lsb and idd_ma
+adc: $(DEPS)
+	$(SIM) adc --corner tt --at speed=1
+	cat build/signoff/kudrel.sim.adc/spec/adc/tt_speed_1*/command.log
+
+# stage 1: residue transfer, G, output common mode, settling and current, both modes
+stage: $(DEPS)
+	$(SIM) settle --corner tt --at speed=1,0
+	grep -h -E "^(tr_|g |vocm|idd|err)" build/signoff/kudrel.sim.settle/spec/settle/tt_speed_*/run.log
+
+# the inverse tables of stages 1-3 at tt in both modes, written to build/lut/
+lut: $(DEPS)
+	$(SIM) lut --corner tt --at speed=1,0
+
+# fixed-seed mismatch: stage-1 amplifier and comparator offsets, 50 samples, both modes
+mc: $(DEPS)
+	$(SIM) amp_offset comp_offset --corner tt --samples 50 --at speed=1,0
+
+pytest: $(DEPS)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(DEPS)
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+clean:
+	rm -rf build
