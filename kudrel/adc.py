@@ -7,7 +7,6 @@ the corner's header and netlist from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 Exits non-zero when a simulation fails.
 """
 import os
-import sys
 import time
 from pathlib import Path
 
@@ -91,9 +90,8 @@ def main():
     curves = block_curves(b, workdir)
     t_blocks = time.monotonic() - clock
     image = tables.image(curves, bank=b.speed, vref=b.vref)
-    (workdir / "tables.txt").write_text(
-        "# table image written by kudrel.adc from this run's block simulations: TBL_ADDR TBL_DATA (hex)\n"
-        + "".join(f"{a:03x} {w & 0xfff:03x}\n" for a, w in image))
+    (workdir / "tables.txt").write_text(tables.image_text(
+        image, ["table image written by kudrel.adc from this run's block simulations: TBL_ADDR TBL_DATA (hex)"]))
 
     vin = codes.ramp(b.vref)
     drive = np.concatenate([[vin[0]] * b.warmup, vin, [vin[-1]] * FLUSH])
@@ -146,8 +144,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, RuntimeError, ValueError, IndexError, KeyError) as exc:
-        print(f"adc bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "adc")

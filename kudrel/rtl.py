@@ -2,6 +2,8 @@
 import subprocess
 from pathlib import Path
 
+from . import tables
+
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["rtl/kudrel_pkg.sv", "rtl/kudrel_align.sv", "rtl/kudrel_interp.sv",
            "rtl/kudrel_tables.sv", "rtl/kudrel_correct.sv", "bench/kudrel_correct_tb.sv"]
@@ -46,7 +48,7 @@ def run(edges, table_words, speed, workdir):
     vvp = workdir / "kudrel_correct.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [str(ROOT / s) for s in SOURCES],
                    check=True, capture_output=True, text=True)
-    (workdir / "tables.hex").write_text("".join(f"{a:03x} {d & 0xfff:03x}\n" for a, d in table_words))
+    (workdir / "tables.hex").write_text(tables.image_text(table_words))
     (workdir / "edges.txt").write_text("".join(f"{k} {b}\n" for k, b in edges))
     result = subprocess.run(["vvp", "-n", str(vvp), f"+tables={workdir / 'tables.hex'}",
                              f"+edges={workdir / 'edges.txt'}", f"+speed={speed}",

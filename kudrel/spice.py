@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -50,6 +51,16 @@ def run(deck_text, name, workdir, timeout=3600):
         raise SimulationError(f"{name}: ngspice exit {result.returncode}: "
                               f"{bad.group(0) if bad else 'no error line'}; see {workdir / (name + '.log')}")
     return log
+
+
+def bench_main(main, name):
+    """Runs a command bench's main(); a failed simulation or an unreadable result
+    exits non-zero with the reason, as signoff requires of a command bench."""
+    try:
+        sys.exit(main())
+    except (SimulationError, RuntimeError, ValueError, IndexError, KeyError) as exc:
+        print(f"{name} bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)
 
 
 def read_raw(path):

@@ -50,6 +50,12 @@ def image(curves, bank, vref=0.4):
     return out
 
 
+def image_text(image, comments=()):
+    """The table image as text: '# ' comment lines, then one 'TBL_ADDR TBL_DATA' pair
+    of hex words a line (12-bit two's complement data), as the Icarus bench reads it."""
+    return "".join(f"# {c}\n" for c in comments) + "".join(f"{a:03x} {w & 0xfff:03x}\n" for a, w in image)
+
+
 def gain(x, y, vref=0.4):
     """Stage gain of one decision's curve: slope of the least-squares line through
     the points within full scale (|x| <= Vref); the over-range points beyond it
