@@ -37,7 +37,7 @@ mc: $(DEPS)
 	$(SIM) amp_offset comp_offset --corner tt --samples 50 --at speed=1,0
 
 pytest: $(DEPS)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rP tests
 
 signoff: $(DEPS)
 	signoff run $(CONFIG)
