@@ -66,9 +66,12 @@ def samples_from_edges(rows, count):
     Sample n: d1 at rising edge n+1, d2 at the falling edge after it, d3 at rising
     edge n+2, d4 after it, d5 at rising edge n+3 and the flash after it.
     """
-    rising = [r for r in rows if r[0] == "R"]
-    falling = {i: next(f for f in rows if f[0] == "F" and f[1] > r[1]) for i, r in enumerate(rising)
-               if any(f[0] == "F" and f[1] > r[1] for f in rows)}
+    rising, falling = [], {}     # falling[i]: the falling edge after rising edge i
+    for r in rows:
+        if r[0] == "R":
+            rising.append(r)
+        elif rising and len(rising) - 1 not in falling:
+            falling[len(rising) - 1] = r
 
     def dec(bits, k):
         p, n = bits[2 * k - 2] == "1", bits[2 * k - 1] == "1"
