@@ -3,7 +3,6 @@ import numpy as np
 
 from . import correct
 
-LSB_U = 16            # one LSB in table units U = Vref/1024
 DOUT_PER_LSB = 4      # DOUT is in units of LSB/4
 
 

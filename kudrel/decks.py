@@ -15,11 +15,11 @@ WARMUP_TIME, in which the bias, VTCM and the replica loops settle.
 """
 import os
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
+from .spice import ROOT
+
 PARENTS = ["kudrel_stage1", "kudrel_stage2", "kudrel_stage3", "kudrel_flash", "kudrel_adc"]
 DECISIONS = ("d1p", "d1n", "d2p", "d2n", "d3p", "d3n", "d4p", "d4n", "d5p", "d5n", "f1", "f2", "f3")
 IREF = 10e-6

@@ -3,8 +3,8 @@ import subprocess
 from pathlib import Path
 
 from . import tables
+from .spice import ROOT
 
-ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["rtl/kudrel_pkg.sv", "rtl/kudrel_align.sv", "rtl/kudrel_interp.sv",
            "rtl/kudrel_tables.sv", "rtl/kudrel_correct.sv", "bench/kudrel_correct_tb.sv"]
 LATENCY = 9   # rising edges from the one that starts a sample's stage-1 tracking to its DOUT
