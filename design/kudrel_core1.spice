@@ -224,11 +224,7 @@ XSWC3 RCB SPEED  VSS VSS sg13_lv_nmos w=4u l=0.13u
 * 140 at 0.5u), simulated.
 * RRM up -> less current in XEA -> VCTRL up -> sinks pull VR down.
 XMET EAT VBP VDD VDD sg13_lv_pmos w=10u l=1u
-* VLB: loop-gain test point, 0 V in series with the error amplifier's input
-* gate (a capacitive load, so voltage injection here opens the loop cleanly);
-* bench/replica_pm.sp sets its AC magnitude. It carries no current.
-VLB RRM RRMG 0
-XMEA EAD RRMG EAT EAT sg13_lv_pmos w=4u l=1u
+XMEA EAD RRM EAT EAT sg13_lv_pmos w=4u l=1u
 XMEB VCTRL RCM EAT EAT sg13_lv_pmos w=4u l=1u
 XMEC EAD EAD VSS VSS sg13_lv_nmos w=1.2u l=4u
 XMED VCTRL EAD VSS VSS sg13_lv_nmos w=1.2u l=4u
