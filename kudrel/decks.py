@@ -25,6 +25,8 @@ DECISIONS = ("d1p", "d1n", "d2p", "d2n", "d3p", "d3n", "d4p", "d4n", "d5p", "d5n
 IREF = 10e-6
 EDGE = 50e-12        # edges of the ideal sources before the kit inverter
 VDD_RISE = 20e-9     # VDD's ramp from 0 V at the start of each transient
+R_INPUT = 50        # VINP, VINN: the driving stage's output
+R_REF = 10          # VREFP, VREFN, VCM
 WARMUP_TIME = 0.5e-6 # bias, VTCM and replica loops settle: codes still moved by LSBs 0.3 us after power-up (tt)
 
 
@@ -35,8 +37,8 @@ class Bench:
     netlist: str
     speed: int
     vdd: float
-    vcm: float = 0.5
-    vref: float = 0.4
+    vcm: float
+    vref: float
 
     @property
     def period(self):
@@ -52,11 +54,29 @@ class Bench:
         return self.period / 2 + n * self.period
 
 
+def setting(name):
+    """A variable that signoff sets for the run; a missing or empty one fails the bench."""
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise KeyError(f"{name} is not set: signoff gives the corner and the row's mode")
+    return value
+
+
 def bench_from_env():
-    env = os.environ
-    return Bench(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
-                 speed=int(float(env.get("SIGNOFF_SPEED", 1))), vdd=float(env["SIGNOFF_VDD"]),
-                 vcm=float(env.get("SIGNOFF_VCM", 0.5)), vref=float(env.get("SIGNOFF_VREF", 0.4)))
+    speed = float(setting("SIGNOFF_SPEED"))
+    if speed not in (0, 1):
+        raise ValueError(f"SIGNOFF_SPEED = {speed}: the mode is 1 (40 MS/s) or 0 (10 MS/s)")
+    return Bench(header=setting("SIGNOFF_HEADER"), netlist=setting("SIGNOFF_NETLIST"),
+                 speed=int(speed), vdd=float(setting("SIGNOFF_VDD")),
+                 vcm=float(setting("SIGNOFF_VCM")), vref=float(setting("SIGNOFF_VREF")))
+
+
+def sources(b):
+    """VREFP, VREFN and VCM, each from an ideal source through R_REF."""
+    lines = []
+    for node, value in (("vrefp", b.vcm + b.vref / 2), ("vrefn", b.vcm - b.vref / 2), ("vcm", b.vcm)):
+        lines += [f"V{node}s {node}_s 0 {value:.6g}", f"R{node} {node}_s {node} {R_REF}"]
+    return lines
 
 
 def preamble(b, title):

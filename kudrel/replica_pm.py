@@ -1,0 +1,213 @@
+# -----------------------------------------------------------------------------
+# replica_pm.py: replica-bias loop phase margin of cores 1 to 3
+# -----------------------------------------------------------------------------
+"""Each core's replica loop is opened in a bench copy of its .subckt: the gate
+of the one device whose gate is the replica load's tap (RRM) moves to a new net,
+and an AC source between that net and the tap injects the test signal. The
+product netlist is never edited, and the device is found by its gate net
+because an extracted netlist renumbers devices.
+
+Loop gain T = -v(tap) / v(gate), so a negative-feedback loop starts near 0
+degrees, and the phase margin is 180 degrees plus the phase of T where |T| = 1.
+"""
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import decks, spice
+
+CORES = ("kudrel_core1", "kudrel_core2", "kudrel_core3")
+TAP = "RRM"
+OPENED = "RRM_LOOP"
+SUFFIX = "_open"
+START_HZ, STOP_HZ, PER_DECADE = 1e3, 1e9, 40
+
+# Stand-in loads while the core samples: the next stage is amplifying, so its
+# input switches are off and only their junctions, the comparators' tracking
+# inputs and the wire remain (estimates, fF a side).
+LOADS_FF = {"kudrel_core1": 90, "kudrel_core2": 70, "kudrel_core3": 70}
+
+
+class LoopError(RuntimeError):
+    """The loop, its device or its crossover can't be found."""
+
+
+# ---------------------------------------------------------------- netlist surgery
+
+def logical_lines(text):
+    """Lines with continuations joined and comments dropped."""
+    out = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].split(" $ ", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and out:
+            out[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            out.append(line.strip())
+    return out
+
+
+def subckt(text, name):
+    """The logical lines of .subckt NAME through its .ends."""
+    lines = logical_lines(text)
+    start = [i for i, ln in enumerate(lines)
+             if ln.lower().split()[:2] == [".subckt", name.lower()]]
+    if len(start) != 1:
+        raise LoopError(f"{name}: {len(start)} definitions in the netlist")
+    for j in range(start[0] + 1, len(lines)):
+        word = lines[j].lower().split()[0]
+        if word == ".ends":
+            return lines[start[0]:j + 1]
+        if word == ".subckt":
+            break
+    raise LoopError(f"{name}: no .ends")
+
+
+def mos_nodes(line):
+    """(name, [d, g, s, b], rest) of a MOS instance line, or None for any other element."""
+    words = line.split()
+    name = words[0]
+    if name[0].lower() == "m" and len(words) >= 6:
+        return name, words[1:5], words[5:]
+    if name[0].lower() != "x":
+        return None
+    positional = [w for w in words[1:] if "=" not in w]
+    model = positional[-1] if positional else ""
+    if not re.search(r"[np]mos", model, re.I) or len(positional) != 5:
+        return None
+    return name, positional[:4], words[5:]
+
+
+def open_loop(lines, tap=TAP, opened=OPENED, suffix=SUFFIX):
+    """The .subckt lines renamed NAME+suffix, with the gate of the one MOS whose
+    gate is tap moved to net opened and an AC source from opened to tap.
+    Returns (lines, name of the device)."""
+    header = lines[0].split()
+    if any(w.lower() == opened.lower() for ln in lines for w in ln.split()):
+        raise LoopError(f"{header[1]}: net {opened} exists already")
+    found = []
+    body = []
+    for line in lines[1:-1]:
+        mos = mos_nodes(line)
+        if mos and mos[1][1].lower() == tap.lower():
+            name, (d, g, s, b), rest = mos
+            found.append(name)
+            line = " ".join([name, d, opened, s, b] + rest)
+        body.append(line)
+    if len(found) != 1:
+        what = "no device" if not found else f"{len(found)} devices ({', '.join(found)})"
+        raise LoopError(f"{header[1]}: {what} with its gate on {tap}")
+    header[1] += suffix
+    ends = lines[-1].split()
+    ends = [ends[0]] + ([ends[1] + suffix] if len(ends) > 1 else [])
+    source = f"Vloop {opened} {tap} dc 0 ac 1"
+    return [" ".join(header)] + body + [source, " ".join(ends)], found[0]
+
+
+# ---------------------------------------------------------------- phase margin
+
+def margin(freq, loop):
+    """(pm_deg, crossover_hz, dc_db) of a loop gain sampled at rising freq.
+
+    Every crossing of |T| = 1 counts, and the worst margin is returned."""
+    freq = np.asarray(freq, float)
+    loop = np.asarray(loop, complex)
+    if freq.size < 2 or np.any(np.diff(freq) <= 0) or not np.all(np.isfinite(loop)):
+        raise LoopError("the loop gain is not a rising frequency sweep of finite values")
+    mag = np.abs(loop)
+    if mag[0] <= 1:
+        raise LoopError(f"|T| = {mag[0]:.3g} at {freq[0]:.3g} Hz: no loop gain")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if abs(phase[0]) > 45:
+        raise LoopError(f"T starts at {phase[0]:.0f} degrees: not a negative-feedback loop")
+    above = mag > 1
+    cross = np.nonzero(above[:-1] != above[1:])[0]
+    if cross.size == 0:
+        raise LoopError(f"|T| stays above 1 up to {freq[-1]:.3g} Hz: no crossover")
+    logf, logm = np.log10(freq), np.log10(mag)
+    worst = None
+    for i in cross:
+        k = (0 - logm[i]) / (logm[i + 1] - logm[i])
+        fc = 10 ** (logf[i] + k * (logf[i + 1] - logf[i]))
+        pm = 180 + phase[i] + k * (phase[i + 1] - phase[i])
+        if worst is None or pm < worst[0]:
+            worst = (pm, fc)
+    return worst[0], worst[1], 20 * np.log10(mag[0])
+
+
+# ---------------------------------------------------------------- bench
+
+def deck(b, core, copy):
+    """The AC deck of one core with its loop opened, sampling phase held by bench sources."""
+    hi, load = f"{b.vdd:.6g}", LOADS_FF[core]
+    lines = [
+        f"* replica_pm: {core} replica loop opened in a bench copy, sampling phase held",
+        f'.include "{b.header}"',
+        f'.include "{b.netlist}"',
+        *copy,
+        f"Vdd     vdd     0 {hi}",
+        f"Vspeed  speed   0 {b.vdd * b.speed:.6g}",
+        f"Iref    0       iref {decks.IREF}",
+        *decks.sources(b),
+        f"Vinps   vinp_s  0 {b.vcm:.6g}",
+        f"Vinns   vinn_s  0 {b.vcm:.6g}",
+        f"Rinp    vinp_s  vinp {decks.R_INPUT}",
+        f"Rinn    vinn_s  vinn {decks.R_INPUT}",
+        f"Vs      s   0 {hi}",
+        "Vsb     sb  0 0",
+        f"Vse     se  0 {hi}",
+        "Vseb    seb 0 0",
+        "Va      a   0 0",
+        f"Vab     ab  0 {hi}",
+        "Vdp     dp  0 0",
+        "Vdn     dn  0 0",
+        "Xbias vdd 0 iref speed vbp vbn vtcm kudrel_bias",
+        f"Xcore vdd 0 vinp vinn voutp voutn vrefp vrefn vcm s sb se seb a ab dp dn speed vbp vbn vtcm {core}{SUFFIX}",
+        f"Cloadp voutp 0 {load}f",
+        f"Cloadn voutn 0 {load}f",
+        ".control",
+        "op",
+        f"ac dec {PER_DECADE} {START_HZ:g} {STOP_HZ:g}",
+        f"let loop = -v(xcore.{TAP.lower()})/v(xcore.{OPENED.lower()})",
+        "wrdata loop.txt loop",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_loop(path):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] < 3:
+        raise LoopError(f"{path}: expected frequency, real and imaginary columns")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def measure(b, core, text, folder):
+    """(pm_deg, crossover_hz, dc_db, device) of one core's loop, from netlist text."""
+    copy, device = open_loop(subckt(text, core))
+    spice.run(deck(b, core, copy), "loop", folder)
+    return margin(*read_loop(Path(folder) / "loop.txt")) + (device,)
+
+
+def main():
+    b = decks.bench_from_env()
+    workdir = Path(decks.setting("SIGNOFF_DIR"))
+    text = Path(b.netlist).read_text()
+    worst = None
+    for core in CORES:
+        pm, fc, dc, device = measure(b, core, text, workdir / core)
+        short = core.replace("kudrel_", "")
+        print(f"# {core}: loop opened at the gate of {device}")
+        print(f"{short}_t0_db = {dc:.2f}")
+        print(f"{short}_ugf_mhz = {fc / 1e6:.4g}")
+        print(f"{short}_pm_deg = {pm:.2f}")
+        worst = pm if worst is None else min(worst, pm)
+    print(f"pm_deg = {worst:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    spice.bench_main(main, "replica_pm")
