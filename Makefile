@@ -46,3 +46,23 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# stage-1 layout: `gds` only draws (CI builds it before signoff runs), `layout`
+# draws and signs off the drawn core (DRC, LVS, PEX, extracted amp_offset),
+# `layout-png` renders the picture in doc/
+PDK_ROOT     ?= /opt/pdk
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE   ?= python3
+CORE1_GDS    := build/layout/kudrel_core1.gds
+CORE1_PNG    := doc/kudrel_core1-layout.png
+
+.PHONY: gds layout layout-png
+
+gds:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/core1.py $(CORE1_GDS)
+
+layout: gds
+	signoff run signoff/stage1.toml
+
+layout-png: gds
+	GDS=$(CORE1_GDS) PNG=$(CORE1_PNG) KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/png.py
