@@ -1,0 +1,64 @@
+# kudrel_core1 layout
+
+The stage-1 core is drawn by layout/core1.py with klayout.db from the kit's
+SG13_dev PCells, placed one at a time; every wire is an explicit shape drawn
+from the net names in the script's device tables. `make gds` writes
+build/layout/kudrel_core1.gds, `make layout` draws it and runs
+`signoff run signoff/stage1.toml`, and `make layout-png` renders Figure 1.
+
+## 1. Floorplan
+
+The core is 137.2 um wide and 154.1 um tall, with the VDD rail along its top
+edge and the VSS rail along its bottom edge. The left column holds, from the
+top, the sampling capacitors, the input and DAC switches directly below them,
+and the mode logic with the DAC drivers. The residue amplifier hangs from the
+VDD rail on the right: tails, pair with the top-plate switches beside it,
+neutralisation, loads and degeneration with their switches, and two rows of
+output sinks. The replica bias and its error amplifier lie below the sinks,
+their resistor strings stretched under the left column.
+
+Each row of devices has a channel of Metal3 tracks beside it, one track a
+net, reached by Metal2 drops from the pins. Metal4 lines between and beside
+the columns join the tracks of a net; between the columns each side has its
+own line, and the two are joined on Metal5. The top plates leave the
+capacitor array on TopMetal1 and come down only onto the pair's channel.
+
+![kudrel_core1 layout](kudrel_core1-layout.png)
+
+Figure 1: kudrel_core1 from layout/core1.py at commit a72b86a, rendered by
+`make layout-png` (wells, active, poly, resistors, Metal1 to TopMetal1).
+
+## 2. Matching
+
+The matched devices are placed as the following table gives.
+
+| Devices | Arrangement |
+|---|---|
+| Sampling capacitors XCPA XCPB XCNA XCNB | 4 x 4 array of unit cmim (8.1 um), PA PB over NB NA in the middle, 12 dummies with both plates on VSS around them |
+| Pair XM1 XM2 | groups of four fingers A B B A on one row, mirrored about the differential axis, each group in its own n-well tied to its source, a dummy finger at each end of a group |
+| Neutralisation XMNP XMNN | the same groups in one VDD well, directly below the pair |
+| Loads XRLP1/2 XRLN1/2, degeneration XRS1 XRSX XRS2 | each load in two series halves, P N P N about the degeneration string and N P N P after it, a dummy stripe at each end |
+| Tails XMT1 XMT2 | side by side, mirrored |
+| Sinks XMS1 XMS2 | each split in two, cross-coupled over two rows |
+| Top-plate switches XSTP XSTN | beside the pair, mirrored |
+
+## 3. Sign-off
+
+`signoff run signoff/stage1.toml` (signoff 1.6c) on commit a72b86a ended
+SIGNOFF PASS with the results below, in 9 min 18 s on the shared 8 cores. The
+offset row is judged on the extracted netlist of the core, with the bias
+generator's schematic included by bench/amp_offset.sp.
+
+| Check | Result |
+|---|---|
+| DRC, kit KLayout deck (main and extra rules) | no violation, 19 s |
+| LVS, Magic and netgen | match, 4 s |
+| PEX, capacitance only | 1260 fF of wiring capacitance over all nets, 3 s |
+| Area | 21147 um^2 |
+| Amplifier offset, 3 sigma of 50 samples, worst of tt, ss_cold, ff_hot in both modes | 8.15 mV at ss_cold, 40 MS/s (limit 15 mV), 551 s |
+| Planted layout fault (two bottom plates swapped) | caught by LVS, 6 s |
+
+The same run's gain figure g of the offset bench, extracted, has a mean over
+the 50 samples of 1.876 at tt, 40 MS/s and 1.891 at 10 MS/s; the schematic
+gives 1.908 and 1.933 with the same seeds (signoff sim, tt only). The
+difference is mostly the top plates' wiring, 24 fF on TP and 25 fF on TN.
