@@ -1,5 +1,6 @@
-* kudrel_clkgen: two-phase non-overlapping clock generator with early phases
-* and complementary drivers, sg13_lv MOS.
+* -----------------------------------------------------------------------------
+* kudrel_clkgen.spice: two-phase non-overlapping clock generator
+* -----------------------------------------------------------------------------
 *
 * P1 is high while CLK is high, P2 while CLK is low. Each side is a NAND of
 * its clock polarity and the other side's loaded complement output (P2B or
@@ -98,4 +99,10 @@ XM2bp P2 Y2 VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16
 XM2cn P2B Y2B VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8
 XM2cp P2B Y2B VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16
 
+* ---- wire loads, estimates at 0.2 fF/um ----
+* CLKB to side 2, and P1B, P2B back across the generator to the other side's
+* NAND, 40 um each; the phase lines to the stages are in kudrel_adc
+CWCLKB CLKB VSS 8f
+CWP1B  P1B  VSS 8f
+CWP2B  P2B  VSS 8f
 .ends

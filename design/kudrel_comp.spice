@@ -1,4 +1,6 @@
-* kudrel_comp: comparator of the kudrel pipeline ADC (stages and flash)
+* -----------------------------------------------------------------------------
+* kudrel_comp.spice: comparator of the stages and the flash
+* -----------------------------------------------------------------------------
 * Decides on (INP - INN) - (TP - TN).
 *   S low  (reset): bottom plates BP/BN on the threshold taps TP/TN; each preamp
 *          input shorted to its own drain (auto-zero): the top plates store the
@@ -86,4 +88,9 @@ XMK1 OUTP OUTN VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 XMK2 OUTP OUTN VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 XMK3 OUTN OUTP VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 XMK4 OUTN OUTP VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+
+* --- wire loads, estimates at 0.2 fF/um: the preamp outputs DA, DB run from
+* --- the folded load strings to the pair, the auto-zero switch and the latch, 25 um
+CWDA DA VSS 5f
+CWDB DB VSS 5f
 .ends kudrel_comp
