@@ -1,8 +1,14 @@
-kudrel clkgen bench: gaps, early lead, edges, skew and current with stand-in loads
+kudrel clkgen bench: gaps, early lead, edges, skew and current on the converter's phase loads
+* ---------------------------------------------------------------------------
+* clkgen.sp: non-overlapping clock generator on stand-in loads
+* ---------------------------------------------------------------------------
 * The bench clock is an ideal 50 % pulse (40 MHz at speed = 1, 10 MHz at
-* speed = 0) through a kit sg13g2_inv_2, as in the ADC. Stand-in loads:
-* 500 fF on P1 P1B P2 P2B (sampling and DAC switches), 200 fF on P1E P1EB
-* P2E P2EB (top-plate switches and comparator strobes).
+* speed = 0, 50 ps edges) through a kit sg13g2_inv_2, as in the converter.
+* Stand-in loads: each phase's load in the converter plus the 900 um phase
+* line of kudrel_adc (180 fF). The block loads are the charge per rising edge
+* over the supply (tt, 40 MS/s, stages 1 to 5 and the flash driven by ideal
+* phases in a transient that is not a committed bench): P1 112, P1B 76, P1E 28,
+* P1EB 100, P2 126, P2B 52, P2E 14, P2EB 106 fF.
 * Figures (all at 50 % of vdd unless named otherwise):
 *   gap12_ns  P1 falling to P2 rising;  gap21_ns  P2 falling to P1 rising
 *   gap12_tg_ns, gap21_tg_ns  the same gaps taken from the later of P/PB
@@ -20,19 +26,19 @@ VDDA vdda 0 {vdd}
 VDDG vddg 0 {vdd}
 VSPD spd 0 {speed}
 * ideal pulse, low from 1 ns for half a period: CLK (inverted) high first
-VIN ck0 0 pulse({vdd} 0 1n 20p 20p {per/2-20p} {per})
+VIN ck0 0 pulse({vdd} 0 1n 50p 50p {per/2-50p} {per})
 XINV clk ck0 vdda 0 sg13g2_inv_2
 
 XDUT vddg 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb kudrel_clkgen
 
-CL1 p1 0 500f
-CL1B p1b 0 500f
-CL2 p2 0 500f
-CL2B p2b 0 500f
-CE1 p1e 0 200f
-CE1B p1eb 0 200f
-CE2 p2e 0 200f
-CE2B p2eb 0 200f
+CL1  p1   0 290f
+CL1B p1b  0 260f
+CE1  p1e  0 210f
+CE1B p1eb 0 280f
+CL2  p2   0 310f
+CL2B p2b  0 230f
+CE2  p2e  0 190f
+CE2B p2eb 0 290f
 
 .option method=gear reltol=1e-4
 .control

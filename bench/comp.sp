@@ -1,78 +1,125 @@
-kudrel_comp bench: one comparator at +Vref/4 (TP/TN = T055/T045) with the ladder
-* Phases from ideal pulses (100 ps edges): S = P1 (high while CLK high, after a
-* 0.5 ns gap), SE falls 0.25 ns before S (the sampling instant and strobe).
-* Bias stand-in: ideal 10 uA [2.5 uA] into a diode-connected 2u/1u NMOS = VBN.
-* Cycle plan (x = VINP - VINN, decision at the end of cycle k's S phase):
-*   0,1 warm-up +/-0.3 V; 2 INP ramp for cin; 3..6 threshold +/-5 mV (delay on 5, 6);
-*   7,8 full scale +/-0.4 V; 9..49 staircase 90..110 mV in 0.5 mV steps (threshold).
+kudrel comp bench: decision delay, input capacitance and current of a stage comparator
+* ---------------------------------------------------------------------------
+* comp.sp: one stage comparator at +Vref/4 on its real phases
+* ---------------------------------------------------------------------------
+* The comparator of stage 1 that trips at +Vref/4 (TP/TN = T055/T045), on the
+* ladder, the bias generator (IREF from an ideal source) and the clock
+* generator, whose bench clock is an ideal 50 % pulse through a kit
+* sg13g2_inv_2. S = P1 and SE = P1E: it tracks while CLK is high and decides
+* when P1E falls. VINP and VINN come from ideal sources through 50 ohm,
+* VREFP and VREFN through 10 ohm. The phase, reference and tap lines carry
+* kudrel_adc's wire loads, and each phase the rest of the converter's load as
+* in bench/clkgen.sp.
+* Cycle k: x = VINP - VINN moves at k T + T/4 (mid reset), is tracked from
+* k T + T/2 and decided at (k + 1) T:
+*   0, 1  warm-up, +0.3 V and -0.3 V
+*   2     x = 0, INP alone ramps 0.05 V/T through the track phase (cin)
+*   3..6  Vref/4 + 5 mV, - 5 mV, + 5 mV, - 5 mV (delays on 5 and 6)
+*   7, 8  full scale, +0.4 V and -0.4 V
+* Figures:
+*   tdec_ns     decision delay after P1E falls (50 %), 5 mV overdrive, worse sign
+*   outp_*      OUTP after a decision (pos, neg: 5 mV; fs_pos, fs_neg: full scale)
+*   cin_ff      capacitance into INP while tracking
+*   idd_ua      comparator supply current over cycles 3 to 8
+* The threshold error is comp_offset's figure.
 .param speed=1
 .param T={speed > 0.5 ? 25n : 100n}
-.param ib={speed > 0.5 ? 10u : 2.5u}
-.param vth0=0.1
+.param vth={vref/4}
+.param e=50p
 .option method=gear reltol=1e-4
 
-VDD VDD 0 {vdd}
-VSPD SPEED 0 {speed > 0.5 ? vdd : 0}
-VRP VREFP 0 {vcm + vref/2}
-VRN VREFN 0 {vcm - vref/2}
-IB 0 VBN {ib}
-XMB VBN VBN 0 0 sg13_lv_nmos w=2u l=1u
+* ---------------------------------------------------------------- supplies, bias
+VDD    vdd    0 {vdd}
+VDDC   vddc   0 {vdd}
+VDDB   vddb   0 {vdd}
+VSPD   speed  0 {speed*vdd}
+VRPS   vrefp_s 0 {vcm+vref/2}
+VRNS   vrefn_s 0 {vcm-vref/2}
+RRP    vrefp_s vrefp 10
+RRN    vrefn_s vrefn 10
+IREF   0 iref 10u
+XB     vddb 0 iref speed vbp vbn vtcm kudrel_bias
+XL     vrefp vrefn t040 t045 t050 t055 t060 0 kudrel_ladder
 
-VS S 0 PULSE(0 {vdd} 0.5n 0.1n 0.1n {T/2-0.6n} {T})
-VSB SB 0 PULSE({vdd} 0 0.5n 0.1n 0.1n {T/2-0.6n} {T})
-VSE SE 0 PULSE(0 {vdd} 0.5n 0.1n 0.1n {T/2-0.85n} {T})
-VSEB SEB 0 PULSE({vdd} 0 0.5n 0.1n 0.1n {T/2-0.85n} {T})
+* ---------------------------------------------------------------- phases
+VCK    ckin 0 pulse({vdd} 0 {T/2-e/2} {e} {e} {T/2-e} {T})
+XCKI   clk ckin vddc 0 sg13g2_inv_2
+XCG    vddc 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb kudrel_clkgen
+CL1    p1   0 290f
+CL1B   p1b  0 260f
+CE1    p1e  0 210f
+CE1B   p1eb 0 280f
+CL2    p2   0 310f
+CL2B   p2b  0 230f
+CE2    p2e  0 190f
+CE2B   p2eb 0 290f
 
-* input: x(k) changes at k*T - T/4 (mid reset), through 200 ohm / 1 pF (tau 0.2 ns)
-BX XS 0 V = (floor((time+{T/4})/{T}) < 0.5 ? 0.3 :
-+  floor((time+{T/4})/{T}) < 1.5 ? -0.3 :
-+  floor((time+{T/4})/{T}) < 2.5 ? 0 :
-+  floor((time+{T/4})/{T}) < 3.5 ? {vth0+5m} :
-+  floor((time+{T/4})/{T}) < 4.5 ? {vth0-5m} :
-+  floor((time+{T/4})/{T}) < 5.5 ? {vth0+5m} :
-+  floor((time+{T/4})/{T}) < 6.5 ? {vth0-5m} :
-+  floor((time+{T/4})/{T}) < 7.5 ? 0.4 :
-+  floor((time+{T/4})/{T}) < 8.5 ? -0.4 :
-+  {vth0-10m} + 0.5m*(floor((time+{T/4})/{T}) - 9))
-* cycle 2: INP alone ramps 2 mV/ns x (25 ns / T) through the track phase
-BR RP 0 V = (time > {2*T+0.1*T} && time < {2*T+0.45*T}) ? (time - {2*T+0.1*T})*{0.05/T} : (time >= {2*T+0.45*T} && time < {2*T+0.75*T}) ? {0.35*0.05} : 0
-BP IPS 0 V = {vcm} + v(XS)/2 + v(RP)
-BN INS 0 V = {vcm} - v(XS)/2
-RP1 IPS IPF 200
-CP1 IPF 0 1p
-RN1 INS INF 200
-CN1 INF 0 1p
-VMP IPF INP 0
-VMN INF INN 0
+* ---------------------------------------------------------------- input
+VINPS  inp_s 0 pwl(0 {vcm+0.15}
++ {1.25*T} {vcm+0.15} {1.25*T+e} {vcm-0.15}
++ {2.25*T} {vcm-0.15} {2.25*T+e} {vcm}
++ {2.55*T} {vcm} {2.9*T} {vcm+0.0175}
++ {3.25*T} {vcm+0.0175} {3.25*T+e} {vcm+vth/2+2.5m}
++ {4.25*T} {vcm+vth/2+2.5m} {4.25*T+e} {vcm+vth/2-2.5m}
++ {5.25*T} {vcm+vth/2-2.5m} {5.25*T+e} {vcm+vth/2+2.5m}
++ {6.25*T} {vcm+vth/2+2.5m} {6.25*T+e} {vcm+vth/2-2.5m}
++ {7.25*T} {vcm+vth/2-2.5m} {7.25*T+e} {vcm+0.2}
++ {8.25*T} {vcm+0.2} {8.25*T+e} {vcm-0.2})
+VINNS  inn_s 0 pwl(0 {vcm-0.15}
++ {1.25*T} {vcm-0.15} {1.25*T+e} {vcm+0.15}
++ {2.25*T} {vcm+0.15} {2.25*T+e} {vcm}
++ {3.25*T} {vcm} {3.25*T+e} {vcm-vth/2-2.5m}
++ {4.25*T} {vcm-vth/2-2.5m} {4.25*T+e} {vcm-vth/2+2.5m}
++ {5.25*T} {vcm-vth/2+2.5m} {5.25*T+e} {vcm-vth/2-2.5m}
++ {6.25*T} {vcm-vth/2-2.5m} {6.25*T+e} {vcm-vth/2+2.5m}
++ {7.25*T} {vcm-vth/2+2.5m} {7.25*T+e} {vcm-0.2}
++ {8.25*T} {vcm-0.2} {8.25*T+e} {vcm+0.2})
+RINP   inp_s inp_w 50
+RINN   inn_s inn 50
+VMP    inp_w inp 0
 
-XL VREFP VREFN T040 T045 T050 T055 T060 0 kudrel_ladder
-XC VDD 0 INP INN T055 T045 S SB SE SEB SPEED VBN OUTP OUTN kudrel_comp
-CLP OUTP 0 5f
-CLN OUTN 0 5f
+* ---------------------------------------------------------------- comparator
+XC     vdd 0 inp inn t055 t045 p1 p1b p1e p1eb speed vbn outp outn kudrel_comp
+* output: the core's DAC drivers, 50 um in the stage, 100 um to the logic
+COUTP  outp 0 40f
+COUTN  outn 0 40f
 
-.save v(outp) v(outn) i(vdd) i(vmp) v(xc.da) v(xc.db) v(xc.gp) v(xc.gn) v(xc.l1) v(xc.l2) v(inp) v(bp)
-.tran 20p {50*T+T/2}
+* ---------------------------------------------------------------- wire loads
+* kudrel_adc and kudrel_stage1 lines at this comparator, 0.2 fF/um
+CWP1   p1    0 180f
+CWP1B  p1b   0 180f
+CWP1E  p1e   0 180f
+CWP1EB p1eb  0 180f
+CWP2   p2    0 180f
+CWP2B  p2b   0 180f
+CWP2E  p2e   0 180f
+CWP2EB p2eb  0 180f
+CWVRP  vrefp 0 180f
+CWVRN  vrefn 0 180f
+CWT045 t045  0 180f
+CWT055 t055  0 180f
+CWVBN  vbn   0 180f
+CWSPD  speed 0 180f
+CWINP  inp_w 0 20f
+CWINN  inn   0 20f
 
-.param t5={5*T+T/2-0.2n}
-.param t6={6*T+T/2-0.2n}
-.meas tran tp5 WHEN v(outp)={vdd/2} RISE=1 FROM={5*T+T/2-0.3n} TO={5*T+T/2+10n}
-.meas tran tn6 WHEN v(outn)={vdd/2} RISE=1 FROM={6*T+T/2-0.3n} TO={6*T+T/2+10n}
-.meas tran tdec_pos_ns param='(tp5-t5)*1e9'
-.meas tran tdec_neg_ns param='(tn6-t6)*1e9'
+.save v(outp) v(outn) v(p1e) i(vmp) i(vdd)
+.tran 20p {9.5*T}
+
+* ---------------------------------------------------------------- figures
+.meas tran ts5 WHEN v(p1e)={vdd/2} FALL=6
+.meas tran ts6 WHEN v(p1e)={vdd/2} FALL=7
+.meas tran tp5 WHEN v(outp)={vdd/2} RISE=1 FROM={6*T-2n} TO={6*T+10n}
+.meas tran tn6 WHEN v(outn)={vdd/2} RISE=1 FROM={7*T-2n} TO={7*T+10n}
+.meas tran tdec_pos_ns param='(tp5-ts5)*1e9'
+.meas tran tdec_neg_ns param='(tn6-ts6)*1e9'
 .meas tran tdec_ns param='max(tdec_pos_ns, tdec_neg_ns)'
-* both signs: full scale cycles 7 (+0.4 V) and 8 (-0.4 V)
-.meas tran outp_fs_pos find v(outp) at={8*T}
-.meas tran outp_fs_neg find v(outp) at={9*T}
-.meas tran outp_pos find v(outp) at={6*T}
-.meas tran outp_neg find v(outp) at={7*T}
-* threshold: count of positive decisions in the staircase 9..49
-.meas tran ones_t INTEG v(outp) FROM={9*T+T/2+2n} TO={50*T+T/2+2n}
-.meas tran n_pos param='floor(ones_t/vdd/T + 0.5)'
-.meas tran thr_mv param='((vth0-10m) + 0.5m*(41 - n_pos) - 0.25m - vth0)*1e3'
-* input capacitance seen by INP while tracking (cycle 2, INP ramp alone)
-.meas tran iinp AVG i(vmp) FROM={2*T+0.25*T} TO={2*T+0.45*T}
+.meas tran outp_pos find v(outp) at={6.5*T}
+.meas tran outp_neg find v(outp) at={7.5*T}
+.meas tran outp_fs_pos find v(outp) at={8.5*T}
+.meas tran outp_fs_neg find v(outp) at={9.5*T-1n}
+.meas tran iinp AVG i(vmp) FROM={2.7*T} TO={2.9*T}
 .meas tran cin_ff param='iinp/(0.05/T)*1e15'
-* average current of the comparator (VDD only; bias stand-in not included)
-.meas tran iavg AVG i(vdd) FROM={9*T} TO={49*T}
+.meas tran iavg AVG i(vdd) FROM={3*T} TO={9*T}
 .meas tran idd_ua param='-iavg*1e6'
 .end

@@ -1,94 +1,139 @@
-kudrel_comp_offset: stage comparator trip point minus its +Vref/4 threshold, input-referred
-* One comparator at +Vref/4 (TP/TN = T055/T045 of the ladder), phases and bias as
-* in bench/comp.sp, in the mode that speed says. The trip point is found in a
-* bounded number of comparator cycles, two runs of one sample's mismatch:
-*   coarse: 21 cycles, x = Vref/4 - 80 mV .. + 80 mV in 8 mV steps;
-*   fine:   21 cycles, 0.5 mV steps over +/-5 mV about the coarse trip.
-* Each run starts with two warm-up decisions (+0.3 V, -0.3 V). The staircase
-* rises, so the number of positive decisions n_pos gives the trip point:
-* trip = x0 + dx (N - n_pos) - dx/2, to dx/2. vos_mv = trip - Vref/4 (0.1 V).
-* A trip beyond +/-80 mV reads as +/-80 mV (it then fails the row, as it should).
+kudrel comp_offset: stage comparator trip point against +Vref/4, one tracking transient, phases forced through kit inverters
+* ---------------------------------------------------------------------------
+* comp_offset.sp: comparator offset by a bench tracking loop
+* ---------------------------------------------------------------------------
+* The comparator of bench/comp.sp on the ladder and the bias generator, with
+* its sources and wire loads, in the mode that speed says, one seeded sample a
+* run. Its phases are forced: ideal pulses with the clock generator's timing
+* (bench/clkgen.sp, tt) drive kit sg13g2_inv_2 inverters, each loaded with
+* 100 fF so that its edges match the generator's (about 120 ps), and S = P1
+* rises 0.15 ns after SE = P1E and falls 0.18 ns after it. A gate must drive the
+* switches: ideal phase sources moved the trip point by up to 5 mV, with
+* hysteresis, while the clock generator itself took three times the run time.
+* Cycle k: x = VINP - VINN moves at k T + T/4 (mid reset), is tracked from
+* about k T + T/2 and decided at about (k + 1) T. Cycles 0 and 1 are warm-up decisions
+* (+0.3 V, -0.3 V); the search starts at x = Vref/4 in cycle 2.
+* Search: while the comparator resets after the decision of cycle k >= 2, a
+* bench integrator steps x against that decision by 64 mV / 2^(k-2), at least
+* 0.5 mV (a binary search over +/-127.5 mV, then a 0.5 mV limit cycle about
+* the trip point). x is read at each sampling instant (P1E falling) across the
+* 50 ohm sources; over the last nlast (4) decisions the trip point is the midpoint
+* of the highest x decided negative and the lowest x decided positive.
+*   vos_mv    trip point - Vref/4, input-referred (to 0.25 mV)
+* A run whose last decisions all have one sign has not found the trip point
+* and prints no vos_mv, so the row counts it as not measured.
 .param speed=1
 .param T={speed > 0.5 ? 25n : 100n}
-.param ib={speed > 0.5 ? 10u : 2.5u}
-.param vth0=0.1
-.param x0=-80m dx=8m nst=21
+.param vth={vref/4}
+.param e=50p
+.param ncyc=14 nlast=4
+.param cx=1p
 .option method=gear reltol=1e-4
 
-VDD VDD 0 {vdd}
-VSPD SPEED 0 {speed > 0.5 ? vdd : 0}
-VRP VREFP 0 {vcm + vref/2}
-VRN VREFN 0 {vcm - vref/2}
-IB 0 VBN {ib}
-XMB VBN VBN 0 0 sg13_lv_nmos w=2u l=1u
+* ---------------------------------------------------------------- supplies, bias
+VDD    vdd    0 {vdd}
+VDDB   vddb   0 {vdd}
+VSPD   speed  0 {speed*vdd}
+VRPS   vrefp_s 0 {vcm+vref/2}
+VRNS   vrefn_s 0 {vcm-vref/2}
+RRP    vrefp_s vrefp 10
+RRN    vrefn_s vrefn 10
+IREF   0 iref 10u
+XB     vddb 0 iref speed vbp vbn vtcm kudrel_bias
+XL     vrefp vrefn t040 t045 t050 t055 t060 0 kudrel_ladder
 
-VS S 0 PULSE(0 {vdd} 0.5n 0.1n 0.1n {T/2-0.6n} {T})
-VSB SB 0 PULSE({vdd} 0 0.5n 0.1n 0.1n {T/2-0.6n} {T})
-VSE SE 0 PULSE(0 {vdd} 0.5n 0.1n 0.1n {T/2-0.85n} {T})
-VSEB SEB 0 PULSE({vdd} 0 0.5n 0.1n 0.1n {T/2-0.85n} {T})
+* ---------------------------------------------------------------- forced phases
+VDDK   vddk 0 {vdd}
+VQ1    q1   0 pulse({vdd} 0 {T/2+0.95n} {e} {e} {T/2-0.53n} {T})
+VQ1B   q1b  0 pulse(0 {vdd} {T/2+0.95n} {e} {e} {T/2-0.53n} {T})
+VQ1E   q1e  0 pulse({vdd} 0 {T/2+0.8n} {e} {e} {T/2-0.56n} {T})
+VQ1EB  q1eb 0 pulse(0 {vdd} {T/2+0.8n} {e} {e} {T/2-0.56n} {T})
+XQ1    p1   q1   vddk 0 sg13g2_inv_2
+XQ1B   p1b  q1b  vddk 0 sg13g2_inv_2
+XQ1E   p1e  q1e  vddk 0 sg13g2_inv_2
+XQ1EB  p1eb q1eb vddk 0 sg13g2_inv_2
+CQ1    p1   0 100f
+CQ1B   p1b  0 100f
+CQ1E   p1e  0 100f
+CQ1EB  p1eb 0 100f
 
-* x(k) changes at k*T - T/4 (mid reset), through 200 ohm / 1 pF (tau 0.2 ns)
-BX XS 0 V = (floor((time+{T/4})/{T}) < 0.5 ? 0.3 :
-+  floor((time+{T/4})/{T}) < 1.5 ? -0.3 :
-+  {vth0+x0} + {dx}*(floor((time+{T/4})/{T}) - 2))
-BP IPS 0 V = {vcm} + v(XS)/2
-BN INS 0 V = {vcm} - v(XS)/2
-RP1 IPS INP 200
-CP1 INP 0 1p
-RN1 INS INN 200
-CN1 INN 0 1p
+* ---------------------------------------------------------------- search
+* warm-up offsets of x from Vref/4
+VXW    xw 0 pwl(0 {0.3-vth} {1.25*T} {0.3-vth} {1.25*T+e} {-0.3-vth}
++ {2.25*T} {-0.3-vth} {2.25*T+e} 0)
+* integrator: a window in each reset phase, from 0.1 T to 0.35 T after CLK falls
+VWIN   win 0 pulse(0 1 {1.1*T} 1n 1n {0.25*T-1n} {T})
+CX     xs 0 {cx}
+RX     xs 0 1T
+BSTEP  0 xs I = {cx/(0.25*T)} * v(win) * (v(outn) - v(outp)) / {vdd}
++ * (time > {3*T} ? max(0.5m, 64m * pow(0.5, floor(time/{T}) - 3)) : 0)
+BINP   inp_s 0 V = {vcm} + ({vth} + v(xw) + v(xs)) / 2
+BINN   inn_s 0 V = {vcm} - ({vth} + v(xw) + v(xs)) / 2
+RINP   inp_s inp 50
+RINN   inn_s inn 50
 
-XL VREFP VREFN T040 T045 T050 T055 T060 0 kudrel_ladder
-XC VDD 0 INP INN T055 T045 S SB SE SEB SPEED VBN OUTP OUTN kudrel_comp
-CLP OUTP 0 5f
-CLN OUTN 0 5f
+* ---------------------------------------------------------------- comparator
+XC     vdd 0 inp inn t055 t045 p1 p1b p1e p1eb speed vbn outp outn kudrel_comp
+COUTP  outp 0 40f
+COUTN  outn 0 40f
 
-.save v(outp) v(tt) v(vdd)
-* T and the step count as node voltages, for the control script's windows
-VTT TT 0 {T}
-VNS NS 0 {nst}
-* tstep 0.2 ns: the steps follow the edges (breakpoints and truncation error)
-.tran 0.2n {(nst+2)*T+T/2+3n}
+* ---------------------------------------------------------------- wire loads
+* kudrel_adc and kudrel_stage1 lines at this comparator, 0.2 fF/um
+CWVRP  vrefp 0 180f
+CWVRN  vrefn 0 180f
+CWT045 t045  0 180f
+CWT055 t055  0 180f
+CWVBN  vbn   0 180f
+CWSPD  speed 0 180f
+CWINP  inp   0 20f
+CWINN  inn   0 20f
+
+.save v(outp) v(p1e) v(inp) v(inn)
+.csparam tc={T}
+.csparam nc={ncyc}
+.csparam nl={nlast}
+.csparam vt={vth}
+.csparam vh={vdd/2}
+.tran 0.2n {ncyc*T+T/2}
 
 .control
-* coarse run; shell variables (set) carry values across the reset
 run
-let tc = v(tt)[0]
-let vd = v(vdd)[0]
-let ta = 2.5*tc + 2n
-let tb = 23.5*tc + 2n
-set ta = "$&ta"
-set tb = "$&tb"
-set tc = "$&tc"
-set vd = "$&vd"
-meas tran ones_c integ v(outp) from=$ta to=$tb
-let npc = floor(ones_c/vd/tc + 0.5)
-let c_mv = -80 + 8*(21 - npc) - 4
-if npc > 20.5
-  let c_mv = -80
+let xd = v(inp) - v(inn)
+* decision of cycle k at the (k+1)-th fall of P1E; its sign read a quarter period later
+let hi = -1
+let lo = 1
+let npos = 0
+let k = nc - nl
+while k < nc
+  let kf = k + 1
+  meas tran ts when v(p1e)=$&vh fall=$&kf
+  let tr = ts + tc/4
+  meas tran xk find xd at=$&ts
+  meas tran ok find v(outp) at=$&tr
+  let xmv = (xk - vt)*1e3
+  echo "cycle $&k: x - Vref/4 = $&xmv mV, OUTP $&ok V"
+  if ok > vh
+    let npos = npos + 1
+    if xk < lo
+      let lo = xk
+    end
+  else
+    if xk > hi
+      let hi = xk
+    end
+  end
+  let k = k + 1
 end
-if npc < 0.5
-  let c_mv = 80
+echo "positive decisions in the last $&nl: $&npos"
+if npos > 0.5
+  if npos < nl - 0.5
+    let vos_mv = ((hi + lo)/2 - vt)*1e3
+    print vos_mv
+  else
+    echo "no trip point found: every last decision positive"
+  end
+else
+  echo "no trip point found: every last decision negative"
 end
-echo "coarse_n_pos = $&npc"
-set c_mv = "$&c_mv"
-* fine run: 0.5 mV steps from the coarse trip - 5.25 mV
-let f0 = c_mv*1e-3 - 5.25e-3
-set f0 = "$&f0"
-alterparam x0 = $&f0
-alterparam dx = 0.5m
-reset
-run
-meas tran ones_f integ v(outp) from=$ta to=$tb
-let npf = floor(ones_f/$vd/$tc + 0.5)
-let vos = ($f0 + 0.5e-3*(21 - npf) - 0.25e-3)*1e3
-if $c_mv < -79.9
-  let vos = -80
-end
-if $c_mv > 79.9
-  let vos = 80
-end
-echo "fine_n_pos = $&npf"
-echo "vos_mv = $&vos"
 .endc
 .end

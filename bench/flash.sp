@@ -1,54 +1,96 @@
-kudrel_flash bench: the flash with the ladder on a slow ramp
-* x = VINP - VINN rises from -397.5 mV to +397.5 mV in 160 steps of 5 mV (thresholds fall between steps), one
-* step per conversion, changing mid-reset. Phases and bias as in bench/comp.sp
-* (ideal pulses, 100 ps edges; 10 uA [2.5 uA] into a 2u/1u diode = VBN).
+kudrel_flash bench: the flash with the ladder on a slow staircase over +/-Vref, phases forced through kit inverters
+* ---------------------------------------------------------------------------
+* flash.sp: flash codes and thresholds on a staircase input
+* ---------------------------------------------------------------------------
+* The flash on the ladder and the bias generator (IREF from an ideal source).
+* It samples with the even stages (S = P2): it tracks while CLK is low and
+* decides when P2E falls. Its phases are forced as in bench/comp_offset.sp:
+* ideal pulses with the clock generator's timing drive kit sg13g2_inv_2
+* inverters loaded with 100 fF. VINP and VINN come from ideal sources through
+* 50 ohm, VREFP and VREFN through 10 ohm; the lines carry kudrel_adc's wire loads.
+* x = VINP - VINN: two warm-up conversions (+0.3 V, -0.3 V), then 80 steps of
+* 10 mV from -395 mV to +395 mV (the thresholds fall between steps), one a
+* conversion, each moving mid-reset with a 50 ps edge.
 * Each comparator's SR latch holds its bit for one period, so integrating an
-* indicator over the ramp counts conversions: n_codeJ = conversions with f = J,
-* nF_i = conversions with F_i = 1 (the trip point follows for a monotonic ramp).
+* indicator over the staircase counts conversions: n_codeJ = conversions with
+* f = J, and the count of F_i = 1 gives each trip point on a monotonic input.
 .include design/kudrel_flash.spice
 .param speed=1
 .param T={speed > 0.5 ? 25n : 100n}
-.param ib={speed > 0.5 ? 10u : 2.5u}
-.param x0=-0.3975 dx=5m nst=160
+.param x0=-0.395 dx=10m nst=80
+.param e=50p
 .option method=gear reltol=1e-4
 
-VDD VDD 0 {vdd}
-VSPD SPEED 0 {speed > 0.5 ? vdd : 0}
-VRP VREFP 0 {vcm + vref/2}
-VRN VREFN 0 {vcm - vref/2}
-IB 0 VBN {ib}
-XMB VBN VBN 0 0 sg13_lv_nmos w=2u l=1u
+* ---------------------------------------------------------------- supplies, bias
+VDD    vdd    0 {vdd}
+VDDB   vddb   0 {vdd}
+VSPD   speed  0 {speed*vdd}
+VRPS   vrefp_s 0 {vcm+vref/2}
+VRNS   vrefn_s 0 {vcm-vref/2}
+RRP    vrefp_s vrefp 10
+RRN    vrefn_s vrefn 10
+IREF   0 iref 10u
+XB     vddb 0 iref speed vbp vbn vtcm kudrel_bias
+XL     vrefp vrefn t040 t045 t050 t055 t060 0 kudrel_ladder
 
-VS S 0 PULSE(0 {vdd} 0.5n 0.1n 0.1n {T/2-0.6n} {T})
-VSB SB 0 PULSE({vdd} 0 0.5n 0.1n 0.1n {T/2-0.6n} {T})
-VSE SE 0 PULSE(0 {vdd} 0.5n 0.1n 0.1n {T/2-0.85n} {T})
-VSEB SEB 0 PULSE({vdd} 0 0.5n 0.1n 0.1n {T/2-0.85n} {T})
+* ---------------------------------------------------------------- forced phases
+* conversion k: P2E from k T + 0.85 ns to k T + T/2 + 0.33 ns, P2 0.15 ns
+* later on both edges
+VDDK   vddk 0 {vdd}
+VQ2    q2   0 pulse({vdd} 0 0.95n {e} {e} {T/2-0.53n} {T})
+VQ2B   q2b  0 pulse(0 {vdd} 0.95n {e} {e} {T/2-0.53n} {T})
+VQ2E   q2e  0 pulse({vdd} 0 0.8n {e} {e} {T/2-0.56n} {T})
+VQ2EB  q2eb 0 pulse(0 {vdd} 0.8n {e} {e} {T/2-0.56n} {T})
+XQ2    p2   q2   vddk 0 sg13g2_inv_2
+XQ2B   p2b  q2b  vddk 0 sg13g2_inv_2
+XQ2E   p2e  q2e  vddk 0 sg13g2_inv_2
+XQ2EB  p2eb q2eb vddk 0 sg13g2_inv_2
+CQ2    p2   0 100f
+CQ2B   p2b  0 100f
+CQ2E   p2e  0 100f
+CQ2EB  p2eb 0 100f
 
-* two warm-up conversions (+0.3 V, -0.3 V), then the ramp; 200 ohm / 1 pF source
-BX XS 0 V = (floor((time+{T/4})/{T}) < 0.5 ? 0.3 :
-+  floor((time+{T/4})/{T}) < 1.5 ? -0.3 :
-+  {x0} + {dx}*(floor((time+{T/4})/{T}) - 2))
-BP IPS 0 V = {vcm} + v(XS)/2
-BN INS 0 V = {vcm} - v(XS)/2
-RP1 IPS INP 200
-CP1 INP 0 1p
-RN1 INS INN 200
-CN1 INN 0 1p
+* ---------------------------------------------------------------- input
+* conversion k tracks from k T and decides at k T + T/2; its x moves at k T - T/4
+VXW    xw 0 pwl(0 {0.3-x0} {0.75*T} {0.3-x0} {0.75*T+e} {-0.3-x0}
++ {1.75*T} {-0.3-x0} {1.75*T+e} 0)
+BXS    xs 0 V = {x0} + {dx} * max(0, floor((time+{T/4})/{T}) - 3
++ + min(1, (time + {T/4} - {T}*floor((time+{T/4})/{T})) / {e}))
+BINP   inp_s 0 V = {vcm} + (v(xw) + v(xs)) / 2
+BINN   inn_s 0 V = {vcm} - (v(xw) + v(xs)) / 2
+RINP   inp_s inp 50
+RINN   inn_s inn 50
 
-XL VREFP VREFN T040 T045 T050 T055 T060 0 kudrel_ladder
-XF VDD 0 INP INN S SB SE SEB SPEED VBN T040 T050 T060 F1 F2 F3 kudrel_flash
-CL1 F1 0 5f
-CL2 F2 0 5f
-CL3 F3 0 5f
+* ---------------------------------------------------------------- flash
+XF     vdd 0 inp inn p2 p2b p2e p2eb speed vbn t040 t050 t060 f1 f2 f3 kudrel_flash
+* decision lines to the logic, 100 um
+CF1    f1 0 20f
+CF2    f2 0 20f
+CF3    f3 0 20f
 
-* code indicators: f = (F1 + F2 + F3)/vdd rounded
-BC0 C0 0 V = abs((v(F1)+v(F2)+v(F3))/{vdd} - 0) < 0.5 ? 1 : 0
-BC1 C1 0 V = abs((v(F1)+v(F2)+v(F3))/{vdd} - 1) < 0.5 ? 1 : 0
-BC2 C2 0 V = abs((v(F1)+v(F2)+v(F3))/{vdd} - 2) < 0.5 ? 1 : 0
-BC3 C3 0 V = abs((v(F1)+v(F2)+v(F3))/{vdd} - 3) < 0.5 ? 1 : 0
+* ---------------------------------------------------------------- wire loads
+* kudrel_adc lines at the flash, 0.2 fF/um
+CWVRP  vrefp 0 180f
+CWVRN  vrefn 0 180f
+CWT040 t040  0 180f
+CWT050 t050  0 180f
+CWT060 t060  0 180f
+CWVBN  vbn   0 180f
+CWSPD  speed 0 180f
+CWINP  inp   0 30f
+CWINN  inn   0 30f
+
+* ---------------------------------------------------------------- code indicators
+* f = (F1 + F2 + F3)/vdd rounded
+BC0 c0 0 V = abs((v(f1)+v(f2)+v(f3))/{vdd} - 0) < 0.5 ? 1 : 0
+BC1 c1 0 V = abs((v(f1)+v(f2)+v(f3))/{vdd} - 1) < 0.5 ? 1 : 0
+BC2 c2 0 V = abs((v(f1)+v(f2)+v(f3))/{vdd} - 2) < 0.5 ? 1 : 0
+BC3 c3 0 V = abs((v(f1)+v(f2)+v(f3))/{vdd} - 3) < 0.5 ? 1 : 0
 
 .save v(f1) v(f2) v(f3) v(c0) v(c1) v(c2) v(c3)
 .tran 0.2n {(nst+2)*T+T/2+3n}
+
+* ---------------------------------------------------------------- figures
 .param ta={2*T+T/2+2n}
 .param tb={(nst+2)*T+T/2+2n}
 .meas tran i0 INTEG v(c0) FROM={ta} TO={tb}
