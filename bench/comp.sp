@@ -25,7 +25,7 @@ kudrel comp bench: decision delay, input capacitance and current of a stage comp
 .param speed=1
 .param T={speed > 0.5 ? 25n : 100n}
 .param vth={vref/4}
-.param e=50p
+.param tedge=50p
 .option method=gear reltol=1e-4
 
 * ---------------------------------------------------------------- supplies, bias
@@ -42,7 +42,7 @@ XB     vddb 0 iref speed vbp vbn vtcm kudrel_bias
 XL     vrefp vrefn t040 t045 t050 t055 t060 0 kudrel_ladder
 
 * ---------------------------------------------------------------- phases
-VCK    ckin 0 pulse({vdd} 0 {T/2-e/2} {e} {e} {T/2-e} {T})
+VCK    ckin 0 pulse({vdd} 0 {T/2-tedge/2} {tedge} {tedge} {T/2-tedge} {T})
 XCKI   clk ckin vddc 0 sg13g2_inv_2
 XCG    vddc 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb kudrel_clkgen
 CL1    p1   0 290f
@@ -56,24 +56,24 @@ CE2B   p2eb 0 290f
 
 * ---------------------------------------------------------------- input
 VINPS  inp_s 0 pwl(0 {vcm+0.15}
-+ {1.25*T} {vcm+0.15} {1.25*T+e} {vcm-0.15}
-+ {2.25*T} {vcm-0.15} {2.25*T+e} {vcm}
++ {1.25*T} {vcm+0.15} {1.25*T+tedge} {vcm-0.15}
++ {2.25*T} {vcm-0.15} {2.25*T+tedge} {vcm}
 + {2.55*T} {vcm} {2.9*T} {vcm+0.0175}
-+ {3.25*T} {vcm+0.0175} {3.25*T+e} {vcm+vth/2+2.5m}
-+ {4.25*T} {vcm+vth/2+2.5m} {4.25*T+e} {vcm+vth/2-2.5m}
-+ {5.25*T} {vcm+vth/2-2.5m} {5.25*T+e} {vcm+vth/2+2.5m}
-+ {6.25*T} {vcm+vth/2+2.5m} {6.25*T+e} {vcm+vth/2-2.5m}
-+ {7.25*T} {vcm+vth/2-2.5m} {7.25*T+e} {vcm+0.2}
-+ {8.25*T} {vcm+0.2} {8.25*T+e} {vcm-0.2})
++ {3.25*T} {vcm+0.0175} {3.25*T+tedge} {vcm+vth/2+2.5m}
++ {4.25*T} {vcm+vth/2+2.5m} {4.25*T+tedge} {vcm+vth/2-2.5m}
++ {5.25*T} {vcm+vth/2-2.5m} {5.25*T+tedge} {vcm+vth/2+2.5m}
++ {6.25*T} {vcm+vth/2+2.5m} {6.25*T+tedge} {vcm+vth/2-2.5m}
++ {7.25*T} {vcm+vth/2-2.5m} {7.25*T+tedge} {vcm+0.2}
++ {8.25*T} {vcm+0.2} {8.25*T+tedge} {vcm-0.2})
 VINNS  inn_s 0 pwl(0 {vcm-0.15}
-+ {1.25*T} {vcm-0.15} {1.25*T+e} {vcm+0.15}
-+ {2.25*T} {vcm+0.15} {2.25*T+e} {vcm}
-+ {3.25*T} {vcm} {3.25*T+e} {vcm-vth/2-2.5m}
-+ {4.25*T} {vcm-vth/2-2.5m} {4.25*T+e} {vcm-vth/2+2.5m}
-+ {5.25*T} {vcm-vth/2+2.5m} {5.25*T+e} {vcm-vth/2-2.5m}
-+ {6.25*T} {vcm-vth/2-2.5m} {6.25*T+e} {vcm-vth/2+2.5m}
-+ {7.25*T} {vcm-vth/2+2.5m} {7.25*T+e} {vcm-0.2}
-+ {8.25*T} {vcm-0.2} {8.25*T+e} {vcm+0.2})
++ {1.25*T} {vcm-0.15} {1.25*T+tedge} {vcm+0.15}
++ {2.25*T} {vcm+0.15} {2.25*T+tedge} {vcm}
++ {3.25*T} {vcm} {3.25*T+tedge} {vcm-vth/2-2.5m}
++ {4.25*T} {vcm-vth/2-2.5m} {4.25*T+tedge} {vcm-vth/2+2.5m}
++ {5.25*T} {vcm-vth/2+2.5m} {5.25*T+tedge} {vcm-vth/2-2.5m}
++ {6.25*T} {vcm-vth/2-2.5m} {6.25*T+tedge} {vcm-vth/2+2.5m}
++ {7.25*T} {vcm-vth/2+2.5m} {7.25*T+tedge} {vcm-0.2}
++ {8.25*T} {vcm-0.2} {8.25*T+tedge} {vcm+0.2})
 RINP   inp_s inp_w 50
 RINN   inn_s inn 50
 VMP    inp_w inp 0

@@ -25,7 +25,7 @@ kudrel comp_offset: stage comparator trip point against +Vref/4, one tracking tr
 .param speed=1
 .param T={speed > 0.5 ? 25n : 100n}
 .param vth={vref/4}
-.param e=50p
+.param tedge=50p
 .param ncyc=14 nlast=4
 .param cx=1p
 .option method=gear reltol=1e-4
@@ -44,10 +44,10 @@ XL     vrefp vrefn t040 t045 t050 t055 t060 0 kudrel_ladder
 
 * ---------------------------------------------------------------- forced phases
 VDDK   vddk 0 {vdd}
-VQ1    q1   0 pulse({vdd} 0 {T/2+0.95n} {e} {e} {T/2-0.53n} {T})
-VQ1B   q1b  0 pulse(0 {vdd} {T/2+0.95n} {e} {e} {T/2-0.53n} {T})
-VQ1E   q1e  0 pulse({vdd} 0 {T/2+0.8n} {e} {e} {T/2-0.56n} {T})
-VQ1EB  q1eb 0 pulse(0 {vdd} {T/2+0.8n} {e} {e} {T/2-0.56n} {T})
+VQ1    q1   0 pulse({vdd} 0 {T/2+0.95n} {tedge} {tedge} {T/2-0.53n} {T})
+VQ1B   q1b  0 pulse(0 {vdd} {T/2+0.95n} {tedge} {tedge} {T/2-0.53n} {T})
+VQ1E   q1e  0 pulse({vdd} 0 {T/2+0.8n} {tedge} {tedge} {T/2-0.56n} {T})
+VQ1EB  q1eb 0 pulse(0 {vdd} {T/2+0.8n} {tedge} {tedge} {T/2-0.56n} {T})
 XQ1    p1   q1   vddk 0 sg13g2_inv_2
 XQ1B   p1b  q1b  vddk 0 sg13g2_inv_2
 XQ1E   p1e  q1e  vddk 0 sg13g2_inv_2
@@ -59,8 +59,8 @@ CQ1EB  p1eb 0 100f
 
 * ---------------------------------------------------------------- search
 * warm-up offsets of x from Vref/4
-VXW    xw 0 pwl(0 {0.3-vth} {1.25*T} {0.3-vth} {1.25*T+e} {-0.3-vth}
-+ {2.25*T} {-0.3-vth} {2.25*T+e} 0)
+VXW    xw 0 pwl(0 {0.3-vth} {1.25*T} {0.3-vth} {1.25*T+tedge} {-0.3-vth}
++ {2.25*T} {-0.3-vth} {2.25*T+tedge} 0)
 * integrator: a window in each reset phase, from 0.1 T to 0.35 T after CLK falls
 VWIN   win 0 pulse(0 1 {1.1*T} 1n 1n {0.25*T-1n} {T})
 CX     xs 0 {cx}

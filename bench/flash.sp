@@ -18,7 +18,7 @@ kudrel_flash bench: the flash with the ladder on a slow staircase over +/-Vref, 
 .param speed=1
 .param T={speed > 0.5 ? 25n : 100n}
 .param x0=-0.395 dx=10m nst=80
-.param e=50p
+.param tedge=50p
 .option method=gear reltol=1e-4
 
 * ---------------------------------------------------------------- supplies, bias
@@ -37,10 +37,10 @@ XL     vrefp vrefn t040 t045 t050 t055 t060 0 kudrel_ladder
 * conversion k: P2E from k T + 0.85 ns to k T + T/2 + 0.33 ns, P2 0.15 ns
 * later on both edges
 VDDK   vddk 0 {vdd}
-VQ2    q2   0 pulse({vdd} 0 0.95n {e} {e} {T/2-0.53n} {T})
-VQ2B   q2b  0 pulse(0 {vdd} 0.95n {e} {e} {T/2-0.53n} {T})
-VQ2E   q2e  0 pulse({vdd} 0 0.8n {e} {e} {T/2-0.56n} {T})
-VQ2EB  q2eb 0 pulse(0 {vdd} 0.8n {e} {e} {T/2-0.56n} {T})
+VQ2    q2   0 pulse({vdd} 0 0.95n {tedge} {tedge} {T/2-0.53n} {T})
+VQ2B   q2b  0 pulse(0 {vdd} 0.95n {tedge} {tedge} {T/2-0.53n} {T})
+VQ2E   q2e  0 pulse({vdd} 0 0.8n {tedge} {tedge} {T/2-0.56n} {T})
+VQ2EB  q2eb 0 pulse(0 {vdd} 0.8n {tedge} {tedge} {T/2-0.56n} {T})
 XQ2    p2   q2   vddk 0 sg13g2_inv_2
 XQ2B   p2b  q2b  vddk 0 sg13g2_inv_2
 XQ2E   p2e  q2e  vddk 0 sg13g2_inv_2
@@ -52,10 +52,10 @@ CQ2EB  p2eb 0 100f
 
 * ---------------------------------------------------------------- input
 * conversion k tracks from k T and decides at k T + T/2; its x moves at k T - T/4
-VXW    xw 0 pwl(0 {0.3-x0} {0.75*T} {0.3-x0} {0.75*T+e} {-0.3-x0}
-+ {1.75*T} {-0.3-x0} {1.75*T+e} 0)
+VXW    xw 0 pwl(0 {0.3-x0} {0.75*T} {0.3-x0} {0.75*T+tedge} {-0.3-x0}
++ {1.75*T} {-0.3-x0} {1.75*T+tedge} 0)
 BXS    xs 0 V = {x0} + {dx} * max(0, floor((time+{T/4})/{T}) - 3
-+ + min(1, (time + {T/4} - {T}*floor((time+{T/4})/{T})) / {e}))
++ + min(1, (time + {T/4} - {T}*floor((time+{T/4})/{T})) / {tedge}))
 BINP   inp_s 0 V = {vcm} + (v(xw) + v(xs)) / 2
 BINN   inn_s 0 V = {vcm} - (v(xw) + v(xs)) / 2
 RINP   inp_s inp 50
