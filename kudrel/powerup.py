@@ -1,49 +1,90 @@
-"""Post-processing of bench/powerup.sp: reads powerup.txt from the run folder
-and prints the power-up and mode-change figures (see the deck's header)."""
-import os
+# -----------------------------------------------------------------------------
+# powerup.py: start-up and mode-change figures of the powerup bench
+# -----------------------------------------------------------------------------
+"""Post-processing of bench/powerup.sp: reads powerup.txt (each core's output
+common mode, P1E, P2E and VDD) from the run folder and prints cm_up_mv,
+move_us and cm_end_mv (see the deck's header)."""
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from .decks import setting
 from .spice import crossings
 
-T_DOWN, T_UP, T_END = 3e-6, 6e-6, 9e-6   # SPEED falls, rises; end of the run
-T_VDD = 0.5e-6                           # VDD reaches its value
-BAND = 5e-3                              # "settled": within 5 mV of the window's last value
+VDD_RISE = 20e-9          # VDD is up
+UP_READ = 1e-6            # the start-up read, after VDD is up
+T_MOVE = 1.2e-6           # SPEED and the clock move to the other mode
+BAND = 5e-3               # settled: within 5 mV of the value at the end of the run
+CORES = 5
 
 
-def settle_time(ts, cm, start, end):
-    """Time from start until every sample up to end lies within BAND of the last one."""
-    inside = (ts > start) & (ts < end)
-    t, v = ts[inside], cm[inside]
-    final = v[-1]
-    out = np.nonzero(np.abs(v - final) > BAND)[0]
-    return 0.0 if out.size == 0 else float(t[out[-1]] - start) + (t[1] - t[0])
+class PowerupError(RuntimeError):
+    """The run's file can't be read or holds no read in a window."""
+
+
+def read_run(path):
+    """(t, [cm of cores 1..5], p1e, p2e, vdd) of a wrdata file of 8 vectors."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * (CORES + 3) or data.shape[0] < 10:
+        raise PowerupError(f"{path}: expected {CORES + 3} pairs of columns, got {data.shape}")
+    t = data[:, 0]
+    cms = [data[:, 2 * k + 1] for k in range(CORES)]
+    return t, cms, data[:, 2 * CORES + 1], data[:, 2 * CORES + 3], data[:, 2 * CORES + 5]
+
+
+def amplify_ends(t, p1e, p2e, vdd):
+    """Per core, the times its amplify phase ends: P2E falling for odd stages, P1E for even."""
+    half = vdd[-1] / 2
+    odd = crossings(t, p2e, half, rising=False)
+    even = crossings(t, p1e, half, rising=False)
+    return [odd if k % 2 == 0 else even for k in range(CORES)]
+
+
+def reads(t, cm, ends):
+    """The common mode at each end of an amplify phase."""
+    return np.interp(ends, t, cm)
+
+
+def settle_time(times, values, start, band=BAND):
+    """Time from start until every value after it lies within band of the last value."""
+    inside = times > start
+    if np.count_nonzero(inside) < 2:
+        raise PowerupError(f"fewer than two reads after {start * 1e6:.2f} us")
+    t, v = times[inside], values[inside]
+    out = np.nonzero(np.abs(v - v[-1]) > band)[0]
+    return 0.0 if out.size == 0 else float(t[out[-1] + 1] - start)
+
+
+def figures(t, cms, p1e, p2e, vdd, vcm):
+    ends = amplify_ends(t, p1e, p2e, vdd)
+    up, move, end = [], [], []
+    for cm, e in zip(cms, ends):
+        after = e[e >= VDD_RISE + UP_READ]
+        if after.size == 0 or after[0] > T_MOVE:
+            raise PowerupError("no end of an amplify phase between the start-up read and the mode change")
+        values = reads(t, cm, e)
+        up.append(abs(np.interp(after[0], t, cm) - vcm))
+        move.append(settle_time(e, values, T_MOVE))
+        end.append(abs(values[-1] - vcm))
+    return {"cm_up_mv": 1e3 * max(up), "move_us": 1e6 * max(move), "cm_end_mv": 1e3 * max(end),
+            "per_core_up_mv": [1e3 * u for u in up]}
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    data = np.loadtxt(folder / "powerup.txt")
-    t = data[:, 0]
-    cm1, cm2, p1e, vdd = data[:, 1], data[:, 3], data[:, 5], data[:, 7]
-    vfinal = vdd[-1]
-    edges = crossings(t, p1e, vfinal / 2, rising=False)
-    edges = edges[edges > T_VDD]
-    cms = np.array([[np.interp(e, t, cm1), np.interp(e, t, cm2)] for e in edges])
-    worst = np.max(np.abs(cms - 0.5), axis=1)
-    before_down = edges < T_DOWN
-    before_up = (edges > T_DOWN) & (edges < T_UP)
-    up = max(settle_time(edges, cms[:, k], T_VDD, T_DOWN) for k in (0, 1))
-    down = max(settle_time(edges, cms[:, k], T_DOWN, T_UP) for k in (0, 1))
-    back = max(settle_time(edges, cms[:, k], T_UP, T_END) for k in (0, 1))
-    print(f"cm_up_mv = {worst[before_down][-1] * 1e3:.3f}")
-    print(f"cm_slow_mv = {worst[before_up][-1] * 1e3:.3f}")
-    print(f"up_us = {up * 1e6:.4f}")
-    print(f"down_us = {down * 1e6:.4f}")
-    print(f"back_us = {back * 1e6:.4f}")
+    folder = Path(setting("SIGNOFF_DIR"))
+    vcm = float(setting("SIGNOFF_VCM"))
+    f = figures(*read_run(folder / "powerup.txt"), vcm)
+    print("# |output common mode - vcm| 1 us after VDD is up, cores 1-5: "
+          + " ".join(f"{v:.2f}" for v in f["per_core_up_mv"]) + " mV")
+    for name in ("cm_up_mv", "move_us", "cm_end_mv"):
+        print(f"{name} = {f[name]:.4f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (PowerupError, OSError, ValueError, KeyError) as exc:
+        print(f"powerup: {exc}", file=sys.stderr)
+        sys.exit(1)
