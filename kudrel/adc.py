@@ -23,7 +23,9 @@ def falls(wave, node, level):
 
 
 def block_curves(b, workdir):
-    """{(stage, d): (x, y)} from the stage blocks with forced decisions, volts."""
+    """({(stage, d): (x, y)}, {name: mV}) from the stage blocks with forced decisions:
+    the curves in volts, and the common modes that blocks 1 and 2 delivered after
+    the warm-up and that blocks 2 and 3 were then driven at."""
     points = decks.sweep(b.vref)
     spice.run(decks.stage_deck(b, points, b.warmup, "stages.raw"), "stages", workdir)
     wave = spice.read_raw(Path(workdir) / "stages.raw")
@@ -41,7 +43,17 @@ def block_curves(b, workdir):
             xs, ys = curves.setdefault((k, d), ([], []))
             xs.append(x)
             ys.append(float(np.interp(u, t, diff)))
-    return {key: (np.array(x), np.array(y)) for key, (x, y) in curves.items()}
+    stop = decks.cm_stop(b, b.warmup)
+    common = {}
+    for k, reads in ((1, se["even"]), (2, se["odd"])):
+        cm = (wave[f"b{k}op"] + wave[f"b{k}on"]) / 2
+        common[f"cm_out{k}_mv"] = 1e3 * float(np.interp(reads[reads < stop][-1], t, cm))
+    for k in (2, 3):
+        own = se["even"] if k % 2 == 0 else se["odd"]
+        first = own[own > decks.block_start(b, k, b.warmup)][0]
+        cm = (wave[f"b{k}inp"] + wave[f"b{k}inn"]) / 2
+        common[f"cm_in{k}_mv"] = 1e3 * float(np.interp(first, t, cm))
+    return {key: (np.array(x), np.array(y)) for key, (x, y) in curves.items()}, common
 
 
 def edges(wave, vdd):
@@ -88,9 +100,9 @@ def samples_from_edges(rows, count):
 
 def main():
     b = decks.bench_from_env()
-    workdir = Path(os.environ.get("SIGNOFF_DIR", "build/adc"))
+    workdir = Path(decks.setting("SIGNOFF_DIR"))
     clock = time.monotonic()
-    curves = block_curves(b, workdir)
+    curves, common = block_curves(b, workdir)
     t_blocks = time.monotonic() - clock
     image = tables.image(curves, bank=b.speed, vref=b.vref)
     (workdir / "tables.txt").write_text(tables.image_text(
@@ -133,6 +145,9 @@ def main():
         print(f"# stage {k} d={d:+d}: gain {tables.gain(x, y, b.vref):.4f}")
     gains = {k: [tables.gain(*curves[(k, d)], b.vref) for d in (-1, 0, 1)] for k in STAGES}
     flash = sorted({f for _, f in samples})
+    print("# blocks 2 and 3 were driven at the common mode that blocks 1 and 2 delivered after the warm-up")
+    for name, value in common.items():
+        print(f"{name} = {value:.2f}")
     print(f"max_err_lsb = {np.max(np.abs(err)):.4f}")
     print(f"raw_err_lsb = {np.max(np.abs(raw_err)):.4f}")
     print(f"idd_ma = {idd * 1e3:.4f}")

@@ -1,11 +1,15 @@
+# -----------------------------------------------------------------------------
+# decks.py: the adc bench's ramp and block decks
+# -----------------------------------------------------------------------------
 """The decks of the command benches: the whole converter on a ramp, and the
 stage blocks with forced decisions that the tables are built from.
 
-Both use the specification's bench: ideal references and input, IREF from an
-ideal source, and the bench clock from an ideal 50 % pulse through a kit
-inverter (sg13g2_inv_2) with its own supply, so VDD carries the converter's
-current alone. CLK rises at t_n = T/2 + n T; sample n's stage 1 tracks from t_n
-and samples near t_n + T/2.
+Both use the specification's bench: the input from ideal sources through
+R_INPUT, the references through R_REF, IREF from an ideal source, and the
+bench clock from an ideal 50 % pulse through a kit inverter (sg13g2_inv_2)
+with its own supply, so VDD carries the converter's current alone. CLK rises
+at t_n = T/2 + n T; sample n's stage 1 tracks from t_n and samples near
+t_n + T/2.
 
 No operating point is solved: the converter's floating top plates and
 bistable latches leave the DC problem without a unique answer (at ss_cold
@@ -86,21 +90,38 @@ def preamble(b, title):
     T = b.period
     lines += [
         f".param speed={b.speed}",
-        # reltol 1e-3 (0.4 mV on a 0.4 V residue, 1/16 LSB): 1e-4 doubled the run time;
-        # KLU instead of Sparse: 17 % faster, the same decisions and residues within
-        # 0.001 mV (doc/notes/adc-transient-run-time.md)
-        ".option method=gear reltol=1e-3 klu",
-        f"Vdd vdd 0 pwl(0 0 {VDD_RISE:.4g} {{vdd}})   ; from 0 V: no operating point is solved",
-        "Vddb vddb 0 {vdd}                    ; bench supply: clock inverter and IREF",
-        "Vspeed speed 0 {speed*vdd}",
-        "Vrefp vrefp 0 {vcm+vref/2}",
-        "Vrefn vrefn 0 {vcm-vref/2}",
-        "Vcm vcm 0 {vcm}",
+        # reltol 1e-3 (0.4 mV on a 0.4 V residue, 1/16 LSB): 1e-4 doubled the run time.
+        # Sparse, not KLU: with the 10 ohm reference sources KLU took eight times the
+        # Newton iterations (doc/notes/adc-transient-run-time.md)
+        ".option method=gear reltol=1e-3",
+        f"Vdd vdd 0 pwl(0 0 {VDD_RISE:.4g} {b.vdd:.6g})   ; from 0 V: no operating point is solved",
+        f"Vddb vddb 0 {b.vdd:.6g}                    ; bench supply: clock inverter and IREF",
+        f"Vspeed speed 0 {b.speed * b.vdd:.6g}",
+        *sources(b),
         f"Iref vddb iref {IREF}",
-        f"Vck ckin 0 pulse({{vdd}} 0 {T / 2 - EDGE / 2:.6g} {EDGE} {EDGE} {T / 2 - EDGE:.6g} {T:.6g})",
+        f"Vck ckin 0 pulse({b.vdd:.6g} 0 {T / 2 - EDGE / 2:.6g} {EDGE} {EDGE} {T / 2 - EDGE:.6g} {T:.6g})",
         "Xckinv clk ckin vddb 0 sg13g2_inv_2   ; the bench clock's real edges",
     ]
     return lines
+
+
+def adc_wires():
+    """{net: farads} of the estimated wire loads in kudrel_adc (its CW capacitors)."""
+    out = {}
+    for line in (ROOT / "design" / "kudrel_adc.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("CW"):
+            out[words[1].upper()] = float(words[3].lower().rstrip("f")) * 1e-15
+    if not out:
+        raise ValueError("kudrel_adc.spice holds no wire loads (CW capacitors)")
+    return out
+
+
+def wire_loads(pairs):
+    """Capacitors of kudrel_adc's wire loads in a deck that joins blocks itself:
+    pairs of (net of kudrel_adc, node of the deck)."""
+    wires = adc_wires()
+    return [f"Cw{node} {node} 0 {wires[net.upper()] * 1e15:.4g}f" for net, node in pairs]
 
 
 def pwl(times, values, edge=50e-12):
@@ -118,8 +139,10 @@ def ramp_deck(b, vin, warmup, flush, raw):
     starts = [0.0] + [b.edge(k) - T / 4 for k in range(1, n)]
     lines = preamble(b, f"kudrel: whole converter, ramp of {n - warmup - flush} samples, speed {b.speed}")
     lines += [
-        f"Vinp vinp 0 {pwl(starts, [b.vcm + v / 2 for v in vin])}",
-        f"Vinn vinn 0 {pwl(starts, [b.vcm - v / 2 for v in vin])}",
+        f"Vinps vinp_s 0 {pwl(starts, [b.vcm + v / 2 for v in vin])}",
+        f"Vinns vinn_s 0 {pwl(starts, [b.vcm - v / 2 for v in vin])}",
+        f"Rinp vinp_s vinp {R_INPUT}",
+        f"Rinn vinn_s vinn {R_INPUT}",
         "Xadc vdd 0 clk speed vinp vinn vrefp vrefn vcm iref " + " ".join(DECISIONS) + " kudrel_adc",
         ".control",
         "save clk vdd#branch " + " ".join(DECISIONS),
@@ -153,28 +176,40 @@ def block_start(b, k, i):
 def stage_deck(b, points, warmup, raw):
     """Stages 1, 2 and 3 as blocks with forced decisions, each on its real next-stage load.
 
-    Block k's input is ideal; its decisions come from sources; its residue is read
-    by the next stage (core and comparators) at that stage's sampling instant.
+    Block k's input comes from an ideal source through R_INPUT, its decisions
+    from bench sources, and its residue is read by the next stage (core and
+    comparators) at that stage's sampling instant. The warm-up converts x = 0.
+    The run stops after it, blocks 2 and 3 take the output common mode that
+    blocks 1 and 2 deliver at that moment as their input common mode, and it
+    resumes.
     """
     T = b.period
-    pts = [points[0]] * warmup + list(points)
+    pts = [(0, 0.0)] * warmup + list(points)
     n = len(pts)
     lines = preamble(b, f"kudrel: stage blocks 1-3 with forced decisions, speed {b.speed}")
     lines += [
         "Xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb kudrel_clkgen",
         "Xbias vdd 0 iref speed vbp vbn vtcm kudrel_bias",
         "Xlad vrefp vrefn t040 t045 t050 t055 t060 0 kudrel_ladder",
+        "* wire loads of kudrel_adc between the blocks that this deck joins",
     ]
+    lines += wire_loads([(net, net.lower()) for net in (
+        "P1", "P1B", "P1E", "P1EB", "P2", "P2B", "P2E", "P2EB", "VREFP", "VREFN", "VCM",
+        "T045", "T055", "VBP", "VBN", "VTCM", "SPEED")])
     odd = "p1 p1b p1e p1eb p2 p2b"
     even = "p2 p2b p2e p2eb p1 p1b"
     for k, core, phases, load, lphases in ((1, "kudrel_core1", odd, "kudrel_stage2", even),
                                            (2, "kudrel_core2", even, "kudrel_stage3", odd),
                                            (3, "kudrel_core3", odd, "kudrel_stage3", even)):
         starts = [0.0] + [block_start(b, k, i) for i in range(1, n)]
-        xs = [x for _, x in pts]
+        half = [x / 2 for _, x in pts]
+        source = ("VINP", "VINN") if k == 1 else (f"O{k - 1}P", f"O{k - 1}N")
         lines += [
-            f"Vb{k}p b{k}inp 0 {pwl(starts, [b.vcm + x / 2 for x in xs])}",
-            f"Vb{k}n b{k}inn 0 {pwl(starts, [b.vcm - x / 2 for x in xs])}",
+            f"Vb{k}cm b{k}cm 0 {b.vcm:.6g}",
+            f"Vb{k}p b{k}inp_s b{k}cm {pwl(starts, half)}",
+            f"Vb{k}n b{k}cm b{k}inn_s {pwl(starts, half)}",
+            f"Rb{k}p b{k}inp_s b{k}inp {R_INPUT}",
+            f"Rb{k}n b{k}inn_s b{k}inn {R_INPUT}",
             f"Vb{k}dp b{k}dp 0 {pwl(starts, [b.vdd * (d > 0) for d, _ in pts])}",
             f"Vb{k}dn b{k}dn 0 {pwl(starts, [b.vdd * (d < 0) for d, _ in pts])}",
             f"Xb{k} vdd 0 b{k}inp b{k}inn b{k}op b{k}on vrefp vrefn vcm {phases} b{k}dp b{k}dn "
@@ -182,13 +217,35 @@ def stage_deck(b, points, warmup, raw):
             f"Xl{k} vdd 0 b{k}op b{k}on l{k}op l{k}on vrefp vrefn vcm {lphases} speed vbp vbn vtcm "
             f"t045 t055 l{k}dp l{k}dn {load}",
         ]
-    saved = "clk p1e p2e " + " ".join(f"b{k}op b{k}on" for k in (1, 2, 3))
+        lines += wire_loads([(source[0], f"b{k}inp"), (source[1], f"b{k}inn"),
+                             (f"O{k}P", f"b{k}op"), (f"O{k}N", f"b{k}on")])
+    saved = "clk p1e p2e " + " ".join(f"b{k}op b{k}on b{k}inp b{k}inn" for k in (1, 2, 3))
+    half = b.vdd / 2
     lines += [
         ".control",
         f"save {saved}",
+        f"stop when time > {cm_stop(b, warmup):.6g}",
         f"tran {T / 50:.4g} {b.edge(n) + T:.6g} uic",
+        # block 1's residue as stage 2 samples it (P2E falls), block 2's as stage 3 does (P1E)
+        f"meas tran tcm1 when v(p2e)={half:.6g} fall=last",
+        f"meas tran tcm2 when v(p1e)={half:.6g} fall=last",
+        "let cm1 = (v(b1op) + v(b1on)) / 2",
+        "let cm2 = (v(b2op) + v(b2on)) / 2",
+        "meas tran vcm1 find cm1 at=tcm1",
+        "meas tran vcm2 find cm2 at=tcm2",
+        "alter vb2cm dc = $&vcm1",
+        "alter vb3cm dc = $&vcm2",
+        "delete all",
+        "resume",
         f"write {raw} {saved}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def cm_stop(b, warmup):
+    """Where the block run stops to carry the common modes: after block 1's last
+    warm-up residue is read (CLK rising edge warmup) and before block 3's first
+    point (a quarter period later)."""
+    return b.edge(warmup) + b.period / 8
