@@ -1,7 +1,8 @@
 # kudrel: the targets of the specification. Every simulation goes through
 # signoff (the project's sign-off tool), one bench at a time; `make test` runs
-# the unit tests and then the whole sign-off.
+# the unit tests and then signoff on every configuration in signoff/.
 CONFIG   := signoff/kudrel.toml
+CONFIGS  := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 SIM      := signoff sim $(CONFIG)
 PYTHON   ?= python3
 DEPS     := build/.deps
@@ -26,21 +27,26 @@ adc: $(DEPS)
 # stage 1: residue transfer, G, output common mode, settling and current, both modes
 stage: $(DEPS)
 	$(SIM) settle --corner tt --at speed=1,0
-	grep -h -E "^(tr_|g |vocm|idd|err)" build/signoff/kudrel.sim.settle/spec/settle/tt_speed_*/run.log
+	grep -h -E "^(#|tr_|g |vocm|idd|err|yfinal|tfinal|drift)" build/signoff/kudrel.sim.settle/spec/settle/tt_speed_*/run.log build/signoff/kudrel.sim.settle/spec/settle/tt_speed_*/post.log
 
 # the inverse tables of stages 1-3 at tt in both modes, written to build/lut/
 lut: $(DEPS)
 	$(SIM) lut --corner tt --at speed=1,0
 
-# fixed-seed mismatch: stage-1 amplifier and comparator offsets, 50 samples, both modes
+# fixed-seed mismatch: stage-1 amplifier offset, gain and output common mode, and
+# comparator offset, 50 samples, both modes
 mc: $(DEPS)
 	$(SIM) amp_offset comp_offset --corner tt --samples 50 --at speed=1,0
 
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q -rP tests
 
-signoff: $(DEPS)
-	signoff run $(CONFIG)
+# every configuration, each to its verdict; the drawn core's needs its GDS first
+signoff: $(DEPS) $(if $(wildcard signoff/stage1.toml),gds)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "=== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 test: pytest signoff
 
