@@ -1,18 +1,18 @@
-kudrel comp_offset: stage comparator trip point against +Vref/4, one tracking transient, phases forced through kit inverters
+kudrel comp_offset: stage comparator trip point against +Vref/4, one tracking transient
 * ---------------------------------------------------------------------------
 * comp_offset.sp: comparator offset by a bench tracking loop
 * ---------------------------------------------------------------------------
-* The comparator of bench/comp.sp on the ladder and the bias generator, with
-* its sources and wire loads, in the mode that speed says, one seeded sample a
-* run. Its phases are forced: ideal pulses with the clock generator's timing
-* (bench/clkgen.sp, tt) drive kit sg13g2_inv_2 inverters, each loaded with
-* 100 fF so that its edges match the generator's (about 120 ps), and S = P1
-* rises 0.15 ns after SE = P1E and falls 0.18 ns after it. A gate must drive the
-* switches: ideal phase sources moved the trip point by up to 5 mV, with
-* hysteresis, while the clock generator itself took three times the run time.
+* The comparator, ladder, bias generator, clock generator, loads and sources
+* of bench/comp.sp, in the mode that speed says, one seeded sample a run. The
+* real clock generator drives the phases: the trip point follows the phase
+* edges (at ss_cold, -2.75 mV with the generator against -8.71 mV with kit
+* inverters that matched it at tt), so no stand-in serves at every corner.
+* reltol is 1e-3 here: the trip points agree with 1e-4 within 0.001 mV
+* (tt and ss_cold, 40 MS/s) in 57 % of the run time.
 * Cycle k: x = VINP - VINN moves at k T + T/4 (mid reset), is tracked from
-* about k T + T/2 and decided at about (k + 1) T. Cycles 0 and 1 are warm-up decisions
-* (+0.3 V, -0.3 V); the search starts at x = Vref/4 in cycle 2.
+* about k T + T/2 and decided when P1E falls, about (k + 1) T + 0.3 ns.
+* Cycles 0 and 1 are warm-up decisions (+0.3 V, -0.3 V); the search starts at
+* x = Vref/4 in cycle 2.
 * Search: while the comparator resets after the decision of cycle k >= 2, a
 * bench integrator steps x against that decision by 64 mV / 2^(k-2), at least
 * 0.5 mV (a binary search over +/-127.5 mV, then a 0.5 mV limit cycle about
@@ -28,7 +28,7 @@ kudrel comp_offset: stage comparator trip point against +Vref/4, one tracking tr
 .param tedge=50p
 .param ncyc=14 nlast=4
 .param cx=1p
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 * ---------------------------------------------------------------- supplies, bias
 VDD    vdd    0 {vdd}
@@ -42,20 +42,19 @@ IREF   0 iref 10u
 XB     vddb 0 iref speed vbp vbn vtcm kudrel_bias
 XL     vrefp vrefn t040 t045 t050 t055 t060 0 kudrel_ladder
 
-* ---------------------------------------------------------------- forced phases
-VDDK   vddk 0 {vdd}
-VQ1    q1   0 pulse({vdd} 0 {T/2+0.95n} {tedge} {tedge} {T/2-0.53n} {T})
-VQ1B   q1b  0 pulse(0 {vdd} {T/2+0.95n} {tedge} {tedge} {T/2-0.53n} {T})
-VQ1E   q1e  0 pulse({vdd} 0 {T/2+0.8n} {tedge} {tedge} {T/2-0.56n} {T})
-VQ1EB  q1eb 0 pulse(0 {vdd} {T/2+0.8n} {tedge} {tedge} {T/2-0.56n} {T})
-XQ1    p1   q1   vddk 0 sg13g2_inv_2
-XQ1B   p1b  q1b  vddk 0 sg13g2_inv_2
-XQ1E   p1e  q1e  vddk 0 sg13g2_inv_2
-XQ1EB  p1eb q1eb vddk 0 sg13g2_inv_2
-CQ1    p1   0 100f
-CQ1B   p1b  0 100f
-CQ1E   p1e  0 100f
-CQ1EB  p1eb 0 100f
+* ---------------------------------------------------------------- phases
+VDDC   vddc   0 {vdd}
+VCK    ckin 0 pulse({vdd} 0 {T/2-tedge/2} {tedge} {tedge} {T/2-tedge} {T})
+XCKI   clk ckin vddc 0 sg13g2_inv_2
+XCG    vddc 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb kudrel_clkgen
+CL1    p1   0 290f
+CL1B   p1b  0 260f
+CE1    p1e  0 210f
+CE1B   p1eb 0 280f
+CL2    p2   0 310f
+CL2B   p2b  0 230f
+CE2    p2e  0 190f
+CE2B   p2eb 0 290f
 
 * ---------------------------------------------------------------- search
 * warm-up offsets of x from Vref/4
@@ -79,6 +78,14 @@ COUTN  outn 0 40f
 
 * ---------------------------------------------------------------- wire loads
 * kudrel_adc and kudrel_stage1 lines at this comparator, 0.2 fF/um
+CWP1   p1    0 180f
+CWP1B  p1b   0 180f
+CWP1E  p1e   0 180f
+CWP1EB p1eb  0 180f
+CWP2   p2    0 180f
+CWP2B  p2b   0 180f
+CWP2E  p2e   0 180f
+CWP2EB p2eb  0 180f
 CWVRP  vrefp 0 180f
 CWVRN  vrefn 0 180f
 CWT045 t045  0 180f

@@ -4,9 +4,11 @@ kudrel_flash bench: the flash with the ladder on a slow staircase over +/-Vref, 
 * ---------------------------------------------------------------------------
 * The flash on the ladder and the bias generator (IREF from an ideal source).
 * It samples with the even stages (S = P2): it tracks while CLK is low and
-* decides when P2E falls. Its phases are forced as in bench/comp_offset.sp:
-* ideal pulses with the clock generator's timing drive kit sg13g2_inv_2
-* inverters loaded with 100 fF. VINP and VINN come from ideal sources through
+* decides when P2E falls. Its phases are forced: ideal pulses with the clock
+* generator's timing at tt drive kit sg13g2_inv_2 inverters loaded with 100 fF.
+* The comparators' trip points follow the phase edges, which these match at
+* tt only, so the threshold errors below are good to a few mV; the codes seen
+* are the figure. VINP and VINN come from ideal sources through
 * 50 ohm, VREFP and VREFN through 10 ohm; the lines carry kudrel_adc's wire loads.
 * x = VINP - VINN: two warm-up conversions (+0.3 V, -0.3 V), then 80 steps of
 * 10 mV from -395 mV to +395 mV (the thresholds fall between steps), one a

@@ -3,7 +3,8 @@
 * -----------------------------------------------------------------------------
 * A comparator that samples (INP - INN) - (TP - TN) while SE is high, holds it
 * from SE's fall and trips exactly at the parameter trip (volts), on an ideal
-* ladder, bias and kit inverter. The deck's search must find trip.
+* ladder, bias, clock generator and kit inverter. The deck's search must find
+* trip.
 
 .subckt sg13g2_inv_2 Y A VDD VSS
 By Y VSS V = v(VDD) * (0.5 - 0.5 * tanh(40 * (v(A) - v(VDD) / 2)))
@@ -15,6 +16,17 @@ Rvbp  VBP  VSS 10k
 Rvbn  VBN  VSS 10k
 Rvtcm VTCM VSS 10k
 .ends kudrel_bias
+
+.subckt kudrel_clkgen VDD VSS CLK P1 P1B P1E P1EB P2 P2B P2E P2EB
+Bp1  P1   VSS V = v(VDD) * (0.5 + 0.5 * tanh(40 * (v(CLK) - v(VDD) / 2)))
+Bp1b P1B  VSS V = v(VDD) - v(P1)
+Bp1e P1E  VSS V = v(P1)
+Bp1eb P1EB VSS V = v(VDD) - v(P1)
+Bp2  P2   VSS V = v(VDD) - v(P1)
+Bp2b P2B  VSS V = v(P1)
+Bp2e P2E  VSS V = v(VDD) - v(P1)
+Bp2eb P2EB VSS V = v(P1)
+.ends kudrel_clkgen
 
 .subckt kudrel_ladder VREFP VREFN T040 T045 T050 T055 T060 VSS
 R1 VREFP N065 400

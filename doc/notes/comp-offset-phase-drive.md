@@ -22,11 +22,13 @@ the driver, not only the timing.
 
 ## Fix
 
-The phases come from ideal pulses with the generator's timing through kit
-sg13g2_inv_2 inverters, each loaded with 100 fF so that its edges are the
-generator's (about 120 ps). That gives -1.249 mV against the generator's
--1.250 mV, with the limit cycle toggling at every 0.5 mV step, in 8 s a run
-against 27 s with the clock generator and its loads (both on the same shared
-machine). bench/comp.sp keeps the real clock generator, since it measures
-the decision delay from the real sampling instant. The flash bench drives
-its phases the same way as comp_offset.
+A first fix drove the phases from ideal pulses through kit sg13g2_inv_2
+inverters loaded with 100 fF: -1.249 mV at tt against the generator's
+-1.250 mV. At ss_cold it gave -8.71 mV against the generator's -2.75 mV,
+because the inverters' edges do not follow the generator's across corners.
+So comp_offset runs on the real clock generator with the converter's phase
+loads, at reltol 1e-3, which gives the same trip points as 1e-4 within
+0.001 mV (tt and ss_cold, 40 MS/s) in 57 % of the run time: about 25 s a run
+on a shared machine, against 8 s with the inverters. The flash bench keeps
+the inverter-driven phases: its figure is the codes seen, and its threshold
+errors are good to a few mV only.
