@@ -53,7 +53,7 @@ VA     a   0 pwl(0 0 10.8n 0 {10.8n+tr} {vdd})
 VAB    ab  0 pwl(0 {vdd} 10.8n {vdd} {10.8n+tr} 0)
 
 * ---------------------------------------------------------------- core and load
-XB     vdd1 0 iref spd vbp vbn vtcm kudrel_bias
+XB     vdd1 0 iref spd vcmi vbp vbn vtcm kudrel_bias
 XC1    vdd1 0 vinp vinn voutp voutn vrefp vrefn vcmi s sb se seb a ab 0 0
 +      spd vbp vbn vtcm kudrel_core1
 CLP    voutp 0 180f

@@ -32,7 +32,9 @@ VRNS   vrefn_s 0 {vcm-vref/2}
 RRP    vrefp_s vrefp 10
 RRN    vrefn_s vrefn 10
 IREF   0 iref 10u
-XB     vddb 0 iref speed vbp vbn vtcm kudrel_bias
+VCMS   vcm_s   0 {vcm}
+RCM    vcm_s   vcm   10
+XB     vddb 0 iref speed vcm vbp vbn vtcm kudrel_bias
 XL     vrefp vrefn t040 t045 t050 t055 t060 0 kudrel_ladder
 
 * ---------------------------------------------------------------- forced phases

@@ -19,9 +19,9 @@ gain_modes: kudrel stage-1 gain in both modes from one deck, decision forced to 
 *   gmode_pct    100 (g10 / g40 - 1)
 .param speed=1
 .param per={25n + (1-speed)*75n}
-* warm-up conversions after power-up: 0.5 us (doc/notes/adc-operating-point.md);
-* 22 at 40 MS/s, 7 at 10 MS/s (set again with speed in the control section)
-.param nw=22
+* warm-up conversions after power-up: 1 us, while the common-mode loops settle;
+* 42 at 40 MS/s, 12 at 10 MS/s (set again with speed in the control section)
+.param nw=42
 .param tr=50p
 .include design/kudrel_stage2.spice
 .option method=gear reltol=1e-4
@@ -52,7 +52,7 @@ Rinp vinp_s vinp 50
 Rinn vinn_s vinn 50
 Vd0 d0 0 0
 Xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb kudrel_clkgen
-Xbias vdd 0 iref spd vbp vbn vtcm kudrel_bias
+Xbias vdd 0 iref spd vcm vbp vbn vtcm kudrel_bias
 Xlad vrefp vrefn t040 t045 t050 t055 t060 0 kudrel_ladder
 Xc1 vdd 0 vinp vinn o1p o1n vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b d0 d0 spd vbp vbn vtcm kudrel_core1
 Xl2 vdd 0 o1p o1n o2p o2n vrefp vrefn vcm p2 p2b p2e p2eb p1 p1b spd vbp vbn vtcm t045 t055 d2p d2n kudrel_stage2
@@ -83,7 +83,7 @@ save o1p o1n
 let g = vector(2)
 let sp = 1
 while sp >= 0
-  let nw = 7 + 15 * sp
+  let nw = 12 + 30 * sp
   alterparam speed = $&sp
   alterparam nw = $&nw
   reset

@@ -36,7 +36,7 @@ settle: kudrel stage-1 core on its stage-2 load, decisions forced, clock held in
 .param thold=1 dpf=0 dnf=1 late=0
 .param per={25n + (1-speed)*75n}
 * warm-up after power-up: nw conversions with x = 0 and d = 0
-.param nw={speed > 0.5 ? 22 : 7}
+.param nw={speed > 0.5 ? 42 : 12}
 .param t0={nw*per}
 .param nhold={speed > 0.5 ? 2 : 1}
 .param tr=50p
@@ -97,7 +97,7 @@ BDP    dp 0 V = time < {thold} ? v(dpr)*(1 - v(late)) + v(dpbr)*v(late) : {dpf*v
 BDN    dn 0 V = time < {thold} ? v(dnr)*(1 - v(late)) : {dnf*vdd}
 
 * ---------------------------------------------------------------- circuit
-XB     vdd1 0 iref spd vbp vbn vtcm kudrel_bias
+XB     vdd1 0 iref spd vcmi vbp vbn vtcm kudrel_bias
 XC1    vdd1 0 vinp vinn voutp voutn vrefp vrefn vcmi p1 p1b p1e p1eb p2 p2b dp dn
 +      spd vbp vbn vtcm kudrel_core1
 XLAD   vrefp vrefn t040 t045 t050 t055 t060 0 kudrel_ladder

@@ -14,7 +14,7 @@
 
 * ---------------------------------------------------------------- blocks
 Xclk  VDD VSS CLK P1 P1B P1E P1EB P2 P2B P2E P2EB kudrel_clkgen
-Xbias VDD VSS IREF SPEED VBP VBN VTCM kudrel_bias
+Xbias VDD VSS IREF SPEED VCM VBP VBN VTCM kudrel_bias
 Xlad  VREFP VREFN T040 T045 T050 T055 T060 VSS kudrel_ladder
 Xs1 VDD VSS VINP VINN O1P O1N VREFP VREFN VCM P1 P1B P1E P1EB P2 P2B SPEED VBP VBN VTCM T045 T055 D1P D1N kudrel_stage1
 Xs2 VDD VSS O1P O1N O2P O2N VREFP VREFN VCM P2 P2B P2E P2EB P1 P1B SPEED VBP VBN VTCM T045 T055 D2P D2N kudrel_stage2

@@ -31,7 +31,7 @@ EDGE = 50e-12        # edges of the ideal sources before the kit inverter
 VDD_RISE = 20e-9     # VDD's ramp from 0 V at the start of each transient
 R_INPUT = 50        # VINP, VINN: the driving stage's output
 R_REF = 10          # VREFP, VREFN, VCM
-WARMUP_TIME = 0.5e-6 # bias, VTCM and replica loops settle: codes still moved by LSBs 0.3 us after power-up (tt)
+WARMUP_TIME = 1.0e-6 # the common-mode loops slew VCTRL for some 0.8 us after power-up (tt, ss_cold)
 
 
 @dataclass
@@ -189,7 +189,7 @@ def stage_deck(b, points, warmup, raw):
     lines = preamble(b, f"kudrel: stage blocks 1-3 with forced decisions, speed {b.speed}")
     lines += [
         "Xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb kudrel_clkgen",
-        "Xbias vdd 0 iref speed vbp vbn vtcm kudrel_bias",
+        "Xbias vdd 0 iref speed vcm vbp vbn vtcm kudrel_bias",
         "Xlad vrefp vrefn t040 t045 t050 t055 t060 0 kudrel_ladder",
         "* wire loads of kudrel_adc between the blocks that this deck joins",
     ]

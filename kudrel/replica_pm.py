@@ -21,7 +21,11 @@ CORES = ("kudrel_core1", "kudrel_core2", "kudrel_core3")
 TAP = "RRM"
 OPENED = "RRM_LOOP"
 SUFFIX = "_open"
-START_HZ, STOP_HZ, PER_DECADE = 1e3, 1e9, 40
+# The injection is exact while the gate's impedance stays far above the tap's
+# (about 10 k at 10 MS/s); with the 16 um x 2 um error-amplifier pair that
+# holds to some 100 MHz, and above it |T| rises again as the source drives the
+# gate directly. The sweep stops there.
+START_HZ, STOP_HZ, PER_DECADE = 1e3, 1e8, 40
 
 # Stand-in loads while the core samples: the next stage is amplifying, so its
 # input switches are off and only their junctions, the comparators' tracking
@@ -163,7 +167,7 @@ def deck(b, core, copy):
         f"Vab     ab  0 {hi}",
         "Vdp     dp  0 0",
         "Vdn     dn  0 0",
-        "Xbias vdd 0 iref speed vbp vbn vtcm kudrel_bias",
+        "Xbias vdd 0 iref speed vcm vbp vbn vtcm kudrel_bias",
         f"Xcore vdd 0 vinp vinn voutp voutn vrefp vrefn vcm s sb se seb a ab dp dn speed vbp vbn vtcm {core}{SUFFIX}",
         f"Cloadp voutp 0 {load}f",
         f"Cloadn voutn 0 {load}f",

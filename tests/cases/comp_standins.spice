@@ -10,7 +10,7 @@
 By Y VSS V = v(VDD) * (0.5 - 0.5 * tanh(40 * (v(A) - v(VDD) / 2)))
 .ends sg13g2_inv_2
 
-.subckt kudrel_bias VDD VSS IREF SPEED VBP VBN VTCM
+.subckt kudrel_bias VDD VSS IREF SPEED VCM VBP VBN VTCM
 Riref IREF VSS 10k
 Rvbp  VBP  VSS 10k
 Rvbn  VBN  VSS 10k

@@ -10,7 +10,7 @@
 Gm d s g s 1m
 .ends sg13_lv_pmos
 
-.subckt kudrel_bias VDD VSS IREF SPEED VBP VBN VTCM
+.subckt kudrel_bias VDD VSS IREF SPEED VCM VBP VBN VTCM
 Riref IREF VSS 10k
 Rvbp  VBP  VSS 10k
 Rvbn  VBN  VSS 10k

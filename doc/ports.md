@@ -40,7 +40,7 @@ and the flash S = P2, A = P1.
 | kudrel_comp | VDD VSS INP INN TP TN S SB SE SEB SPEED VBN OUTP OUTN |
 | kudrel_ladder | VREFP VREFN T040 T045 T050 T055 T060 VSS (taps named by millivolts/10: T055 = 0.55 V) |
 | kudrel_clkgen | VDD VSS CLK P1 P1B P1E P1EB P2 P2B P2E P2EB |
-| kudrel_bias | VDD VSS IREF SPEED VBP VBN VTCM |
+| kudrel_bias | VDD VSS IREF SPEED VCM VBP VBN VTCM |
 
 - kudrel_comp: the comparator decides on (INP - INN) - (TP - TN): it tracks the
   input on its capacitors while S is high, strobes at the falling edge of SE,
