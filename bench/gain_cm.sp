@@ -6,16 +6,20 @@ gain_cm: kudrel stage-1 gain against its input common mode, phases and decision 
 * load of bench/amp_offset.sp, in the mode that speed says. The input common
 * mode is vcm + dcm while VCM stays at vcm; the next stage's top plates see
 * such a shift whenever the stage before delivers another common mode.
-* Four conversions from a reset start, x = +0.1 V and -0.1 V at dcm = -15 mV
-* and +15 mV, each read at the end of its amplify phase (A + 0.8 per):
-*   g_lo, g_hi     (y(+x) - y(-x)) / 2x at dcm = -15 mV and +15 mV
-*   sens_pct_mv    |g_hi - g_lo| / ((g_hi + g_lo) / 2) / 30 mV, in % per mV
+* Eight conversions from a reset start, each read at the end of its amplify
+* phase (A + 0.8 per): at dcm = -15 mV and +15 mV, the zero code at x = +0.1 V
+* and -0.1 V, and the outer codes at x = +0.3 V (d = +1) and -0.3 V (d = -1),
+* both 0.1 V from their code's centre:
+*   g0_lo, g0_hi   (y(+0.1) - y(-0.1)) / 0.2 V, d = 0, at dcm = -15 and +15 mV
+*   g1_lo, g1_hi   (y(+0.3) - y(-0.3)) / 0.2 V, d = +1 and -1
+*   sens_pct_mv    the larger |g_hi - g_lo| / ((g_hi + g_lo) / 2) / 30 mV of the
+*                  two codes, in % per mV
 .include design/kudrel_bias.spice
 .param speed=1
 .param per={25n + (1-speed)*75n}
 .param tr=50p
 .param xamp=0.1
-.param xin={xamp} dcm=0
+.param xin={xamp} dcm=0 dp=0 dn=0
 .csparam perc={per}
 .csparam xinc={xamp}
 
@@ -43,8 +47,10 @@ VA     a   0 pwl(0 0 10.8n 0 {10.8n+tr} {vdd})
 VAB    ab  0 pwl(0 {vdd} 10.8n {vdd} {10.8n+tr} 0)
 
 * ---------------------------------------------------------------- core and load
-XB     vdd1 0 iref spd vbp vbn vtcm kudrel_bias
-XC1    vdd1 0 vinp vinn voutp voutn vrefp vrefn vcmi s sb se seb a ab 0 0
+XB     vdd1 0 iref spd vcmi vbp vbn vtcm kudrel_bias
+VDP    dpin 0 {dp*vdd}
+VDN    dnin 0 {dn*vdd}
+XC1    vdd1 0 vinp vinn voutp voutn vrefp vrefn vcmi s sb se seb a ab dpin dnin
 +      spd vbp vbn vtcm kudrel_core1
 CLP    voutp 0 180f
 CLN    voutn 0 180f
@@ -52,44 +58,111 @@ CLN    voutn 0 180f
 .option method=gear reltol=1e-4
 .save v(voutp) v(voutn)
 
+
 .control
 let tstop = 10.85e-9 + 0.8*perc + 0.1e-9
 let tread = 10.85e-9 + 0.8*perc
 set tstop = "$&tstop"
 set tread = "$&tread"
 
-* ---- dcm = -15 mV
+* ---- dcm -15 mV, x +0.1 V, d +0
 alterparam dcm = -15m
-alterparam xin = $&xinc
+alterparam xin = 0.1
+alterparam dp = 0
+alterparam dn = 0
 reset
 tran 10p $tstop 0 50p
 let vd = v(voutp) - v(voutn)
-meas tran y1 find vd at=$tread
-set y1 = "$&y1"
-alterparam xin = -$&xinc
-reset
-tran 10p $tstop 0 50p
-let vd = v(voutp) - v(voutn)
-meas tran y2 find vd at=$tread
-set y2 = "$&y2"
+meas tran yk find vd at=$tread
+set y0 = "$&yk"
 
-* ---- dcm = +15 mV
+* ---- dcm -15 mV, x -0.1 V, d +0
+alterparam dcm = -15m
+alterparam xin = -0.1
+alterparam dp = 0
+alterparam dn = 0
+reset
+tran 10p $tstop 0 50p
+let vd = v(voutp) - v(voutn)
+meas tran yk find vd at=$tread
+set y1 = "$&yk"
+
+* ---- dcm +15 mV, x +0.1 V, d +0
 alterparam dcm = 15m
-alterparam xin = $&xinc
+alterparam xin = 0.1
+alterparam dp = 0
+alterparam dn = 0
 reset
 tran 10p $tstop 0 50p
 let vd = v(voutp) - v(voutn)
-meas tran y3 find vd at=$tread
-set y3 = "$&y3"
-alterparam xin = -$&xinc
-reset
-tran 10p $tstop 0 50p
-let vd = v(voutp) - v(voutn)
-meas tran y4 find vd at=$tread
+meas tran yk find vd at=$tread
+set y2 = "$&yk"
 
-let g_lo = ($y1 - $y2)/(2*xinc)
-let g_hi = ($y3 - y4)/(2*xinc)
-let sens_pct_mv = abs(g_hi - g_lo)/((g_hi + g_lo)/2)/30*100
-print g_lo g_hi sens_pct_mv
+* ---- dcm +15 mV, x -0.1 V, d +0
+alterparam dcm = 15m
+alterparam xin = -0.1
+alterparam dp = 0
+alterparam dn = 0
+reset
+tran 10p $tstop 0 50p
+let vd = v(voutp) - v(voutn)
+meas tran yk find vd at=$tread
+set y3 = "$&yk"
+
+* ---- dcm -15 mV, x +0.3 V, d +1
+alterparam dcm = -15m
+alterparam xin = 0.3
+alterparam dp = 1
+alterparam dn = 0
+reset
+tran 10p $tstop 0 50p
+let vd = v(voutp) - v(voutn)
+meas tran yk find vd at=$tread
+set y4 = "$&yk"
+
+* ---- dcm -15 mV, x -0.3 V, d -1
+alterparam dcm = -15m
+alterparam xin = -0.3
+alterparam dp = 0
+alterparam dn = 1
+reset
+tran 10p $tstop 0 50p
+let vd = v(voutp) - v(voutn)
+meas tran yk find vd at=$tread
+set y5 = "$&yk"
+
+* ---- dcm +15 mV, x +0.3 V, d +1
+alterparam dcm = 15m
+alterparam xin = 0.3
+alterparam dp = 1
+alterparam dn = 0
+reset
+tran 10p $tstop 0 50p
+let vd = v(voutp) - v(voutn)
+meas tran yk find vd at=$tread
+set y6 = "$&yk"
+
+* ---- dcm +15 mV, x -0.3 V, d -1
+alterparam dcm = 15m
+alterparam xin = -0.3
+alterparam dp = 0
+alterparam dn = 1
+reset
+tran 10p $tstop 0 50p
+let vd = v(voutp) - v(voutn)
+meas tran yk find vd at=$tread
+set y7 = "$&yk"
+
+let g0_lo = ($y0 - $y1)/0.2
+let g0_hi = ($y2 - $y3)/0.2
+let g1_lo = ($y4 - $y5)/0.2
+let g1_hi = ($y6 - $y7)/0.2
+let s0 = abs(g0_hi - g0_lo)/((g0_hi + g0_lo)/2)/30*100
+let s1 = abs(g1_hi - g1_lo)/((g1_hi + g1_lo)/2)/30*100
+let sens_pct_mv = s0
+if s1 > s0
+  let sens_pct_mv = s1
+end
+print g0_lo g0_hi g1_lo g1_hi sens_pct_mv
 .endc
 .end
