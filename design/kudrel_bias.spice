@@ -57,16 +57,16 @@ XMPR  DR     VTCM   SR  SR  sg13_lv_pmos w=10u  l=0.15u ng=2
 * drain near 0.5 V, as the pair's drain
 XMDR  DR     DR     VSS VSS sg13_lv_nmos w=8u   l=0.5u
 * two thirds of SR: the NMOS pair then has room under its mirror at 1.08 V
-XRS1  SR     SRD    VSS rhigh w=2u l=295.0u
-XRS2  SRD    VSS    VSS rhigh w=2u l=589.9u
+XRS1  SR     SRD    VSS rhigh w=2u l=147.5u
+XRS2  SRD    VSS    VSS rhigh w=2u l=295.0u
 * error amplifier; its output EAX is the loop's one slow node, and an NMOS
 * follower moves VTCM down to 0.2-0.6 V
-XMEA  EAD    NH     EAS VSS sg13_lv_nmos w=40u  l=4u ng=4
-XMEB  EAX    SRD    EAS VSS sg13_lv_nmos w=40u  l=4u ng=4
+XMEA  EAD    NH     EAS VSS sg13_lv_nmos w=10u  l=2u
+XMEB  EAX    SRD    EAS VSS sg13_lv_nmos w=10u  l=2u
 XMET  EAS    VBN    VSS VSS sg13_lv_nmos w=4u   l=1u
 XMEC  EAD    EAD    VDD VDD sg13_lv_pmos w=20u  l=1u ng=2
 XMED  EAX    EAD    VDD VDD sg13_lv_pmos w=20u  l=1u ng=2
-XCEA  EAX    VSS        cap_cmim w=36.5u l=36.5u
+XCEA  EAX    VSS        cap_cmim w=44.7u l=44.7u
 XMEO  VDD    EAX    VTCM VSS sg13_lv_nmos w=16u l=0.5u ng=2
 XMEL  VTCM   VBN    VSS VSS sg13_lv_nmos w=16u  l=1u ng=2
 * VTCM: 4 pF against the five cores' top-plate resets

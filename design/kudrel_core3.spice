@@ -129,13 +129,13 @@ XSWC1 RCA   SPEED  RCM  VSS sg13_lv_nmos w=4u l=0.13u
 XSWC2 RCA   SPEEDB RCM  VDD sg13_lv_pmos w=8u l=0.13u
 XSWC3 RCB   SPEED  VSS  VSS sg13_lv_nmos w=4u l=0.13u
 * RRM up: less current in XMEA, VCTRL up, the sinks pull VR down
-XMET  EAT   VBP    VDD  VDD sg13_lv_pmos w=20u l=2u ng=2
+XMET  EAT   VBP    VDD  VDD sg13_lv_pmos w=10u l=2u
 XMEA  EAD   RRM    EAT  EAT sg13_lv_pmos w=16u  l=2u ng=2
 XMEB  VCTRL RCM    EAT  EAT sg13_lv_pmos w=16u  l=2u ng=2
 XMEC  EAD   EAD    VSS  VSS sg13_lv_nmos w=2u   l=4u
 XMED  VCTRL EAD    VSS  VSS sg13_lv_nmos w=2u   l=4u
 * loop compensation: the sinks' gates alone are too light here
-XCVC  VCTRL VSS        cap_cmim w=76u l=76u
+XCVC  VCTRL VSS        cap_cmim w=84u l=84u
 * start-up: while VR sits far above VCM the follower lifts VCTRL; in
 * operation its gate is below its source and it is off
 XMSU  VDD   VR     VCTRL VSS sg13_lv_nmos w=2u l=0.5u
