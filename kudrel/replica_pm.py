@@ -1,7 +1,7 @@
 # -----------------------------------------------------------------------------
 # replica_pm.py: replica-bias loop phase margin of cores 1 to 3
 # -----------------------------------------------------------------------------
-"""Each core's replica loop is opened in a bench copy of its .subckt: the gate
+"""Each core's replica loop, and the bias generator's VTCM loop, is opened in a bench copy of its .subckt: the gate
 of the one device whose gate is the replica load's tap (RRM) moves to a new net,
 and an AC source between that net and the tap injects the test signal. The
 product netlist is never edited, and the device is found by its gate net
@@ -19,6 +19,8 @@ from . import decks, spice
 
 CORES = ("kudrel_core1", "kudrel_core2", "kudrel_core3")
 TAP = "RRM"
+BIAS_TAP = "EAX"    # kudrel_bias: the VTCM loop opened at the follower, where a gate
+                    # meets the error amplifier's high-impedance output
 OPENED = "RRM_LOOP"
 SUFFIX = "_open"
 # The injection is exact while the gate's impedance stays far above the tap's
@@ -124,8 +126,12 @@ def margin(freq, loop):
     if mag[0] <= 1:
         raise LoopError(f"|T| = {mag[0]:.3g} at {freq[0]:.3g} Hz: no loop gain")
     phase = np.degrees(np.unwrap(np.angle(loop)))
-    if abs(phase[0]) > 45:
-        raise LoopError(f"T starts at {phase[0]:.0f} degrees: not a negative-feedback loop")
+    if abs(phase[0]) > 135:
+        # Positive feedback at DC (a swapped error amplifier): referred to -180
+        # degrees, the margin comes out at or below zero, as it must.
+        phase -= 360 * np.round((phase[0] + 180) / 360)
+    elif abs(phase[0]) > 45:
+        raise LoopError(f"T starts at {phase[0]:.0f} degrees: neither negative nor positive feedback")
     above = mag > 1
     cross = np.nonzero(above[:-1] != above[1:])[0]
     if cross.size == 0:
@@ -182,6 +188,50 @@ def deck(b, core, copy):
     return "\n".join(lines) + "\n"
 
 
+def bias_deck(b, copy):
+    """The AC deck of the bias generator's VTCM loop, opened in a bench copy, with
+    the five cores' top plates on VTCM (sampling phase held): its heaviest load."""
+    hi = f"{b.vdd:.6g}"
+    lines = [
+        "* replica_pm: kudrel_bias VTCM loop opened in a bench copy, five cores sampling",
+        f'.include "{b.header}"',
+        f'.include "{b.netlist}"',
+        *copy,
+        f"Vdd     vdd     0 {hi}",
+        f"Vspeed  speed   0 {b.vdd * b.speed:.6g}",
+        f"Iref    0       iref {decks.IREF}",
+        *decks.sources(b),
+        f"Vinps   vinp_s  0 {b.vcm:.6g}",
+        f"Vinns   vinn_s  0 {b.vcm:.6g}",
+        f"Rinp    vinp_s  vinp {decks.R_INPUT}",
+        f"Rinn    vinn_s  vinn {decks.R_INPUT}",
+        f"Vs      s   0 {hi}",
+        "Vsb     sb  0 0",
+        f"Vse     se  0 {hi}",
+        "Vseb    seb 0 0",
+        "Va      a   0 0",
+        f"Vab     ab  0 {hi}",
+        "Vdp     dp  0 0",
+        "Vdn     dn  0 0",
+        f"Xbias vdd 0 iref speed vcm vbp vbn vtcm kudrel_bias{SUFFIX}",
+    ]
+    for i, core in enumerate(("kudrel_core1", "kudrel_core2", "kudrel_core3", "kudrel_core3", "kudrel_core3")):
+        lines += [f"Xc{i + 1} vdd 0 vinp vinn op{i} on{i} vrefp vrefn vcm s sb se seb a ab dp dn "
+                  f"speed vbp vbn vtcm {core}",
+                  f"Clp{i} op{i} 0 {LOADS_FF[core]}f",
+                  f"Cln{i} on{i} 0 {LOADS_FF[core]}f"]
+    lines += [
+        ".control",
+        "op",
+        f"ac dec {PER_DECADE} {START_HZ:g} {STOP_HZ:g}",
+        f"let loop = -v(xbias.{BIAS_TAP.lower()})/v(xbias.{OPENED.lower()})",
+        "wrdata loop.txt loop",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def read_loop(path):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] < 3:
@@ -210,6 +260,15 @@ def main():
         print(f"{short}_pm_deg = {pm:.2f}")
         worst = pm if worst is None else min(worst, pm)
     print(f"pm_deg = {worst:.2f}")
+
+    copy, device = open_loop(subckt(text, "kudrel_bias"), tap=BIAS_TAP)
+    folder = workdir / "kudrel_bias"
+    spice.run(bias_deck(b, copy), "loop", folder)
+    pm, fc, dc = margin(*read_loop(folder / "loop.txt"))
+    print(f"# kudrel_bias: VTCM loop opened at the gate of {device}")
+    print(f"vtcm_t0_db = {dc:.2f}")
+    print(f"vtcm_ugf_mhz = {fc / 1e6:.4g}")
+    print(f"vtcm_pm_deg = {pm:.2f}")
     return 0
 
 

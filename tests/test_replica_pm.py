@@ -54,7 +54,7 @@ def test_worst_of_two_crossings_is_taken():
 
 
 @pytest.mark.parametrize("loop, why", [
-    (lambda f: -two_pole(f), "negative-feedback"),            # a swapped sign
+    (lambda f: 1j * two_pole(f), "neither negative nor positive"),
     (lambda f: 0.5 * two_pole(f) / A0, "no loop gain"),
     (lambda f: 1e6 / (1 + 1j * f / 1e12), "no crossover"),
     (lambda f: np.where(f > 1e6, np.nan, two_pole(f)), "finite"),
@@ -63,6 +63,13 @@ def test_margin_refuses_what_is_no_loop(loop, why):
     freq = np.logspace(3, 9, 241)
     with pytest.raises(replica_pm.LoopError, match=why):
         replica_pm.margin(freq, loop(freq))
+
+
+def test_positive_feedback_has_no_margin():
+    freq = np.logspace(3, 9, 241)
+    pm, fc, _ = replica_pm.margin(freq, -two_pole(freq))        # a swapped sign
+    assert pm <= 0
+    assert fc == pytest.approx(exact()[1], rel=0.05)
 
 
 # ---------------------------------------------------------------- surgery
