@@ -44,7 +44,7 @@ XCBP  VBP    VDD        cap_cmim w=25.8u l=25.8u
 
 * ---------------------------------------------------------------- VTCM loop
 * The amplifiers' pair sources are held at VCM + 0.65 (VDD - VCM): a replica
-* tail (4 units) feeds one 5 um finger of the pair at the pair's current
+* tail (16 units) feeds four 5 um fingers of the pair at the pair's current
 * density, and the loop moves its gate, VTCM, until its source SR sits there.
 * Tails and pairs then share a change of VDD, which keeps the stage gain flat
 * over the supply range.
@@ -52,17 +52,17 @@ XCBP  VBP    VDD        cap_cmim w=25.8u l=25.8u
 XRH1  VDD    NH     VSS rhigh w=2u l=170.5u
 XRH2  VCM    NH     VSS rhigh w=2u l=316.4u
 XRH3  NH     VSS    VSS rhigh w=2u l=221.6u
-XMTR  SR     VBP    VDD VDD sg13_lv_pmos w=160u l=2u ng=16
-XMPR  DR     VTCM   SR  SR  sg13_lv_pmos w=10u  l=0.15u ng=2
+XMTR  SR     VBP    VDD VDD sg13_lv_pmos w=320u l=2u ng=32
+XMPR  DR     VTCM   SR  SR  sg13_lv_pmos w=20u  l=0.15u ng=4
 * drain near 0.5 V, as the pair's drain
-XMDR  DR     DR     VSS VSS sg13_lv_nmos w=8u   l=0.5u
+XMDR  DR     DR     VSS VSS sg13_lv_nmos w=16u  l=0.5u ng=2
 * two thirds of SR: the NMOS pair then has room under its mirror at 1.08 V
-XRS1  SR     SRD    VSS rhigh w=2u l=147.5u
-XRS2  SRD    VSS    VSS rhigh w=2u l=295.0u
+XRS1  SR     SRD    VSS rhigh w=2u l=73.8u
+XRS2  SRD    VSS    VSS rhigh w=2u l=147.5u
 * error amplifier; its output EAX is the loop's one slow node, and an NMOS
 * follower moves VTCM down to 0.2-0.6 V
-XMEA  EAD    NH     EAS VSS sg13_lv_nmos w=10u  l=2u
-XMEB  EAX    SRD    EAS VSS sg13_lv_nmos w=10u  l=2u
+XMEA  EAD    NH     EAS VSS sg13_lv_nmos w=20u  l=2u ng=2
+XMEB  EAX    SRD    EAS VSS sg13_lv_nmos w=20u  l=2u ng=2
 XMET  EAS    VBN    VSS VSS sg13_lv_nmos w=4u   l=1u
 XMEC  EAD    EAD    VDD VDD sg13_lv_pmos w=20u  l=1u ng=2
 XMED  EAX    EAD    VDD VDD sg13_lv_pmos w=20u  l=1u ng=2

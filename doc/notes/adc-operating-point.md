@@ -21,6 +21,10 @@ mode to settle within 5 mV) was too short: at tt, 40 MS/s the warm-up codes of
 the constant input still moved by several LSB until about 0.3 us, and the first
 ramp sample came out 1.7 LSB off the line. This is a power-up, which the
 silicon does too; it costs about 18 conversions of run time over the plan's
-"converged state and at most 4 warm-up conversions" (design review R8). gain_modes runs eight warm-up conversions
-after its operating point; settle keeps its own start (stage-2 top plates
-reset in the first 0.2 ns).
+"converged state and at most 4 warm-up conversions" (design review R8).
+
+Second cut: the benches that power up the converter or a stage (adc,
+settle, gain_modes) now warm up 1 us, 42 conversions at 40 MS/s and 12 at
+10 MS/s, because the common-mode loops of the second-cut cores settle in
+about 0.8 us after power-up (bench/powerup.sp and a scratch power-up of
+core 1 with the bias, tt and ss_cold).

@@ -25,5 +25,5 @@ pair itself (W L = 6 um^2, 0.9 mV per device) is not the main term.
 Larger tails and sinks (W L of several hundred um^2 each), at the cost of
 drain capacitance on the outputs and the source nodes (settling), or a
 different gain stage (option (a): tails at I R_L near 0.2 V, so the bleed
-current and its error are small). For the lead to decide together with
-cores-gain-not-resistor-ratio.
+current and its error are small). Design review R10 decides it together with
+the gain (cores-gain-not-resistor-ratio).

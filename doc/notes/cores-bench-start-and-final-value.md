@@ -24,12 +24,16 @@ Block: bench/settle.sp (kudrel_core1 with kudrel_core2 as load).
 
 ## Fixes
 
-1. The bench holds core2's SE high for the first 0.2 ns (a defined
-   operating point); VBP now carries 40 uA (four units), so it settles in
-   tens of ns; four warm-up conversions before the measured ones.
+1. First cut: the bench held core2's SE high for the first 0.2 ns (a defined
+   operating point) and VBP carried 40 uA (four units), so it settled in tens
+   of ns. Second cut: the deck powers up from 0 V with no such hold (the
+   clock generator drives stage 2 directly) and warms up 1 us, 42 conversions
+   at 40 MS/s and 12 at 10 MS/s (doc/notes/adc-operating-point.md).
 2. Final value from the same history: in a second and third transient
    every phase (and the decision) is frozen 1 ns into the amplify phase of
-   the measured conversion, and the residue is read 20 ns after A rose. The
+   the measured conversion. First cut: the residue was read 20 ns after A
+   rose. Second cut: it is read where it first moves by less than
+   0.01 mV/ns (doc/notes/settle-final-value-and-held-runs.md). The
    10 ns read is the same as in free-running operation (nothing has changed
    by then). Later the residue still drifts 0.7 % in 50 ns as the frozen top
    plates leak (gate tunnelling) and the common mode moves; that is not

@@ -35,10 +35,9 @@ Block: kudrel_core1 (and core2, core3, scaled from it).
   with them.
 - Load and degeneration switched by separate factors, k_L = 1.95 and
   k_s = 1.84, chosen from the simulated gm, r_tail, r_sink and r_pair of both
-  modes (brief asked for one common k; with one k the mode difference stays at
-  11 %). Result at tt: G 1.918 / 1.926 (0.4 %).
+  modes (the plan's one common k left the mode difference at 11 %). Result at tt: G 1.918 / 1.926 (0.4 %).
 - Open: G at ss_cold is 1.839 (below 1.88). A resistor-ratio gain needs
   r_tail >> Rs/2 and r_sink, r_pair >> R_L, which 0.2 V of tail headroom at
   1.08 V does not give; the plan's option (a) (constant-gm tails, no
-  degeneration drop) or more headroom for the tails are the candidates. For
-  the lead to decide.
+  degeneration drop) or more headroom for the tails are the candidates;
+  design review R10 takes it up (second cut: doc/notes/cores-gain-second-cut.md).
