@@ -9,7 +9,7 @@ powerup: kudrel converter from VDD = 0 V in the row's mode, then SPEED moved to 
 * on a chip whose receiver is up; VINP = VINN = vcm through 50 ohm.
 * SPEED is held in the row's mode (speed) with the clock at that mode's rate
 * (40 MHz at speed=1, 10 MHz at speed=0) until tmove = 1.2 us. Then SPEED moves
-* to the other mode and the run goes on for 2.4 us with a 10 MHz clock, which
+* to the other mode and the run goes on for 1.8 us with a 10 MHz clock, which
 * both modes convert at: a 40 MHz clock after SPEED rises would cost four
 * times the run time of that window for a figure that the bias and the
 * replica loops set.
@@ -22,7 +22,7 @@ powerup: kudrel converter from VDD = 0 V in the row's mode, then SPEED moved to 
 *                5 mV of its value at the end of the run
 *   cm_end_mv    the largest |output common mode - vcm| at the end of the run
 .param speed=1
-.param tmove=1.2u tend=3.6u tedge=50p
+.param tmove=1.2u tend=3.0u tedge=50p
 .param per0={speed > 0.5 ? 25n : 100n}
 .param per1=100n
 .csparam tendc={tend}
