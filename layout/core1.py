@@ -49,6 +49,7 @@ class Sheet:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.index = {}
+        self.drops = []
 
     def layer(self, spec):
         if spec not in self.index:
@@ -92,6 +93,14 @@ class Sheet:
         self.top.insert(db.CellInstArray(cell.cell_index(),
                                          db.Trans(rotation, False, nm(x), nm(y))))
         return cell
+
+    def claim(self, net, x0, y0, x1, y1):
+        """Record a Metal2 drop; one of another net within the layer's
+        spacing would short or break a rule."""
+        for other, (u0, v0, u1, v1) in self.drops:
+            if other != net and x0 < u1 + 0.21 and u0 < x1 + 0.21 and y0 < v1 + 0.21 and v0 < y1 + 0.21:
+                raise ValueError(f"{net} drop at ({(x0 + x1) / 2:.3f}, {y0:.3f}) meets one of {other}")
+        self.drops.append((net, (x0, y0, x1, y1)))
 
     def write(self, path):
         self.layout.write(path)
@@ -264,6 +273,7 @@ class Channel:
         y0, y1 = min(y, pin.y), max(y, pin.y)
         if y1 - y0 < 0.3:
             y1 = y0 + 0.3
+        self.sheet.claim(net, pin.x - DROP / 2, y0 - PAD / 2, pin.x + DROP / 2, y1 + PAD / 2)
         self.sheet.box("Metal2", pin.x - DROP / 2, y0 - PAD / 2, pin.x + DROP / 2, y1 + PAD / 2)
         self.sheet.via(pin.x, y, "Metal2", "Metal3")
         self.extend(net, pin.x)
@@ -301,8 +311,9 @@ class Strap(Channel):
         y = self.y0 + 0.15 if pin.y < self.y0 else self.y1 - 0.15
         if not (pin.up if y > pin.y else pin.down):
             raise ValueError(f"{net}: pin at ({pin.x:.3f}, {pin.y:.3f}) cannot reach the strap")
-        self.sheet.box("Metal2", pin.x - DROP / 2, min(y, pin.y) - PAD / 2,
-                       pin.x + DROP / 2, max(y, pin.y) + PAD / 2)
+        box = (pin.x - DROP / 2, min(y, pin.y) - PAD / 2, pin.x + DROP / 2, max(y, pin.y) + PAD / 2)
+        self.sheet.claim(net, *box)
+        self.sheet.box("Metal2", *box)
 
     def draw(self):
         for net, (x0, x1) in self.span.items():
@@ -402,20 +413,19 @@ SWITCHES = [
     # nmos     w    pmos     w    a        b      nmos g  pmos g
     ("XSPA1", 3.0, "XSPA2", 6.0, "VINP",  "BPA", "S",  "SB"),
     ("XDPA1", 4.0, "XDPA2", 8.0, "VREFP", "BPA", "EA", "EAB"),
-    ("XDPA3", 4.0, "XDPA4", 8.0, "VCM",   "BPA", "EC", "ECB"),
-    ("XSNB1", 3.0, "XSNB2", 6.0, "VINN",  "BNB", "S",  "SB"),
-    ("XDNB1", 4.0, "XDNB2", 8.0, "VREFP", "BNB", "FA", "FAB"),
-    ("XDNB3", 4.0, "XDNB4", 8.0, "VCM",   "BNB", "FC", "FCB"),
-    ("XSPB1", 3.0, "XSPB2", 6.0, "VINP",  "BPB", "S",  "SB"),
-    ("XDPB1", 4.0, "XDPB2", 8.0, "VREFN", "BPB", "FA", "FAB"),
-    ("XDPB3", 4.0, "XDPB4", 8.0, "VCM",   "BPB", "FC", "FCB"),
+    ("XDSA1", 4.0, "XDSA2", 8.0, "BNA",   "BPA", "EC", "ECB"),
     ("XSNA1", 3.0, "XSNA2", 6.0, "VINN",  "BNA", "S",  "SB"),
     ("XDNA1", 4.0, "XDNA2", 8.0, "VREFN", "BNA", "EA", "EAB"),
-    ("XDNA3", 4.0, "XDNA4", 8.0, "VCM",   "BNA", "EC", "ECB"),
+    ("XSNB1", 3.0, "XSNB2", 6.0, "VINN",  "BNB", "S",  "SB"),
+    ("XDNB1", 4.0, "XDNB2", 8.0, "VREFP", "BNB", "FA", "FAB"),
+    ("XDSB1", 4.0, "XDSB2", 8.0, "BPB",   "BNB", "FC", "FCB"),
+    ("XSPB1", 3.0, "XSPB2", 6.0, "VINP",  "BPB", "S",  "SB"),
+    ("XDPB1", 4.0, "XDPB2", 8.0, "VREFN", "BPB", "FA", "FAB"),
 ]
-# middle channel, top down: pmos gates, shared sources and drains, nmos gates
+# middle channel, top down: pmos gates, inputs and references, bottom
+# plates, nmos gates
 SWITCH_TRACKS = ["SB", "EAB", "ECB", "FAB", "FCB",
-                 "VINP", "VINN", "VREFP", "VREFN", "VCM",
+                 "VINP", "VINN", "VREFP", "VREFN",
                  "BPA", "BNB", "BPB", "BNA",
                  "S", "EA", "EC", "FA", "FC"]
 SWITCH_PITCH = 2.0
@@ -526,10 +536,30 @@ def draw_caps(sheet, x0, y0):
 # ============================================================================
 # Placements are the left edge of the active area from the differential axis.
 # A group's dummies add one finger pitch on either side.
+
+# tails and sinks: each device in four parts over two pairs of rows, A B / B A
+# / B A / A B; the first row of a pair is flipped
 TAILS = [
-    # name   pcell   w      l    ng  x       d     g      s
-    ("XMT1", "pmos", 300.0, 1.0, 20, -28.9,  "SP", "VBP", "VDD"),
-    ("XMT2", "pmos", 300.0, 1.0, 20,   1.0,  "SN", "VBP", "VDD"),
+    # name   pcell   w      l    ng  row  x        d     g
+    ("XMT1", "pmos", 160.0, 2.0, 16, 1,  -39.38,  "SP", "VBP"),
+    ("XMT2", "pmos", 160.0, 2.0, 16, 1,    1.0,   "SN", "VBP"),
+    ("XMT2", "pmos", 160.0, 2.0, 16, 2,  -39.38,  "SN", "VBP"),
+    ("XMT1", "pmos", 160.0, 2.0, 16, 2,    1.0,   "SP", "VBP"),
+    ("XMT2", "pmos", 160.0, 2.0, 16, 3,  -39.38,  "SN", "VBP"),
+    ("XMT1", "pmos", 160.0, 2.0, 16, 3,    1.0,   "SP", "VBP"),
+    ("XMT1", "pmos", 160.0, 2.0, 16, 4,  -39.38,  "SP", "VBP"),
+    ("XMT2", "pmos", 160.0, 2.0, 16, 4,    1.0,   "SN", "VBP"),
+]
+SINKS = [
+    # name   pcell   w     l    ng  row  x        d        g
+    ("XMS1", "nmos", 28.0, 8.0, 4,  1,  -34.82,  "VOUTP", "VCTRL"),
+    ("XMS2", "nmos", 28.0, 8.0, 4,  1,    1.0,   "VOUTN", "VCTRL"),
+    ("XMS2", "nmos", 28.0, 8.0, 4,  2,  -34.82,  "VOUTN", "VCTRL"),
+    ("XMS1", "nmos", 28.0, 8.0, 4,  2,    1.0,   "VOUTP", "VCTRL"),
+    ("XMS2", "nmos", 28.0, 8.0, 4,  3,  -34.82,  "VOUTN", "VCTRL"),
+    ("XMS1", "nmos", 28.0, 8.0, 4,  3,    1.0,   "VOUTP", "VCTRL"),
+    ("XMS1", "nmos", 28.0, 8.0, 4,  4,  -34.82,  "VOUTP", "VCTRL"),
+    ("XMS2", "nmos", 28.0, 8.0, 4,  4,    1.0,   "VOUTN", "VCTRL"),
 ]
 # pair, ABBA by finger groups, each group in its own well tied to its source
 PAIR = [
@@ -545,24 +575,26 @@ NEUTRAL = [
     ("XMNN", "pmos", 40.0, 0.15, 8,  -2.27,  "VOUTP", "TN"),
     ("XMNP", "pmos", 20.0, 0.15, 4,   6.33,  "VOUTN", "TP"),
 ]
-# loads split in series halves, interdigitated P N P N about the
-# degeneration string; every stripe hangs from one line
-RESISTORS = [
-    # name     pcell   w    l       x       top      bottom
-    ("dummy",  "rppd", 2.0, 23.585, -22.0,  "VSS",   "VSS"),
-    ("XRLP2",  "rppd", 2.0, 22.395, -19.0,  "GLP",   "m2p"),
-    ("XRLN2",  "rppd", 2.0, 22.395, -16.0,  "VSS",   "m2n"),
-    ("XRLP1",  "rppd", 2.0, 23.585, -13.0,  "VOUTP", "m1p"),
-    ("XRLN1",  "rppd", 2.0, 23.585, -10.0,  "GLN",   "m1n"),
-    ("XRS1",   "rppd", 1.0, 7.32,   -6.5,   "SP",    "RSM1"),
-    ("XRSX",   "rppd", 1.0, 12.48,  -0.5,   "RSM2",  "RSM1"),
-    ("XRS2",   "rppd", 1.0, 7.32,    5.5,   "SN",    "RSM2"),
-    ("XRLN1",  "rppd", 2.0, 23.585,  8.0,   "VOUTN", "m1n"),
-    ("XRLP1",  "rppd", 2.0, 23.585, 11.0,   "GLP",   "m1p"),
-    ("XRLN2",  "rppd", 2.0, 22.395, 14.0,   "GLN",   "m2n"),
-    ("XRLP2",  "rppd", 2.0, 22.395, 17.0,   "VSS",   "m2p"),
-    ("dummy",  "rppd", 2.0, 23.585, 20.0,   "VSS",   "VSS"),
-]
+# loads and degeneration in series pieces, one a stripe, hung from one line;
+# a device's pieces alternate ends, its first piece's top on `top`
+RESISTORS = {
+    # name    pcell   w    l       pieces  top      far end
+    "XRLP1": ("rppd", 2.0, 45.80,  2,      "VOUTP", "GLP"),
+    "XRLP2": ("rppd", 2.0, 125.07, 4,      "GLP",   "VSS"),
+    "XRLN1": ("rppd", 2.0, 45.80,  2,      "VOUTN", "GLN"),
+    "XRLN2": ("rppd", 2.0, 125.07, 4,      "GLN",   "VSS"),
+    "XRS1":  ("rppd", 1.0, 5.94,   1,      "SP",    "RSM1"),
+    "XRSX":  ("rppd", 1.0, 37.02,  1,      "RSM2",  "RSM1"),
+    "XRS2":  ("rppd", 1.0, 5.94,   1,      "SN",    "RSM2"),
+}
+# left to right, every device centred on the axis; dummies as long as the
+# longest load piece
+RESISTOR_SLOTS = ["dummy",
+                  "XRLP2", "XRLN2", "XRLP2", "XRLN2", "XRLP1", "XRLN1",
+                  "XRS1", "XRSX", "XRS2",
+                  "XRLN1", "XRLP1", "XRLN2", "XRLP2", "XRLN2", "XRLP2",
+                  "dummy"]
+RESISTOR_SPACE = 1.0
 # top-plate resets beside the pair, mirrored; strip 0 and strip 1 nets
 TOP_PLATE = [
     # name     kind    w    l    x       strip 0  strip 1  g
@@ -575,52 +607,108 @@ TOP_PLATE = [
 TOP_PLATE_DROPS = {"TP": -12.0, "TN": -4.0}
 LOAD_SWITCHES = [
     # name     kind    w     l     ng  x       d      g        s
-    ("XSWLP", "nmos", 20.0, 0.13, 4,  -27.0,  "GLP", "SPEED", "VSS"),
-    ("XSWLN", "nmos", 20.0, 0.13, 4,   24.66, "GLN", "SPEED", "VSS"),
+    ("XSWLP", "nmos", 20.0, 0.13, 4,  -27.5,  "GLP", "SPEED", "VSS"),
+    ("XSWLN", "nmos", 20.0, 0.13, 4,   25.16, "GLN", "SPEED", "VSS"),
 ]
 DEGEN_SWITCH = ("XSWS", "pmos", 20.0, 0.13, 4, -1.17, "RSM2", "SPEEDB", "RSM1")
-# output sinks in two rows, cross-coupled: row 1 holds XMS1 left, row 2 right
-SINKS = [
-    # name   pcell   w     l    ng  x       row  d        g
-    ("XMS1", "nmos", 26.0, 4.0, 5, -23.2,  1,   "VOUTP", "VCTRL"),
-    ("XMS2", "nmos", 26.0, 4.0, 5,   1.0,  1,   "VOUTN", "VCTRL"),
-    ("XMS2", "nmos", 26.0, 4.0, 5, -23.2,  2,   "VOUTN", "VCTRL"),
-    ("XMS1", "nmos", 26.0, 4.0, 5,   1.0,  2,   "VOUTP", "VCTRL"),
-]
+
+
+def resistor_pieces():
+    """The stripes left to right: (pcell, w, l, top net, bottom net)."""
+    longest = max(row[2] / row[3] for name, row in RESISTORS.items() if name.startswith("XRL"))
+    placed = {}
+    pieces = []
+    for name in RESISTOR_SLOTS:
+        if name == "dummy":
+            pieces.append(("rppd", 2.0, round(longest, 2), "VSS", "VSS"))
+            continue
+        pcell, w, l, n, top, end = RESISTORS[name]
+        j = placed[name] = placed.get(name, -1) + 1
+        nodes = [top] + [f"{name}_{k}" for k in range(1, n)] + [end]
+        upper, lower = (nodes[j], nodes[j + 1]) if j % 2 == 0 else (nodes[j + 1], nodes[j])
+        pieces.append((pcell, w, round(l / n, 2), upper, lower))
+    for name, row in RESISTORS.items():
+        assert placed.get(name, -1) + 1 == row[3], f"{name}: {row[3]} pieces, slots for {placed.get(name, -1) + 1}"
+    return pieces
+
+
+def resistor_tracks():
+    """Channels above and below the stripes: fixed nets about the inner
+    nodes of the pieces."""
+    above, below = [], []
+    for _, _, _, upper, lower in resistor_pieces():
+        for net, side in ((upper, above), (lower, below)):
+            if "_" in net and net not in side:
+                side.append(net)
+    return (["VOUTP", "VDD", "SPEED", "GLP", "GLN"] + above + ["SP", "SN", "RSM2", "VSS", "VOUTN"],
+            ["RSM2", "RSM1"] + below + ["VSS", "SPEEDB"])
+
+
 # the outputs keep quiet tracks between them
 AMP_TRACKS = {
-    "c1": ["SP", "VBP", "SN", "VTCM", "SE", "SEB", "VDD", "VSS"],
+    "tails": ["SP", "VBP", "SN"],
+    "c1": ["SP", "VDD", "SN", "VTCM", "SE", "SEB", "VSS"],
     "c2": ["TP", "VOUTN", "VOUTP", "TN"],
-    "c3": ["VOUTP", "VDD", "SPEED", "GLP", "GLN", "SP", "SN", "RSM2", "VSS", "VOUTN"],
-    "c4": ["SPEEDB", "RSM2", "RSM1", "m1p", "m1n", "m2p", "m2n", "VSS"],
-    "c5": ["VOUTP", "VDD", "VCTRL", "VOUTN"],
-    "c6": ["VSS", "VOUTP", "VCTRL", "VOUTN"],
-    "c7": ["VSS", "VDD"],
+    "c3": resistor_tracks()[0],
+    "c4": resistor_tracks()[1],
+    "c5": ["VDD"],
+    "sinks": ["VOUTP", "VCTRL", "VOUTN"],
 }
 
 
-def draw_amplifier(sheet, xc, top, vdd):
-    """Rows down from the VDD rail `vdd`, whose lower edge is `top`. Returns
-    the channels by name; the last one's bottom is the block's."""
+def stack_span(xc, table):
+    return (xc + min(r[6] for r in table) - 0.8,
+            xc + max(r[6] + r[4] * (r[3] + 0.38) + 0.3 for r in table) + 0.8)
+
+
+def draw_stack(sheet, xc, upper, table, tracks):
+    """Rows of `table` in pairs below the strap `upper`: the first of a pair
+    flipped, its sources up into the strap above, the second upright, its
+    sources down into a new strap; gates and drains meet in the channel
+    between. The two rows drop alternate drains, so that drains of
+    different nets never share a column. Returns the channels and straps."""
+    kind = table[0][1]
+    tie, net = ("n", "VDD") if kind == "pmos" else ("p", "VSS")
+    fw = table[0][2] / table[0][4]
+    x0, x1 = stack_span(xc, table)
+    channels, straps, strap = [], [], upper
+    for first in range(1, max(r[5] for r in table) + 1, 2):
+        y_up = strap.bottom - 0.6 - fw
+        channel = Channel(sheet, y_up - 0.48 - 0.6, tracks)
+        y_down = channel.bottom - 0.6 - 0.48 - fw
+        below = Strap(sheet, net, tie, x0, x1, y_down - 0.6 - 1.0)
+        for name, kind, w, l, ng, row, x, d, g in table:
+            if row not in (first, first + 1):
+                continue
+            flip = row == first
+            x = xc + x
+            outer = x - 0.45 if x < xc else x + ng * (l + 0.38) + 0.75
+            dev = Mos(sheet, kind, w, l, ng, x, y_up if flip else y_down, flip=flip, gate_x=outer)
+            channel.drop(g, dev.g)
+            for pin in dev.d[0 if flip else 1::2]:
+                channel.drop(d, pin)
+            for pin in dev.s:
+                (strap if flip else below).drop(net, pin)
+        channels.append(channel)
+        straps.append(below)
+        strap = below
+    if tie == "n":
+        well(sheet, x0 - 0.4, strap.bottom - 0.4, x1 + 0.4, upper.bottom)
+    return channels, straps
+
+
+def draw_amplifier(sheet, xc, vdd):
+    """Rows down from the VDD rail `vdd`. Returns the channels and straps by
+    name; "bottom" is the last strap."""
     ch = {}
 
-    # tails, gates down, sources straight up into the rail
-    fw = TAILS[0][2] / TAILS[0][4]
-    y = top - 0.6 - fw
-    c1 = ch["c1"] = Channel(sheet, y - 0.48 - 0.6, AMP_TRACKS["c1"])
-    well(sheet, xc - 30.5, y - 0.6, xc + 30.5, top)
-    for name, kind, w, l, ng, x, d, g, s in TAILS:
-        x = xc + x
-        outer = x - 0.45 if x < xc else x + ng * (l + 0.38) + 0.75
-        dev = Mos(sheet, kind, w, l, ng, x, y, flip=True, gate_x=outer)
-        for pin in dev.s:
-            vdd.drop(s, pin)
-        for pin in dev.d:
-            if abs(pin.x - xc) > 11:
-                c1.drop(d, pin)
-        c1.drop(g, dev.g)
+    # tails under the rail
+    channels, straps = draw_stack(sheet, xc, vdd, TAILS, AMP_TRACKS["tails"])
+    for i, (channel, strap) in enumerate(zip(channels, straps)):
+        ch[f"t{i + 1}"], ch[f"ts{i + 1}"] = channel, strap
 
     # pair: a well a group, tied to its source by a tap above it
+    c1 = ch["c1"] = Channel(sheet, straps[-1].bottom - 0.6, AMP_TRACKS["c1"])
     fw = PAIR[0][2] / PAIR[0][4]
     y = c1.bottom - 0.6 - 1.7 - fw
     c2 = ch["c2"] = Channel(sheet, y - 0.48 - 0.6, AMP_TRACKS["c2"])
@@ -672,12 +760,15 @@ def draw_amplifier(sheet, xc, top, vdd):
 
     # loads and degeneration hang from one line; load switches beside them
     r_top = c3.bottom - 1.2
-    longest = max(r[3] for r in RESISTORS)
+    pieces = resistor_pieces()
+    longest = max(p[2] for p in pieces)
     c4 = ch["c4"] = Channel(sheet, r_top - longest - 0.61 - 0.6, AMP_TRACKS["c4"])
-    for name, kind, w, l, x, a, b in RESISTORS:
-        res = Res(sheet, kind, w, l, xc + x, r_top - l)
-        c3.drop(a, res.b)
-        c4.drop(b, res.a)
+    x = xc - (sum(p[1] for p in pieces) + RESISTOR_SPACE * (len(pieces) - 1)) / 2
+    for kind, w, l, upper, lower in pieces:
+        res = Res(sheet, kind, w, l, x, r_top - l)
+        c3.drop(upper, res.b)
+        c4.drop(lower, res.a)
+        x += w + RESISTOR_SPACE
     for name, kind, w, l, ng, x, d, g, s in LOAD_SWITCHES:
         x = xc + x
         y = r_top - w / ng
@@ -705,81 +796,78 @@ def draw_amplifier(sheet, xc, top, vdd):
     for pin in (dev.s[0], dev.s[-1]):
         c4.drop(s, pin)
 
-    # sinks, two rows, a substrate tap under each
-    fw = SINKS[0][2] / SINKS[0][4]
-    above = c5
-    for row, name in ((1, "c6"), (2, "c7")):
-        y = above.bottom - 0.6 - 0.48 - fw
-        below = ch[name] = Channel(sheet, y - 1.7 - 0.6, AMP_TRACKS[name])
-        for dev_name, kind, w, l, ng, x, r, d, g in SINKS:
-            if r != row:
-                continue
-            x = xc + x
-            dev = Mos(sheet, kind, w, l, ng, x, y)
-            above.drop(g, dev.g)
-            for pin in dev.d:
-                above.drop(d, pin)
-            for pin in dev.s:
-                below.drop("VSS", pin)
-        below.drop("VSS", tap(sheet, "p", xc - 23.2, y - 1.7, xc + 23.2, y - 0.7))
-        above = below
+    # sinks under a substrate strap
+    x0, x1 = stack_span(xc, SINKS)
+    top = ch["ks0"] = Strap(sheet, "VSS", "p", x0, x1, c5.bottom - 0.6 - 1.0)
+    channels, straps = draw_stack(sheet, xc, top, SINKS, AMP_TRACKS["sinks"])
+    for i, (channel, strap) in enumerate(zip(channels, straps)):
+        ch[f"k{i + 1}"], ch[f"ks{i + 1}"] = channel, strap
+    ch["bottom"] = straps[-1]
     return ch
 
 
 # ============================================================================
 # Replica bias
 # ============================================================================
-# Devices to the right under the sinks, the two resistor strings lying to
-# the left; every pin reaches the channel between the rows or the one below.
+# Devices under the sinks, x from the block's left edge; every pin reaches
+# the channel between the rows or the one below. The two resistor strings
+# lie to the left, under the sampler.
 REPLICA_PMOS = [
-    # name    pcell   w     l     ng  x      well    d        g         s
-    ("XMTR",  "pmos", 30.0, 1.0,  2,  0.0,   "VDD",  "SR",    "VBP",    "VDD"),
-    ("XMET",  "pmos", 10.0, 1.0,  1,  4.5,   "VDD",  "EAT",   "VBP",    "VDD"),
-    ("XSWR2", "pmos",  8.0, 0.13, 1,  7.7,   "VDD",  "RRM",   "SPEEDB", "RRA"),
-    ("XSWC2", "pmos",  8.0, 0.13, 1,  9.9,   "VDD",  "RCM",   "SPEEDB", "RCA"),
-    ("XMPR",  "pmos",  4.0, 0.15, 1,  14.0,  "SR",   "VR",    "VTCM",   "SR"),
-    ("XMEA",  "pmos",  4.0, 1.0,  1,  19.8,  "EAT",  "EAD",   "RRM",    "EAT"),
-    ("XMEB",  "pmos",  4.0, 1.0,  1,  22.8,  "EAT",  "VCTRL", "RCM",    "EAT"),
+    # name    pcell   w      l     ng  x      well   d        g         s
+    ("XMTR",  "pmos", 160.0, 2.0,  16, 0.0,   "VDD", "SR",    "VBP",    "VDD"),
+    ("XMET",  "pmos", 20.0,  2.0,  2,  39.5,  "VDD", "EAT",   "VBP",    "VDD"),
+    ("XSWR2", "pmos", 8.0,   0.13, 1,  45.6,  "VDD", "RRA",   "SPEEDB", "RRM"),
+    ("XSWC2", "pmos", 8.0,   0.13, 1,  47.6,  "VDD", "RCA",   "SPEEDB", "RCM"),
+    ("XMPR",  "pmos", 10.0,  0.15, 2,  51.8,  "SR",  "VR",    "VTCM",   "SR"),
+    ("XMEA",  "pmos", 16.0,  2.0,  2,  58.0,  "EAT", "EAD",   "RRM",    "EAT"),
+    ("XMEB",  "pmos", 16.0,  2.0,  2,  64.3,  "EAT", "VCTRL", "RCM",    "EAT"),
 ]
 REPLICA_NMOS = [
-    # name    pcell   w    l     x      d        g        s
-    ("XMSR",  "nmos", 5.2, 4.0,  0.0,   "VR",    "VCTRL", "VSS"),
-    ("XMEC",  "nmos", 1.2, 4.0,  5.8,   "EAD",   "EAD",   "VSS"),
-    ("XMED",  "nmos", 1.2, 4.0,  11.6,  "VCTRL", "EAD",   "VSS"),
-    ("XSWR1", "nmos", 4.0, 0.13, 17.4,  "RRM",   "SPEED", "RRA"),
-    ("XSWR3", "nmos", 4.0, 0.13, 19.4,  "RRB",   "SPEED", "VSS"),
-    ("XSWC1", "nmos", 4.0, 0.13, 21.4,  "RCM",   "SPEED", "RCA"),
-    ("XSWC3", "nmos", 4.0, 0.13, 23.4,  "RCB",   "SPEED", "VSS"),
+    # name    pcell   w     l     ng  x      d        g        s
+    ("XMSR",  "nmos", 28.0, 8.0,  4,  0.0,   "VR",    "VCTRL", "VSS"),
+    ("XMEC",  "nmos", 2.0,  4.0,  1,  35.0,  "EAD",   "EAD",   "VSS"),
+    ("XMED",  "nmos", 2.0,  4.0,  1,  40.9,  "VCTRL", "EAD",   "VSS"),
+    ("XMSU",  "nmos", 2.0,  0.5,  1,  46.8,  "VDD",   "VR",    "VCTRL"),
+    ("XSWR1", "nmos", 4.0,  0.13, 1,  49.2,  "RRA",   "SPEED", "RRM"),
+    ("XSWR3", "nmos", 4.0,  0.13, 1,  51.2,  "RRB",   "SPEED", "VSS"),
+    ("XSWC1", "nmos", 4.0,  0.13, 1,  53.2,  "RCA",   "SPEED", "RCM"),
+    ("XSWC3", "nmos", 4.0,  0.13, 1,  55.2,  "RCB",   "SPEED", "VSS"),
 ]
-# top down; each string's junctions alternate ends
+# one chain top down: the string from VR, then the one from VCM upside down,
+# the two meeting on VSS in the middle; a resistor longer than a stripe is
+# drawn in series pieces
 REPLICA_STRINGS = [
-    # name    pcell   l       right    left
-    ("XRR1",  "rppd", 60.08, "RRA",   "VR"),
-    ("XRR2",  "rppd", 57.06, "RRA",   "RRM"),
-    ("XRR3",  "rppd", 60.08, "RRB",   "RRM"),
-    ("XRR4",  "rppd", 57.06, "RRB",   "VSS"),
-    ("XRC4",  "rppd", 57.06, "RCB",   "VSS"),
-    ("XRC3",  "rppd", 60.08, "RCB",   "RCM"),
-    ("XRC2",  "rppd", 57.06, "RCA",   "RCM"),
-    ("XRC1",  "rppd", 60.08, "RCA",   "VCM"),
+    # name    pcell   l        pieces  from    to
+    ("XRR1",  "rppd", 27.46,   1,      "VR",   "RRA"),
+    ("XRR2",  "rppd", 75.16,   2,      "RRA",  "RRM"),
+    ("XRR3",  "rppd", 64.44,   2,      "RRM",  "RRB"),
+    ("XRR4",  "rppd", 175.74,  4,      "RRB",  "VSS"),
+    ("XRC4",  "rppd", 175.74,  4,      "VSS",  "RCB"),
+    ("XRC3",  "rppd", 64.44,   2,      "RCB",  "RCM"),
+    ("XRC2",  "rppd", 75.16,   2,      "RCM",  "RCA"),
+    ("XRC1",  "rppd", 27.46,   1,      "RCA",  "VCM"),
 ]
-STRING_W = 0.5
-STRING_PITCH = 1.5
+STRING_W = 1.0
+STRING_PITCH = 2.0
 REPLICA_TRACKS = {
     "c8": ["VBP", "SPEEDB", "VTCM", "SR", "EAT", "RRM", "RCM", "RRA", "RCA",
-           "VR", "EAD", "VCTRL", "SPEED"],
+           "VR", "EAD", "VCTRL", "SPEED", "VDD"],
     "c9": ["VSS", "RRB", "RCB", "RRA", "RRM", "RCA", "RCM", "VR", "VCM"],
 }
 
 
-def draw_replica(sheet, x0, above, strings_right):
-    """Device rows from x0 below channel `above` (which carries VDD), then
-    channel c9; the strings sit on c9 with their right heads at
-    x = strings_right."""
+def draw_replica(sheet, x0, top_y):
+    """Device rows from x0 below y = top_y, then channel c9; the strings sit
+    on c9 with their right heads at x = STRINGS_RIGHT. Returns the channels
+    and the strings' top."""
     ch = {}
 
-    # pmos row, tops aligned under their well tap, gates down
-    top = above.bottom - 0.6 - 1.7
+    # pmos row under a VDD strap over the VDD well, gates down
+    vdd_rows = [r for r in REPLICA_PMOS if r[6] == "VDD"]
+    x_lo = x0 + min(r[5] for r in vdd_rows)
+    x_hi = x0 + max(r[5] + r[4] * (r[3] + 0.38) + 0.3 for r in vdd_rows)
+    strap = ch["rs"] = Strap(sheet, "VDD", "n", x_lo - 0.6, x_hi, top_y - 1.0)
+    top = strap.bottom - 0.6
     low = min(top - r[2] / r[4] for r in REPLICA_PMOS)
     c8 = ch["c8"] = Channel(sheet, low - 0.48 - 0.6, REPLICA_TRACKS["c8"])
     wells = {}
@@ -791,62 +879,79 @@ def draw_replica(sheet, x0, above, strings_right):
         for pin in dev.d:
             c8.drop(d, pin)
         for pin in dev.s:
-            (above if s == "VDD" else c8).drop(s, pin)
+            (strap if s == "VDD" else c8).drop(s, pin)
         x_lo, x_hi, y_lo = wells.get(bulk, (x, x + dev.width, y))
         wells[bulk] = (min(x_lo, x), max(x_hi, x + dev.width), min(y_lo, y))
     for bulk, (x_lo, x_hi, y_lo) in wells.items():
         if bulk == "VDD":
-            well(sheet, x_lo - 1.0, y_lo - 0.4, x_hi + 0.4, top + 2.0)
-            above.drop("VDD", tap(sheet, "n", x_lo, top + 0.7, x_hi, top + 1.7))
+            well(sheet, x_lo - 1.0, y_lo - 0.4, x_hi + 0.4, strap.top + 0.4)
         else:
             well(sheet, x_lo - 1.0, y_lo - 0.4, x_hi + 1.9, top + 0.4)
             c8.drop(bulk, tap(sheet, "n", x_hi + 0.6, y_lo, x_hi + 1.6, top))
 
-    # nmos row, gates up, a substrate tap below
-    tallest = max(r[2] for r in REPLICA_NMOS)
+    # nmos row, tops aligned, gates up, a substrate tap below
+    tallest = max(r[2] / r[4] for r in REPLICA_NMOS)
     y = c8.bottom - 0.6 - 0.48 - tallest
     low = []
-    for name, kind, w, l, x, d, g, s in REPLICA_NMOS:
+    for name, kind, w, l, ng, x, d, g, s in REPLICA_NMOS:
         x = x0 + x
-        dev = Mos(sheet, kind, w, l, 1, x, y + tallest - w)
+        dev = Mos(sheet, kind, w, l, ng, x, y + tallest - w / ng)
         c8.drop(g, dev.g)
-        for pin, net in ((dev.d[0], d), (dev.s[0], s)):
-            if net in REPLICA_TRACKS["c9"] and net != "VR":
-                low.append((net, pin))
-            else:
-                c8.drop(net, pin)
-    x_end = x0 + REPLICA_NMOS[-1][4] + 0.81
+        for pins, net in ((dev.d, d), (dev.s, s)):
+            for pin in pins:
+                if net in REPLICA_TRACKS["c9"] and net != "VR":
+                    low.append((net, pin))
+                else:
+                    c8.drop(net, pin)
+    x_end = x0 + max(r[5] + r[4] * (r[3] + 0.38) + 0.3 for r in REPLICA_NMOS)
     c9 = ch["c9"] = Channel(sheet, y - 1.7 - 0.6, REPLICA_TRACKS["c9"])
     c9.drop("VSS", tap(sheet, "p", x0 - 1.5, y - 1.7, x_end, y - 0.7, pin_x=x0 - 1.0))
     for net, pin in low:
         c9.drop(net, pin)
 
-    # strings: a stripe's heads join its neighbours' through Metal2 jogs to
-    # one vertical a net each side, innermost for the lowest stripe
-    rows = len(REPLICA_STRINGS)
-    y_top = c9.top + 0.6 + 0.7 + (rows - 1) * STRING_PITCH
-    strings_top = y_top + STRING_W + 0.6
-    pins = {}
-    for i, (name, kind, l, right, left) in enumerate(REPLICA_STRINGS):
-        res = Res(sheet, kind, STRING_W, l, strings_right, y_top - i * STRING_PITCH, lying=True)
-        pins.setdefault(("right", right), []).append(res.a)
-        pins.setdefault(("left", left), []).append(res.b)
-    longest = max(r[2] for r in REPLICA_STRINGS)
+    # strings: stripe i joins node i (on the right for even i) and node
+    # i + 1; a node's two heads share a side. Inner nodes join on the first
+    # vertical of their side, the others drop to c9 on one vertical each,
+    # the innermost for the lowest.
+    nodes, stripes = [REPLICA_STRINGS[0][4]], []
+    for name, kind, l, n, first, last in REPLICA_STRINGS:
+        assert nodes[-1] == first, f"{name} does not continue the chain"
+        nodes += [f"{name}_{k}" for k in range(1, n)] + [last]
+        stripes += [(kind, round(l / n, 2))] * n
+    y_top = c9.top + 0.6 + 0.7 + (len(stripes) - 1) * STRING_PITCH
+    heads = {}
+    for i, (kind, l) in enumerate(stripes):
+        res = Res(sheet, kind, STRING_W, l, STRINGS_RIGHT, y_top - i * STRING_PITCH, lying=True)
+        right, left = (nodes[i], nodes[i + 1]) if i % 2 == 0 else (nodes[i + 1], nodes[i])
+        heads.setdefault(("right", right), []).append(res.a)
+        heads.setdefault(("left", left), []).append(res.b)
+    longest = max(l for _, l in stripes)
+    edge = {"right": STRINGS_RIGHT + 0.28, "left": STRINGS_RIGHT - longest - 0.28 - 0.64}
+    step = {"right": 0.7, "left": -0.7}
     order = {"right": [], "left": []}
-    for side, net in sorted(pins, key=lambda key: pins[key][-1].y):
-        order[side].append(net)
+    outer = len(set(net for side, net in heads if side == "left") & set(REPLICA_TRACKS["c9"]))
+    assert edge["left"] - outer * 0.7 > 1.0, f"a {longest} um stripe leaves no room: draw more pieces"
+
+    def join(side, group, x):
+        for pin in group:
+            sheet.box("Metal2", min(x, pin.x) - PAD / 2, pin.y - PAD / 2,
+                      max(x, pin.x) + PAD / 2, pin.y + PAD / 2)
+
+    for (side, net), group in sorted(heads.items(), key=lambda item: min(p.y for p in item[1])):
+        if net in REPLICA_TRACKS["c9"]:
+            order[side].append(net)
+            continue
+        x = edge[side]
+        join(side, group, x)
+        sheet.box("Metal2", x - PAD / 2, min(p.y for p in group) - PAD / 2,
+                  x + PAD / 2, max(p.y for p in group) + PAD / 2)
     for side, nets in order.items():
-        for k, net in enumerate(nets):
-            if side == "right":
-                x = strings_right + 0.28 + k * 0.7
-            else:
-                x = strings_right - longest - 0.28 - 0.64 - k * 0.7
-            group = pins[(side, net)]
-            for pin in group:
-                sheet.box("Metal2", min(x, pin.x) - PAD / 2, pin.y - PAD / 2,
-                          max(x, pin.x) + PAD / 2, pin.y + PAD / 2)
+        for k, net in enumerate(nets, 1):
+            x = edge[side] + k * step[side]
+            group = heads[(side, net)]
+            join(side, group, x)
             c9.drop(net, Pin(x, max(p.y for p in group)))
-    return ch, strings_top
+    return ch, y_top + STRING_W + 0.6
 
 
 # ============================================================================
@@ -856,7 +961,7 @@ def draw_replica(sheet, x0, above, strings_right):
 # carries a spine's net is linked to its line.
 LEFT_SPINE = ["EA", "EAB", "EC", "ECB", "FA", "FAB", "FC", "FCB"]
 MIDDLE_SPINE = ["VTCM", "SPEED", "SPEEDB", "VCM", "VDD", "VSS"]
-RIGHT_SPINE = ["VOUTP", "SP", "SN", "RSM2", "VCTRL", "VBP",
+RIGHT_SPINE = ["VOUTP", "VCTRL", "SP", "VBP", "SN", "RSM2",
                "VR", "RRA", "RRM", "RCA", "RCM", "VOUTN"]
 # ports: on a spine, on a left-column track stretched to the edge, on a
 # track's end, or on a stub of their own
@@ -867,10 +972,10 @@ UNUSED_PORTS = ["AB", "VBN"]
 LEFT_X = 7.5                # logic and switch columns
 CAPS_X = 7.0                # capacitor band's left edge
 MIDDLE_X = 58.6
-AXIS_X = 97.0               # amplifier's differential axis
-RIGHT_X = 129.0
-REPLICA_X = 78.0
-STRINGS_RIGHT = 72.0
+AXIS_X = 108.0              # amplifier's differential axis
+RIGHT_X = 149.5
+REPLICA_X = 68.62
+STRINGS_RIGHT = 55.5
 RAIL = 2.0
 CAP_SPAN = 3 * CAP_PITCH + CAP_W + 1.2 + 2 * BAND
 
@@ -884,29 +989,24 @@ def left_column(sheet, base):
 
 def draw_core():
     # The amplifier hangs from the VDD rail and the replica from the
-    # amplifier; the left column stands on the replica's level. A dry run
-    # finds whether the left column needs the amplifier lowered.
-    scratch = Sheet("scratch")
-    left_height = left_column(scratch, 0.0)[-1].y1 + 0.4 + 1.2 + CAP_SPAN + 0.6
-    probe = draw_amplifier(scratch, AXIS_X, 0.0, Strap(scratch, "VDD", "n", 0.0, 1.0, 0.0))
-    slack = max(0.0, left_height - (-probe["c7"].top - 0.6))
-
+    # amplifier. The capacitor array is centred on the pair's channel, so
+    # that the top plates come down short, and the switches and the logic
+    # hang under it.
     sheet = Sheet("kudrel_core1")
     width = RIGHT_X + (len(RIGHT_SPINE) - 1) * PITCH + 1.0
     vdd = Strap(sheet, "VDD", "n", 0.0, width, 0.0, RAIL)
     well(sheet, -0.3, -0.3, width + 0.3, RAIL + 0.3)
-    if slack:
-        well(sheet, AXIS_X - 30.5, -slack - 0.6, AXIS_X + 30.5, 0.0)
-    amp = draw_amplifier(sheet, AXIS_X, -slack, vdd)
-    rep, strings_top = draw_replica(sheet, REPLICA_X, amp["c7"], STRINGS_RIGHT)
+    amp = draw_amplifier(sheet, AXIS_X, vdd)
+    rep, strings_top = draw_replica(sheet, REPLICA_X, amp["bottom"].bottom - 1.2)
     vss = Strap(sheet, "VSS", "p", 0.0, width, rep["c9"].bottom - 0.6 - RAIL, RAIL)
-    base = amp["c7"].top + 0.6
+    c2 = amp["c2"]
+    caps_y = min((c2.top + c2.bottom) / 2 - CAP_SPAN / 2, -0.6 - CAP_SPAN)
+    base = caps_y - 1.6 - left_column(Sheet("scratch"), 0.0)[-1].y1
     assert base > strings_top, "left column over the replica strings"
     left = left_column(sheet, base)
     logic_vss, logic, logic_vdd, sw_vss, switches, sw_vdd = left
 
-    # capacitors under the VDD rail, bottom plates down into the switches' channel
-    caps_y = -0.6 - CAP_SPAN
+    # capacitors above the switches, bottom plates down into their channel
     exits, plates, box = draw_caps(sheet, CAPS_X + BAND + 0.6, caps_y + BAND + 0.6)
     for net, x in plates.items():
         y = switches.y[net]
@@ -914,7 +1014,6 @@ def draw_core():
         sheet.via(x, y, "Metal3", "Metal4")
         switches.extend(net, x)
     # top plates: TopMetal1 over the amplifier, down onto the pair's tracks
-    c2 = amp["c2"]
     for net, (x, y) in exits.items():
         x_drop, y_drop = AXIS_X + TOP_PLATE_DROPS[net], c2.y[net]
         sheet.box("TopMetal1", x - 1.0, y - 0.82, x_drop + 0.82, y + 0.82)
