@@ -1,0 +1,347 @@
+=====================
+kudrel: design review
+=====================
+
+1. Scope
+========
+
+Each finding of the reviews of the plan and of the cuts is kept here: the
+failing case, its severity, the fix (or the reason for none), the test or run
+that covers it, and its status. Severity is *blocking* (the design does not do
+its job), *sign-off* (a row or budget is missed) or *note*. Status words:
+*handled* (the named run shows it), *open, listed* (on signoff/pending, with
+its figure), *next cut* (not built yet, listed). "The CI run" is the run that
+the README's results table names; other figures name their own run. Every
+figure is from the schematic unless it says extracted.
+
+2. First review of the plan (R1 to R9)
+======================================
+
+The plan was read for faults in ordinary operation, at limits and against its
+budgets before any design work; its findings and their state follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 20 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - Quarter bias applied twice: one slice at 1/16 current, output common
+       mode 0.125 V
+     - blocking
+     - no slices; kudrel_bias scales each current once by 1/4
+     - output_cm and startup at every corner in both modes
+     - handled (the CI run)
+   * - R2
+     - Off slices move the top-plate divider, G 5-15 % apart between modes
+     - blocking
+     - no slices: the same devices stay on in both modes
+     - gain_mode_change, gain_floor, gain_ceiling per mode
+     - handled for the slices; the modes' gain difference is R10's
+   * - R3
+     - G spreads beyond 1.88-1.96 over corners
+     - sign-off
+     - degenerated pair, split tails, replica-held sinks; second cut: see R10
+     - gain_floor, gain_ceiling (adc block runs); crossed rows
+     - open, listed (R10, R23)
+   * - R4
+     - Output word and tables clip at full scale
+     - blocking
+     - 10-bit saturating DOUT with OVR; tables over +/-1.25 Vref, extrapolated
+     - tests/test_correct.py, tests/test_rtl.py; ramp rows
+     - handled
+   * - R5
+     - Ladder taps read as differential
+     - blocking
+     - single-ended taps per comparator
+     - comp_threshold, flash_codes
+     - handled (flash codes checked over +/-Vref: the ramp cannot reach the
+       outer codes for G < 2, doc/notes/flash-outer-codes-on-the-ramp.md)
+   * - R6
+     - SNDR blind to the sampler's dynamics
+     - sign-off
+     - core 1 tracks the row's sine in the sndr bench
+     - sndr bench, residue row
+     - next cut
+   * - R7
+     - SNDR budget arithmetic
+     - note
+     - budget restated
+     - datasheet budget table
+     - next cut
+   * - R8
+     - Simulation and CI time
+     - sign-off
+     - one adc run per corner and mode; runs timed
+     - README bench table
+     - see R16
+   * - R9
+     - Logic larger than budgeted
+     - note
+     - clock-gated table words
+     - flow bench
+     - next cut
+
+3. Second review of the plan (cases 1 and 2)
+============================================
+
+Two cases were added before the first cut was designed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 20 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - Quarter bias with every resistor x4 moves G by 7.7 %
+     - sign-off
+     - second cut: degeneration x4 and loads x3.72 at SPEED = 0
+     - gain_mode_change (bench/gain_modes.sp)
+     - see the CI run; open, listed where it misses
+   * - 2
+     - No bench powers up the bias or moves SPEED
+     - blocking
+     - bench/powerup.sp: the whole converter from VDD = 0 V, SPEED moved
+     - startup, mode_change_down, mode_change_up
+     - handled (the CI run)
+
+4. Review of the first cut (R10 to R16)
+=======================================
+
+One reading of the landed first cut found the following; the second cut
+answers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 20 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R10
+     - G not a resistor ratio at 40 MS/s: 0.4 %/mV of top-plate common mode,
+       sigma(G)/G 3.1-3.6 % over 50 samples, G to 2.17 at ff_hot
+     - sign-off
+     - VTCM from a loop in the bias that holds the pairs' sources at
+       VCM + 0.65 (VDD - VCM) with a replica of the tail and pair; tails at
+       L = 2 um; larger replica; shorted zero code (R20). A gain-setting loop
+       was rejected: its offset (about 1 % of G for a DC replica) and the
+       per-sample convergence of a switched one do not fit the row or the
+       benches (doc/notes/cores-gain-second-cut.md)
+     - gain_spread, gain_sigma (amp_offset, 50 samples); gain_floor,
+       gain_ceiling
+     - gain_spread and gain_sigma handled: 1.855-1.961 over 300 samples,
+       sigma/mean 0.93 % at most (schematic runs of commits 63c21e5 and
+       3400197); gain_floor at ss_cold and the crossings open, listed (R23)
+   * - R11
+     - Output common mode had no mismatch figure; 35 mV at 3 sigma estimated
+     - sign-off
+     - replica one quarter of a half, sinks L = 8 um, error amplifier 16u/2u,
+       strings 1 um wide, tap at 0.35 V
+     - output_cm_sigma (sigma at most 5 mV, 50 samples)
+     - 40 MS/s handled (sigma 4.4-4.6 mV); 10 MS/s open, listed (sigma
+       6.1-6.5 mV, R26)
+   * - R12
+     - The probe VLB, an ideal source inside the cores
+     - blocking
+     - removed; replica_pm opens each loop in a bench copy of the netlist
+     - LVS of core 1; replica_pm on cores 1-3
+     - handled
+   * - R13
+     - The settling bench's final value sat in an unexplained drift
+     - sign-off
+     - final value where the residue moves less than 0.01 mV/ns; the
+       common-mode drift printed apart (kudrel/settle.py)
+     - settle
+     - handled
+   * - R14
+     - Benches fed the blocks ideally; no wire loads
+     - sign-off
+     - 50 ohm inputs, 10 ohm references, the clock generator drives stage 2
+       directly, estimated wire loads in the parents and the leaves
+     - every bench
+     - handled
+   * - R15
+     - Tables of stages 2 and 3 built at an ideal input common mode
+     - sign-off
+     - the block runs stop after the warm-up, read the delivered common mode
+       and drive blocks 2 and 3 there
+     - adc bench prints cm_in2_mv, cm_in3_mv
+     - handled
+   * - R16
+     - CI time near its limit
+     - sign-off
+     - one transient a sample in comp_offset; settle only at ss_cold; output
+       common mode from amp_offset's nominal run
+     - the README's bench table (CI run)
+     - see the closing figures of the CI run
+
+5. Review of the plan for the second and third cuts (R17 to R21)
+=================================================================
+
+These were fixed in the plan before the second cut started.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 20 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R17
+     - A coherent sine record of core 1 takes hours
+     - sign-off
+     - about 32 conversions at phases spread over the cycle
+     - sndr bench
+     - next cut
+   * - R18
+     - Gain window and mismatch budget disagree
+     - note
+     - every sample within 1.80-1.98 binds; nominal placed from sigma
+     - gain_spread, gain_sigma
+     - handled: nominal near 1.92 with sigma/mean below 1 %
+   * - R19
+     - Two configurations not run by CI; time short
+     - sign-off
+     - make test runs signoff on every signoff/*.toml
+     - the CI log
+     - handled
+   * - R20
+     - Output common-mode budget allowed R11's case; G moved 0.4 %/mV with
+       the input common mode
+     - sign-off
+     - output_cm 495-505 mV; the zero code shorts each P half to its N half,
+       so the top plates keep the sampled common mode
+     - output_cm, gain_cm_sens (all three codes)
+     - zero code 0.003-0.009 %/mV; outer codes 0.03-0.14 %/mV, 0.142 at
+       ss_cold 40 MS/s open, listed (R24)
+   * - R21
+     - The table memory cannot be read back in full
+     - sign-off
+     - read port TBL_Q
+     - table_pattern
+     - next cut
+
+6. Review of the second-cut amplifier (R22 to R32)
+==================================================
+
+The change to the amplifier and bias was read, and simulated on copies, by a
+reviewer who had no part in it, before it was drawn. Its findings and the
+answers follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 20 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R22
+     - startup fails at five of six corner-and-mode cases: 35 mV at ss_cold
+       and ff_hot, 40 MS/s; output common mode 1.02-1.14 V 1 us after power-up
+       at 10 MS/s (VBP slewing with 40 uA onto 40 pF; VCTRL lifted by 10 uA)
+     - blocking
+     - VBP carries 160 uA in both modes; a follower lifts VCTRL while the
+       replica output is high; benches warm up 1 us
+       (doc/notes/cores-start-up.md)
+     - startup, mode_change_down, mode_change_up
+     - handled: 5.4-9.3 mV, mode change 0.65-1.05 us (schematic run of
+       commit 93afca3 with the VBP and follower change)
+   * - R23
+     - G still not a resistor ratio: 1.839 at ss_cold in the settle bench;
+       1.78-2.11 over the crossings at 40 MS/s; G above 2 at three crossings
+     - sign-off
+     - none within this topology at 1.08 V (R24): three attempts recorded in
+       signoff/pending; the tables are per corner, so the ramp rows hold
+     - gain_floor, gain_ceiling; crossed gain rows
+     - open, listed
+   * - R24
+     - At 1.08 V the tail and the pair cannot both keep 50 mV of saturation at
+       full-scale residue: 0.311 V left against 0.365 V needed
+     - sign-off
+     - none in this stack: the output common mode (0.5 V) and the residue
+       swing are fixed, so every split of the rest leaves one device at the
+       edge; dG/dVTCM 0.09-0.24 %/mV at the three corners (0.42 at a 1.08 V,
+       85 C crossing)
+     - gain_cm_sens, crossed rows
+     - open, listed
+   * - R25
+     - Output common mode 490 mV at ff_hot, 466 mV at sf, 1.08 V, 85 C: the
+       common-mode error amplifier's pair in triode
+     - sign-off
+     - the tap moves to 0.7 of VR (0.35 V), which gives the pair room above
+       its mirror; mirror 2u/4u
+     - output_cm at every corner and crossing
+     - see the CI run and the crossings table
+   * - R26
+     - Output common-mode sigma above 5 mV at 10 MS/s
+     - sign-off
+     - strings 1 um wide, mirror 2u/4u; the remaining term is the replica
+       tail against the stage tails in weak inversion at quarter current
+     - output_cm_sigma
+     - open, listed (sigma 6.1-6.5 mV at 10 MS/s)
+   * - R27
+     - VTCM loop short of 60 degrees with the five cores as load; no row
+     - sign-off
+     - error amplifier 20u/2u behind a 50 k divider, 3 pF on its output; row
+       vtcm_pm (replica_pm opens the loop at the follower's gate)
+     - vtcm_pm at every corner and crossing
+     - handled: 67-83 degrees at tt, ss_cold, ff_hot (schematic)
+   * - R28
+     - VTCM 6 mV lower at the sampling instant in the converter than with one
+       core
+     - sign-off
+     - 4 pF on VTCM and an 80 uA follower
+     - ramp rows
+     - handled as far as the ramp rows show; model fidelity is the next cut's
+   * - R29
+     - gain_cm saw the zero code only
+     - sign-off
+     - the bench runs the zero code and both outer codes and reports the worse
+     - gain_cm_sens
+     - handled (the bench); the row's miss is R24's
+   * - R30
+     - The change's figures came from rendered variants, not the files
+     - note
+     - every figure in this cut's documents comes from a run of the committed
+       files, named beside it
+     - none
+     - handled
+   * - R31
+     - Amplifier offset 10.6 mV 3 sigma at ff_hot against the 7 mV budget
+     - note
+     - none: the specification's 15 mV holds; tails and sinks dominate
+     - amp_offset (extracted)
+     - open, listed as a budget
+   * - R32
+     - Noise estimate 0.90/1.04 mV against 0.8 mV (from .noise)
+     - note
+     - counted in the datasheet's SNDR budget
+     - datasheet
+     - next cut
+
+7. Crossed corners
+==================
+
+The block benches' runs at the eight crossings, and what failed there, are in
+doc/crossings.md; each failing case is a row of signoff/crossed.toml and, where
+it still fails, a line of signoff/pending.
