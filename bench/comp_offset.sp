@@ -103,6 +103,10 @@ CWINN  inn   0 20f
 .csparam nl={nlast}
 .csparam vt={vth}
 .csparam vh={vdd/2}
+* the latch is enabled at t = 0 (P1EB high): a latched state for the operating
+* point, not the balanced one it regenerates from (ss_cold, 10 MS/s, sample 11
+* stopped on 'timestep too small' 2.1 ns in); cycles 0 and 1 overwrite it
+.nodeset v(xc.l1)={vdd} v(xc.l2)=0
 .tran 0.2n {ncyc*T+T/2}
 
 .control
