@@ -46,4 +46,7 @@ Ch   held VSS 1p
 Bp   OUTP VSS V = v(VDD) * (0.5 + 0.5 * tanh((v(held) - {trip}) / 10u))
 Bn   OUTN VSS V = v(VDD) * (0.5 - 0.5 * tanh((v(held) - {trip}) / 10u))
 .model track sw vt=0.6 vh=0.01 ron=10 roff=1e14
+* the latch nodes that comp_offset's .nodeset names
+Rl1  L1   VSS 1meg
+Rl2  L2   VSS 1meg
 .ends kudrel_comp
