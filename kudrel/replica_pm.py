@@ -88,8 +88,8 @@ def mos_nodes(line):
 
 def open_loop(lines, tap=TAP, opened=OPENED, suffix=SUFFIX):
     """The .subckt lines renamed NAME+suffix, with the gate of the one MOS whose
-    gate is tap moved to net opened and an AC source from opened to tap.
-    Returns (lines, name of the device)."""
+    gate is tap (or of its parallel pieces, in an extracted netlist) moved to net
+    opened and an AC source from opened to tap. Returns (lines, device names)."""
     header = lines[0].split()
     if any(w.lower() == opened.lower() for ln in lines for w in ln.split()):
         raise LoopError(f"{header[1]}: net {opened} exists already")
@@ -99,17 +99,19 @@ def open_loop(lines, tap=TAP, opened=OPENED, suffix=SUFFIX):
         mos = mos_nodes(line)
         if mos and mos[1][1].lower() == tap.lower():
             name, (d, g, s, b), rest = mos
-            found.append(name)
+            found.append((name, frozenset((d.lower(), s.lower())), b.lower()))
             line = " ".join([name, d, opened, s, b] + rest)
         body.append(line)
-    if len(found) != 1:
-        what = "no device" if not found else f"{len(found)} devices ({', '.join(found)})"
+    # a drawn device comes back as one instance per finger group, in parallel
+    if len({(ends, bulk) for _, ends, bulk in found}) != 1:
+        names = [name for name, _, _ in found]
+        what = "no device" if not found else f"{len(found)} devices ({', '.join(names)})"
         raise LoopError(f"{header[1]}: {what} with its gate on {tap}")
     header[1] += suffix
     ends = lines[-1].split()
     ends = [ends[0]] + ([ends[1] + suffix] if len(ends) > 1 else [])
     source = f"Vloop {opened} {tap} dc 0 ac 1"
-    return [" ".join(header)] + body + [source, " ".join(ends)], found[0]
+    return [" ".join(header)] + body + [source, " ".join(ends)], "+".join(name for name, _, _ in found)
 
 
 # ---------------------------------------------------------------- phase margin

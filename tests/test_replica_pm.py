@@ -97,6 +97,20 @@ C3 RRM VSS 1.5f
     assert "C3 RRM VSS 1.5f" in lines
 
 
+def test_the_parallel_pieces_of_a_drawn_device_are_opened_together():
+    text = """.subckt kudrel_core1 VDD VSS RRM EAD EAT
+X246 EAD RRM EAT EAT sg13_lv_pmos w=8u l=2u
+X296 EAT RRM EAD EAT sg13_lv_pmos w=8u l=2u
+X52 RRA SPEEDB RRM VDD sg13_lv_pmos w=8u l=0.13u
+.ends
+"""
+    lines, device = replica_pm.open_loop(replica_pm.subckt(text, "kudrel_core1"))
+    assert device == "X246+X296"
+    assert "X246 EAD RRM_LOOP EAT EAT sg13_lv_pmos w=8u l=2u" in lines
+    assert "X296 EAT RRM_LOOP EAD EAT sg13_lv_pmos w=8u l=2u" in lines
+    assert "X52 RRA SPEEDB RRM VDD sg13_lv_pmos w=8u l=0.13u" in lines
+
+
 def test_a_core_without_rrm_fails():
     text = CASE.read_text().replace("XMEA EAD RRM", "XMEA EAD RRX")
     with pytest.raises(replica_pm.LoopError, match="no device"):
