@@ -8,6 +8,7 @@ Exits non-zero when a simulation fails.
 """
 import os
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -101,18 +102,22 @@ def samples_from_edges(rows, count):
 def main():
     b = decks.bench_from_env()
     workdir = Path(decks.setting("SIGNOFF_DIR"))
-    clock = time.monotonic()
-    curves, common = block_curves(b, workdir)
-    t_blocks = time.monotonic() - clock
+    vin = codes.ramp(b.vref)
+    drive = np.concatenate([[vin[0]] * b.warmup, vin, [vin[-1]] * FLUSH])
+
+    # the block runs and the converter's transient are independent: one ngspice each, side by side
+    def timed(job, *args):
+        clock = time.monotonic()
+        return job(*args), time.monotonic() - clock
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        blocks = pool.submit(timed, block_curves, b, workdir)
+        ramp = pool.submit(timed, spice.run, decks.ramp_deck(b, drive, b.warmup, FLUSH, "adc.raw"), "adc", workdir)
+        (curves, common), t_blocks = blocks.result()
+        t_adc = ramp.result()[1]
     image = tables.image(curves, bank=b.speed, vref=b.vref)
     (workdir / "tables.txt").write_text(tables.image_text(
         image, ["table image written by kudrel.adc from this run's block simulations: TBL_ADDR TBL_DATA (hex)"]))
-
-    vin = codes.ramp(b.vref)
-    drive = np.concatenate([[vin[0]] * b.warmup, vin, [vin[-1]] * FLUSH])
-    clock = time.monotonic()
-    spice.run(decks.ramp_deck(b, drive, b.warmup, FLUSH, "adc.raw"), "adc", workdir)
-    t_adc = time.monotonic() - clock
     wave = spice.read_raw(workdir / "adc.raw")
     rows = edges(wave, b.vdd)
     samples = samples_from_edges(rows, len(drive) - FLUSH)[b.warmup:]
@@ -136,7 +141,7 @@ def main():
 
     print(f"# kudrel adc bench: corner {os.environ.get('SIGNOFF_CORNER', '?')}, speed {b.speed}, "
           f"{len(vin)} ramp conversions after {b.warmup} warm-up")
-    print(f"# run times on one thread: block runs {t_blocks:.0f} s, whole-converter transient {t_adc:.0f} s")
+    print(f"# run times, one thread each, side by side: block runs {t_blocks:.0f} s, whole-converter transient {t_adc:.0f} s")
     print("# sample  vin_mv  d1 d2 d3 d4 d5 f  raw_dout raw_code  dout code ovr  err_lsb")
     for n, (v, (d, f), r, o, c, e) in enumerate(zip(vin, samples, raw, dout, ovr, err)):
         print(f"  {n:3d} {v * 1e3:8.2f}  " + " ".join(f"{x:2d}" for x in d) + f" {f}  "
