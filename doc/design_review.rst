@@ -342,6 +342,54 @@ answers follow.
 7. Crossed corners
 ==================
 
-The block benches' runs at the eight crossings, and what failed there, are in
-doc/crossings.md; each failing case is a row of signoff/crossed.toml and, where
-it still fails, a line of signoff/pending.
+The block benches ran at the eight crossings (doc/crossings.md, run of
+`signoff run signoff/crossed.toml` on commit f7f802f). Each failing case is a
+row of signoff/crossed.toml and, where it still fails, a line of
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 20 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - X1
+     - Non-overlap gaps 0.297 and 0.291 ns at ff, 1.32 V, 0 C, passives
+       worst
+     - sign-off
+     - 2 kohm rppd in each delay inverter's pull-down, which slows only the
+       gap's edge (doc/notes/clkgen-gap-fast-cold.md)
+     - clock_gap12, clock_gap21 of crossed.toml
+     - handled: 0.347-0.716 ns over the crossings and the locked corners
+       (commit e354ca1)
+   * - X2
+     - Stage-1 G 1.801-2.141 over the crossings; above 2 at four of them
+     - sign-off
+     - none in this cut: the pair's gm and drain conductance at the tail's
+       headroom set G beside the resistor ratio (R23, R24)
+     - gain_floor, gain_ceiling of crossed.toml
+     - open, listed
+   * - X3
+     - Output common mode 488.4 mV at ff, 1.08 V, 85 C, 10 MS/s
+     - sign-off
+     - none in this cut (same headroom as X2)
+     - output_cm of crossed.toml
+     - open, listed
+   * - X4
+     - G's move with the input common mode to 0.206 %/mV at ff, 1.08 V,
+       85 C
+     - sign-off
+     - none in this cut (R24)
+     - gain_cm_sens of crossed.toml
+     - open, listed
+   * - X5
+     - Comparator delay 0.709 ns at ss, 1.08 V, 0 C, passives best
+     - sign-off
+     - none: the same cause as at ss_cold
+       (doc/notes/comp-decision-delay-second-cut.md)
+     - comp_delay of crossed.toml
+     - open, listed

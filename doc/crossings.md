@@ -1,0 +1,80 @@
+# kudrel: the blocks at the crossed corners
+
+## 1. Crossings
+
+The locked corners (tt, ss_cold, ff_hot) cross process with the extremes of
+supply and temperature. The converter must also hold where the ranges allow
+the other crossings, so each block's shortest bench ran once at the eight
+crossings of the architecture, on the schematic. They are the corners of
+signoff/crossed.toml.
+
+| Crossing | MOS | VDD | Temperature | rppd, MIM |
+|---|---|---|---|---|
+| ss_hot_rcbest | ss | 1.08 V | 85 C | best |
+| ff_lowv_hot_rcworst | ff | 1.08 V | 85 C | worst |
+| ff_cold_rcworst | ff | 1.32 V | 0 C | worst |
+| ss_cold_rcbest | ss | 1.08 V | 0 C | best |
+| sf_cold | sf | 1.08 V | 0 C | typical |
+| sf_hot | sf | 1.08 V | 85 C | typical |
+| fs_cold | fs | 1.08 V | 0 C | typical |
+| fs_hot | fs | 1.08 V | 85 C | typical |
+
+## 2. What was run
+
+All figures below come from one run of `signoff run signoff/crossed.toml` on
+commit f7f802f (the design of commit abe46a6, schematic, 2026-12-20), except
+the clock generator's, which come from `signoff sim signoff/crossed.toml
+clkgen` on commit e354ca1, after its fix. `make test` runs crossed.toml on
+every CI run, so the README's results name the latest figures.
+
+The benches run at the crossings are amp_offset (nominal sample: stage-1
+gain and output common mode), gain_cm (gain against the input common mode),
+clkgen, comp (decision delay), flash and replica_pm (the three cores' replica
+loops and the bias generator's VTCM loop). Not run at the crossings: the
+whole-converter adc bench, settle, comp_offset, powerup and the mismatch
+samples. The adc bench takes over 20 minutes a run, so crossed.toml is kept
+to block benches.
+
+## 3. Results
+
+The table gives the worst of the two modes (40 and 10 MS/s) where a row runs
+in both; the comparator delay is the 40 MS/s figure.
+
+| Bench | Figure | Limit | ss_hot rcbest | ff_lowv_hot rcworst | ff_cold rcworst | ss_cold rcbest | sf_cold | sf_hot | fs_cold | fs_hot | Result |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| amp_offset | G, 40 MS/s | 1.88-1.96 | 1.888 | 2.141 | 2.001 | 1.801 | 1.908 | 2.000 | 1.905 | 2.032 | missed at 5 |
+| amp_offset | G, 10 MS/s | 1.88-1.96 | 1.989 | 2.051 | 1.851 | 1.879 | 1.891 | 2.009 | 1.902 | 2.036 | missed at 6 |
+| amp_offset | output common mode (mV) | 495-505 | 495.4 | 488.4 | 502.2 | 491.6 | 494.5 | 498.7 | 497.3 | 496.9 | missed at 3 |
+| gain_cm | G's move with input common mode (%/mV) | at most 0.1 | 0.173 | 0.206 | 0.039 | 0.119 | 0.132 | 0.182 | 0.143 | 0.200 | missed at 7 |
+| clkgen | gap P1-P2 (ns), after e354ca1 | 0.3-0.8 | 0.716 | 0.502 | 0.353 | 0.693 | 0.570 | 0.586 | 0.582 | 0.605 | met |
+| clkgen | gap P2-P1 (ns), after e354ca1 | 0.3-0.8 | 0.701 | 0.493 | 0.347 | 0.679 | 0.559 | 0.575 | 0.570 | 0.592 | met |
+| comp | decision delay (ns) | at most 0.6 | 0.588 | 0.364 | 0.247 | 0.709 | 0.518 | 0.435 | 0.527 | 0.467 | missed at 1 |
+| replica_pm | worst core's margin (deg) | at least 60 | 77.7 | 82.2 | 68.6 | 71.8 | 69.9 | 77.7 | 71.0 | 82.9 | met |
+| replica_pm | VTCM loop margin (deg) | at least 60 | 76.1 | 71.9 | 63.6 | 70.1 | 67.8 | 74.1 | 67.0 | 73.6 | met |
+| flash | codes seen | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | met |
+
+Before its fix the clock generator's gaps were 0.297 and 0.291 ns at
+ff_cold_rcworst (the same run), below the window.
+
+## 4. Findings
+
+- The clock generator's gap fell below 0.3 ns at ff, 1.32 V, 0 C. It was
+  mended in commit e354ca1 (doc/notes/clkgen-gap-fast-cold.md), and the
+  case stays as the rows clock_gap12 and clock_gap21 of crossed.toml.
+- The stage-1 gain spreads from 1.80 to 2.14 over the crossings, against
+  1.86-1.96 at the locked corners. It rises with temperature and at low
+  supply on fast devices: the pair's gm and its drain conductance at the
+  tail's headroom set G beside the resistor ratio (design review R23, R24),
+  and the VTCM loop, which flattens G over the locked corners, does not
+  reach the crossings of fast devices with 85 C. G above 2 at four
+  crossings moves the residue past the next stage's range at the ends of a
+  decision, so the R10 fix does not hold there. The rows gain_floor and
+  gain_ceiling of crossed.toml stay, and the cases are listed on
+  signoff/pending.
+- The gain's move with the input common mode and the output common mode
+  follow the same headroom at 1.08 V and 85 C. Listed on signoff/pending.
+- The comparator's delay at ss, 1.08 V, 0 C with passives best is 0.709 ns,
+  as at ss_cold (0.752 ns); the cause is the same
+  (doc/notes/comp-decision-delay-second-cut.md). Listed on signoff/pending.
+- The replica and VTCM loops keep at least 63.6 degrees, and the flash sees
+  all four codes, at every crossing.
