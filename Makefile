@@ -42,7 +42,7 @@ pytest: $(DEPS)
 	$(PYTHON) -m pytest -q -rP tests
 
 # every configuration, each to its verdict; the drawn core's needs its GDS first
-signoff: $(DEPS) $(if $(wildcard signoff/stage1.toml),gds)
+signoff: $(DEPS) $(if $(wildcard signoff/stage1.toml),extract)
 	@status=0; for config in $(CONFIGS); do \
 	  echo "=== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -61,11 +61,18 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE   ?= python3
 CORE1_GDS    := build/layout/kudrel_core1.gds
 CORE1_PNG    := doc/kudrel_core1-layout.png
+CORE1_SIM    := build/layout/kudrel_core1.merged.spice
 
-.PHONY: gds layout layout-png
+.PHONY: gds extract layout layout-png
 
 gds:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/core1.py $(CORE1_GDS)
+
+# Magic's netlist of the drawn core with each device's pieces merged, which
+# the converter's benches simulate (kudrel.toml, extracted)
+extract: gds
+	signoff extract signoff/stage1.toml kudrel_core1
+	$(PYTHON) layout/merge.py build/extracted/kudrel_core1.spice $(CORE1_SIM)
 
 layout: gds
 	signoff run signoff/stage1.toml
