@@ -5,10 +5,12 @@ SG13_dev PCells, placed one at a time; every wire is an explicit shape drawn
 from the net names in the script's device tables. `make gds` writes
 build/layout/kudrel_core1.gds, `make layout` draws it and runs
 `signoff run signoff/stage1.toml`, and `make layout-png` renders Figure 1.
+`make extract` writes Magic's netlist of the core with each device's parallel
+pieces merged (layout/merge.py), which the converter's benches simulate.
 
 ## 1. Floorplan
 
-The core is 137.2 um wide and 154.1 um tall, with the VDD rail along its top
+The core is 157.7 um wide and 222.9 um tall, with the VDD rail along its top
 edge and the VSS rail along its bottom edge. The left column holds, from the
 top, the sampling capacitors, the input and DAC switches directly below them,
 and the mode logic with the DAC drivers. The residue amplifier hangs from the
@@ -25,7 +27,7 @@ capacitor array on TopMetal1 and come down only onto the pair's channel.
 
 ![kudrel_core1 layout](kudrel_core1-layout.png)
 
-Figure 1: kudrel_core1 from layout/core1.py at commit a72b86a, rendered by
+Figure 1: kudrel_core1 from layout/core1.py at commit 636442e, rendered by
 `make layout-png` (wells, active, poly, resistors, Metal1 to TopMetal1).
 
 ## 2. Matching
@@ -44,21 +46,24 @@ The matched devices are placed as the following table gives.
 
 ## 3. Sign-off
 
-`signoff run signoff/stage1.toml` (signoff 1.6c) on commit a72b86a ended
-SIGNOFF PASS with the results below, in 9 min 18 s on the shared 8 cores. The
-offset row is judged on the extracted netlist of the core, with the bias
-generator's schematic included by bench/amp_offset.sp.
+`signoff run signoff/stage1.toml` (signoff 1.6c) on commit f7f802f (the
+drawing of commit 636442e) ended SIGNOFF PASS with the results below, in
+12 min 40 s on the shared 8 cores. The offset row is judged on the extracted
+netlist of the core, with the bias generator's schematic included by
+bench/amp_offset.sp.
 
 | Check | Result |
 |---|---|
-| DRC, kit KLayout deck (main and extra rules) | no violation, 19 s |
+| DRC, kit KLayout deck (main and extra rules) | no violation, 34 s |
 | LVS, Magic and netgen | match, 4 s |
-| PEX, capacitance only | 1260 fF of wiring capacitance over all nets, 3 s |
-| Area | 21147 um^2 |
-| Amplifier offset, 3 sigma of 50 samples, worst of tt, ss_cold, ff_hot in both modes | 8.15 mV at ss_cold, 40 MS/s (limit 15 mV), 551 s |
-| Planted layout fault (two bottom plates swapped) | caught by LVS, 6 s |
+| PEX, capacitance only | 2154 fF of wiring capacitance over all nets, 4 s |
+| Area | 35147 um^2 |
+| Amplifier offset, 3 sigma of 50 samples, worst of tt, ss_cold, ff_hot in both modes | 7.39 mV at ss_cold, 10 MS/s (limit 15 mV), 752 s |
+| Planted layout fault (two bottom plates swapped) | caught by LVS, 7 s |
 
 The same run's gain figure g of the offset bench, extracted, has a mean over
-the 50 samples of 1.876 at tt, 40 MS/s and 1.891 at 10 MS/s; the schematic
-gives 1.908 and 1.933 with the same seeds (signoff sim, tt only). The
-difference is mostly the top plates' wiring, 24 fF on TP and 25 fF on TN.
+the 50 samples of 1.878 at tt, 40 MS/s and 1.834 at 10 MS/s, and spans 1.794
+to 1.901 over the 300 samples. The top plates carry 25.0 fF (TP) and 26.6 fF
+(TN) of wiring, which divides the sampled charge in the amplify phase and
+lowers G (doc/notes/core1-extracted-gain-and-common-mode.md). The CI run's
+figures are in the README.
