@@ -7,7 +7,9 @@ port order and the signal meaning chosen by the project.
 ## Signals
 
 - Differential stage input x = VINP - VINN, full scale +/-Vref = +/-0.4 V, input
-  common mode VCM = 0.5 V. VREFP = 0.7 V, VREFN = 0.3 V, all ideal bench sources.
+  common mode VCM = 0.5 V. VREFP = 0.7 V, VREFN = 0.3 V. The benches drive
+  VINP and VINN from ideal sources through 50 ohm, and VREFP, VREFN and VCM
+  through 10 ohm.
 - Decision d = DP - DN in {-1, 0, +1}: DP = 1 when x > +Vref/4, DN = 1 when
   x < -Vref/4. DP and DN are full-swing CMOS levels.
 - Residue: VOUTP - VOUTN = G (x - d Vref/2), G in 1.88..1.96, output common
