@@ -5,9 +5,8 @@
 * P1 is high while CLK is high, P2 while CLK is low. Each side is a NAND of
 * its clock polarity and the other side's loaded complement output (P2B or
 * P1B), so a phase rises only after the other phase's real, loaded edge has
-* crossed: the non-overlap gap is NAND + Z + delay pair + main driver, gate
-* delays and one resistor, independent of the period (same circuit at 40 and
-* 10 MS/s).
+* crossed: the non-overlap gap is NAND + Z + delay pair + main driver, all gate
+* delays, independent of the period (same circuit at 40 and 10 MS/s).
 *
 *   CLK fall -> NAND1 -> Z1E -> Y1E -> P1E falls      (4 gates: the sampling
 *                                                      instant; short path)
@@ -57,11 +56,7 @@ XE1cp P1EB Y1EB VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4
 * delay pair: a weak, long inverter into a fast one. D1 sets the lead
 * (0.23 ns at tt): L = 0.25 um for less mismatch and corner spread than a
 * minimum device; its P/N ratio trims lead (rising D1) against gap (falling D1).
-* The falling edge of D1 (the gap, not the lead) passes a 2 kohm rppd, which
-* adds about 60 ps at every corner. A gate delay alone spread from 0.29 ns
-* (ff, 1.32 V, 0 C) to 0.67 ns (ss, 85 C) against the 0.3-0.8 ns window.
-XD1an D1N Z1E VSS VSS sg13_lv_nmos w=0.7u l=0.25u
-XRD1  D1 D1N VSS rppd w=0.5u l=4u
+XD1an D1 Z1E VSS VSS sg13_lv_nmos w=0.7u l=0.25u
 XD1ap D1 Z1E VDD VDD sg13_lv_pmos w=1.75u l=0.25u
 XD1bn Z1 D1 VSS VSS sg13_lv_nmos w=6u l=0.13u
 XD1bp Z1 D1 VDD VDD sg13_lv_pmos w=9u l=0.13u
@@ -91,8 +86,7 @@ XE2bn P2E Y2E VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
 XE2bp P2E Y2E VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4
 XE2cn P2EB Y2EB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
 XE2cp P2EB Y2EB VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4
-XD2an D2N Z2E VSS VSS sg13_lv_nmos w=0.7u l=0.25u
-XRD2  D2 D2N VSS rppd w=0.5u l=4u
+XD2an D2 Z2E VSS VSS sg13_lv_nmos w=0.7u l=0.25u
 XD2ap D2 Z2E VDD VDD sg13_lv_pmos w=1.75u l=0.25u
 XD2bn Z2 D2 VSS VSS sg13_lv_nmos w=6u l=0.13u
 XD2bp Z2 D2 VDD VDD sg13_lv_pmos w=9u l=0.13u
