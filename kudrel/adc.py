@@ -17,6 +17,7 @@ from . import codes, correct, decks, rtl, spice, tables
 
 FLUSH = 4      # conversions after the ramp, so that the last sample's flash bits are captured
 STAGES = (1, 2, 3)
+NOTES = []     # deck reruns, printed with the figures
 
 
 def falls(wave, node, level):
@@ -28,7 +29,8 @@ def block_curves(b, workdir):
     the curves in volts, and the common modes that blocks 1 and 2 delivered after
     the warm-up and that blocks 2 and 3 were then driven at."""
     points = decks.sweep(b.vref)
-    spice.run(decks.stage_deck(b, points, b.warmup, "stages.raw"), "stages", workdir)
+    spice.run_with_fallback(lambda method: decks.stage_deck(b, points, b.warmup, "stages.raw", method),
+                            "stages", workdir, NOTES)
     wave = spice.read_raw(Path(workdir) / "stages.raw")
     t = wave["time"]
     half = b.vdd / 2
@@ -112,7 +114,9 @@ def main():
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         blocks = pool.submit(timed, block_curves, b, workdir)
-        ramp = pool.submit(timed, spice.run, decks.ramp_deck(b, drive, b.warmup, FLUSH, "adc.raw"), "adc", workdir)
+        ramp = pool.submit(timed, spice.run_with_fallback,
+                           lambda method: decks.ramp_deck(b, drive, b.warmup, FLUSH, "adc.raw", method),
+                           "adc", workdir, NOTES)
         (curves, common), t_blocks = blocks.result()
         t_adc = ramp.result()[1]
     image = tables.image(curves, bank=b.speed, vref=b.vref)
@@ -142,6 +146,8 @@ def main():
     print(f"# kudrel adc bench: corner {os.environ.get('SIGNOFF_CORNER', '?')}, speed {b.speed}, "
           f"{len(vin)} ramp conversions after {b.warmup} warm-up")
     print(f"# run times, one thread each, side by side: block runs {t_blocks:.0f} s, whole-converter transient {t_adc:.0f} s")
+    for note in NOTES:
+        print(f"# {note}")
     print("# sample  vin_mv  d1 d2 d3 d4 d5 f  raw_dout raw_code  dout code ovr  err_lsb")
     for n, (v, (d, f), r, o, c, e) in enumerate(zip(vin, samples, raw, dout, ovr, err)):
         print(f"  {n:3d} {v * 1e3:8.2f}  " + " ".join(f"{x:2d}" for x in d) + f" {f}  "

@@ -83,7 +83,7 @@ def sources(b):
     return lines
 
 
-def preamble(b, title):
+def preamble(b, title, method="gear"):
     # the header holds the models, the corner and the kit's standard cells ([spice] include)
     lines = [f"* {title}", f'.include "{b.header}"', f'.include "{b.netlist}"']
     lines += [f'.include "{ROOT / "design" / (p + ".spice")}"' for p in PARENTS]
@@ -93,7 +93,7 @@ def preamble(b, title):
         # reltol 1e-3 (0.4 mV on a 0.4 V residue, 1/16 LSB): 1e-4 doubled the run time.
         # Sparse, not KLU: with the 10 ohm reference sources KLU took eight times the
         # Newton iterations (doc/notes/adc-transient-run-time.md)
-        ".option method=gear reltol=1e-3",
+        f".option method={method} reltol=1e-3",
         f"Vdd vdd 0 pwl(0 0 {VDD_RISE:.4g} {b.vdd:.6g})   ; from 0 V: no operating point is solved",
         f"Vddb vddb 0 {b.vdd:.6g}                    ; bench supply: clock inverter and IREF",
         f"Vspeed speed 0 {b.speed * b.vdd:.6g}",
@@ -128,16 +128,17 @@ def pwl(times, values, edge=50e-12):
     """A PWL source text holding values[i] from times[i] on, with short ramps between."""
     pts = [f"0 {values[0]:.6g}"]
     for t, v0, v in zip(times[1:], values[:-1], values[1:]):
-        pts.append(f"{t:.6g} {v0:.6g} {t + edge:.6g} {v:.6g}")
+        # times to 1 fs: at 10 MS/s the run passes 10 us, where 6 digits merge t and t + edge
+        pts.append(f"{t:.9e} {v0:.6g} {t + edge:.9e} {v:.6g}")
     return "pwl(" + " ".join(pts) + ")"
 
 
-def ramp_deck(b, vin, warmup, flush, raw):
+def ramp_deck(b, vin, warmup, flush, raw, method="gear"):
     """The whole converter converting vin[n] for each sample n (warm-up and flush samples included)."""
     T = b.period
     n = len(vin)
     starts = [0.0] + [b.edge(k) - T / 4 for k in range(1, n)]
-    lines = preamble(b, f"kudrel: whole converter, ramp of {n - warmup - flush} samples, speed {b.speed}")
+    lines = preamble(b, f"kudrel: whole converter, ramp of {n - warmup - flush} samples, speed {b.speed}", method)
     lines += [
         f"Vinps vinp_s 0 {pwl(starts, [b.vcm + v / 2 for v in vin])}",
         f"Vinns vinn_s 0 {pwl(starts, [b.vcm - v / 2 for v in vin])}",
@@ -173,7 +174,7 @@ def block_start(b, k, i):
     return b.edge(i) + b.period / 4 + (0 if k % 2 else b.period / 2)
 
 
-def stage_deck(b, points, warmup, raw):
+def stage_deck(b, points, warmup, raw, method="gear"):
     """Stages 1, 2 and 3 as blocks with forced decisions, each on its real next-stage load.
 
     Block k's input comes from an ideal source through R_INPUT, its decisions
@@ -186,7 +187,7 @@ def stage_deck(b, points, warmup, raw):
     T = b.period
     pts = [(0, 0.0)] * warmup + list(points)
     n = len(pts)
-    lines = preamble(b, f"kudrel: stage blocks 1-3 with forced decisions, speed {b.speed}")
+    lines = preamble(b, f"kudrel: stage blocks 1-3 with forced decisions, speed {b.speed}", method)
     lines += [
         "Xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb kudrel_clkgen",
         "Xbias vdd 0 iref speed vcm vbp vbn vtcm kudrel_bias",

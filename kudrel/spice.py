@@ -53,6 +53,19 @@ def run(deck_text, name, workdir, timeout=3600):
     return log
 
 
+def run_with_fallback(make_deck, name, workdir, notes):
+    """Runs make_deck("gear"); where gear stops on "timestep too small", runs
+    make_deck("trap") once more and appends the reason to notes."""
+    try:
+        return run(make_deck("gear"), name, workdir)
+    except SimulationError as exc:
+        if "timestep too small" not in str(exc).lower():
+            raise
+        notes.append(f"{name}: gear stopped on 'timestep too small' ({name}.gear.log); rerun with method=trap")
+        (Path(workdir) / f"{name}.log").rename(Path(workdir) / f"{name}.gear.log")
+        return run(make_deck("trap"), name, workdir)
+
+
 def bench_main(main, name):
     """Runs a command bench's main(); a failed simulation or an unreadable result
     exits non-zero with the reason, as signoff requires of a command bench."""

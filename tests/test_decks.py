@@ -116,3 +116,11 @@ def test_block_curves_without_a_raw_file_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", lambda *args, **kw: "")
     with pytest.raises(OSError):
         adc.block_curves(BENCH, tmp_path)
+
+
+def test_pwl_times_keep_increasing_past_10_us():
+    times = [0.0] + [10.025e-6 + k * 100e-9 for k in range(3)]
+    text = decks.pwl(times, [0.0, 0.1, 0.2, 0.3])
+    numbers = [float(w) for w in text[len("pwl("):-1].split()]
+    stamps = numbers[0::2]
+    assert all(b > a for a, b in zip(stamps, stamps[1:]))

@@ -39,3 +39,29 @@ def test_raw_file_of_an_rc_step(tmp_path, ascii_file):
 def test_an_error_in_the_deck_fails_the_run(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run(DECK.replace("R1 in out 1k", "R1 in out {nosuchparam}"), "bad", tmp_path)
+
+
+def test_a_timestep_failure_is_rerun_with_trap(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(text, name, workdir):
+        calls.append(text)
+        if text == "gear":
+            (tmp_path / f"{name}.log").write_text("Timestep too small")
+            raise spice.SimulationError(f"{name}: ngspice exit 1: Timestep too small")
+        return "log"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    notes = []
+    assert spice.run_with_fallback(lambda method: method, "adc", tmp_path, notes) == "log"
+    assert calls == ["gear", "trap"]
+    assert "method=trap" in notes[0] and (tmp_path / "adc.gear.log").exists()
+
+
+def test_other_failures_are_not_rerun(tmp_path, monkeypatch):
+    def fake_run(text, name, workdir):
+        raise spice.SimulationError(f"{name}: ngspice exit 1: no such vector")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SimulationError):
+        spice.run_with_fallback(lambda method: method, "adc", tmp_path, [])
