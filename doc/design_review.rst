@@ -143,23 +143,27 @@ answers each.
        benches (doc/notes/cores-gain-second-cut.md)
      - gain_spread, gain_sigma (amp_offset, 50 samples); gain_floor,
        gain_ceiling
-     - gain_spread and gain_sigma handled: 1.855-1.961 over 300 samples,
-       sigma/mean 0.93 % at most (schematic runs of commits 63c21e5 and
-       3400197); gain_floor at ss_cold and the crossings open, listed (R23)
+     - gain_sigma handled (0.87 % at most on the extracted core, stage1
+       samples); gain_spread handled on the schematic (1.855-1.961 over 300
+       samples, commits 63c21e5 and 3400197) but 1.794 at ss_cold on the
+       extracted core, open, listed; gain_floor at ss_cold, on the drawn
+       core and at the crossings open, listed (R23)
    * - R11
      - Output common mode had no mismatch figure; 35 mV at 3 sigma estimated
      - sign-off
      - replica one quarter of a half, sinks L = 8 um, error amplifier 16u/2u,
        strings 1 um wide, tap at 0.35 V
      - output_cm_sigma (sigma at most 5 mV, 50 samples)
-     - 40 MS/s handled (sigma 4.4-4.6 mV); 10 MS/s open, listed (sigma
-       6.1-6.5 mV, R26)
+     - 40 MS/s handled (sigma 4.4-4.6 mV schematic, 2.8-3.7 mV extracted);
+       10 MS/s open, listed (6.1-6.5 mV schematic, 4.9-5.9 mV extracted, R26)
    * - R12
      - The probe VLB, an ideal source inside the cores
      - blocking
      - removed; replica_pm opens each loop in a bench copy of the netlist
      - LVS of core 1; replica_pm on cores 1-3
-     - handled
+     - handled: LVS of the drawn core 1 matches; replica_pm opens cores
+       1-3 in both modes, core 1 on its extracted netlist (63.3-94.2
+       degrees, `signoff sim` of commit 89452de)
    * - R13
      - The settling bench's final value sat in an unexplained drift
      - sign-off
@@ -361,11 +365,11 @@ signoff/pending.
      - Non-overlap gaps 0.297 and 0.291 ns at ff, 1.32 V, 0 C, passives
        worst
      - sign-off
-     - 2 kohm rppd in each delay inverter's pull-down, which slows only the
-       gap's edge (doc/notes/clkgen-gap-fast-cold.md)
-     - clock_gap12, clock_gap21 of crossed.toml
-     - handled: 0.347-0.716 ns over the crossings and the locked corners
-       (commit e354ca1)
+     - 2 kohm rppd in each delay inverter's pull-down (commit e354ca1) met
+       the gaps (0.347-0.716 ns) but broke the comparator offset search at
+       ff_hot, 10 MS/s; reverted (doc/notes/clkgen-gap-fast-cold.md)
+     - clock_gap12, clock_gap21 of crossed.toml; comp_offset
+     - open, listed
    * - X2
      - Stage-1 G 1.801-2.141 over the crossings; above 2 at four of them
      - sign-off

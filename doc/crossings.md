@@ -22,10 +22,10 @@ signoff/crossed.toml.
 ## 2. What was run
 
 All figures below come from one run of `signoff run signoff/crossed.toml` on
-commit f7f802f (the design of commit abe46a6, schematic, 2026-12-20), except
-the clock generator's, which come from `signoff sim signoff/crossed.toml
-clkgen` on commit e354ca1, after its fix. `make test` runs crossed.toml on
-every CI run, so the README's results name the latest figures.
+commit f7f802f (the design of commit abe46a6, schematic, 2026-12-20). The
+design that this commit holds has the same blocks: a fix of the clock
+generator (commit e354ca1) was run and then reverted (section 4). `make
+test` runs crossed.toml on every CI run.
 
 The benches run at the crossings are amp_offset (nominal sample: stage-1
 gain and output common mode), gain_cm (gain against the input common mode),
@@ -46,21 +46,26 @@ in both; the comparator delay is the 40 MS/s figure.
 | amp_offset | G, 10 MS/s | 1.88-1.96 | 1.989 | 2.051 | 1.851 | 1.879 | 1.891 | 2.009 | 1.902 | 2.036 | missed at 6 |
 | amp_offset | output common mode (mV) | 495-505 | 495.4 | 488.4 | 502.2 | 491.6 | 494.5 | 498.7 | 497.3 | 496.9 | missed at 3 |
 | gain_cm | G's move with input common mode (%/mV) | at most 0.1 | 0.173 | 0.206 | 0.039 | 0.119 | 0.132 | 0.182 | 0.143 | 0.200 | missed at 7 |
-| clkgen | gap P1-P2 (ns), after e354ca1 | 0.3-0.8 | 0.716 | 0.502 | 0.353 | 0.693 | 0.570 | 0.586 | 0.582 | 0.605 | met |
-| clkgen | gap P2-P1 (ns), after e354ca1 | 0.3-0.8 | 0.701 | 0.493 | 0.347 | 0.679 | 0.559 | 0.575 | 0.570 | 0.592 | met |
+| clkgen | gap P1-P2 (ns) | 0.3-0.8 | 0.668 | 0.446 | 0.297 | 0.639 | 0.519 | 0.541 | 0.519 | 0.548 | missed at 1 |
+| clkgen | gap P2-P1 (ns) | 0.3-0.8 | 0.653 | 0.437 | 0.291 | 0.625 | 0.509 | 0.530 | 0.507 | 0.536 | missed at 1 |
 | comp | decision delay (ns) | at most 0.6 | 0.588 | 0.364 | 0.247 | 0.709 | 0.518 | 0.435 | 0.527 | 0.467 | missed at 1 |
 | replica_pm | worst core's margin (deg) | at least 60 | 77.7 | 82.2 | 68.6 | 71.8 | 69.9 | 77.7 | 71.0 | 82.9 | met |
 | replica_pm | VTCM loop margin (deg) | at least 60 | 76.1 | 71.9 | 63.6 | 70.1 | 67.8 | 74.1 | 67.0 | 73.6 | met |
 | flash | codes seen | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | met |
 
-Before its fix the clock generator's gaps were 0.297 and 0.291 ns at
-ff_cold_rcworst (the same run), below the window.
+With the clock generator of commit e354ca1, the CI run of commit 6fd5c18 gave
+gaps of 0.347 to 0.716 ns and comparator delays of 0.304 to 0.696 ns over
+the crossings.
 
 ## 4. Findings
 
-- The clock generator's gap fell below 0.3 ns at ff, 1.32 V, 0 C. It was
-  mended in commit e354ca1 (doc/notes/clkgen-gap-fast-cold.md), and the
-  case stays as the rows clock_gap12 and clock_gap21 of crossed.toml.
+- The clock generator's gap falls below 0.3 ns at ff, 1.32 V, 0 C. A
+  resistor in the delay inverters' pull-down (commit e354ca1) met the gap at
+  every crossing, but moved the comparator's phases so far that its offset
+  search found no trip point in 38 of 300 runs at the locked corners, and it
+  was reverted (doc/notes/clkgen-gap-fast-cold.md). The rows clock_gap12
+  and clock_gap21 of crossed.toml stay, and the case is listed on
+  signoff/pending.
 - The stage-1 gain spreads from 1.80 to 2.14 over the crossings, against
   1.86-1.96 at the locked corners. It rises with temperature and at low
   supply on fast devices: the pair's gm and its drain conductance at the
@@ -77,4 +82,5 @@ ff_cold_rcworst (the same run), below the window.
   as at ss_cold (0.752 ns); the cause is the same
   (doc/notes/comp-decision-delay-second-cut.md). Listed on signoff/pending.
 - The replica and VTCM loops keep at least 63.6 degrees, and the flash sees
-  all four codes, at every crossing.
+  all four codes, at every crossing. The loops keep their rows in
+  crossed.toml, whose margins are the thinnest there; the flash has none.
