@@ -191,7 +191,9 @@ answers each.
      - one transient a sample in comp_offset; settle only at ss_cold; output
        common mode from amp_offset's nominal run
      - the README's bench table (CI run)
-     - see the closing figures of the CI run
+     - open, listed: the CI run of commit 6fd5c18 took 108 min and about
+       15 CPU hours; the drawn core and the 1 us warm-up made the converter's
+       transient the longest run (doc/notes/adc-second-cut-run-time.md)
 
 5. Review of the plan for the second and third cuts (R17 to R21)
 =================================================================

@@ -9,9 +9,12 @@ quarter bias, each with its own table bank. Full scale is 0.8 V peak-to-peak
 differential at a 0.5 V common mode; DOUT is a saturating 10-bit word in units
 of LSB/4 with an over-range flag.
 
-This is the first cut: every block is on transistors, and the whole converter
-converts the specification's ramp within 2 LSB at every corner in both modes,
-on the schematic (stage 1 is not drawn yet). What is not met or not built yet is listed in
+This is the second cut. The amplifier's pair sources are held by a loop in the
+bias generator, the benches drive the blocks through the specification's
+source impedances with estimated wire loads, and stage 1's core is drawn
+(layout/core1.py): it passes DRC and LVS, and every bench that holds stage 1
+simulates its extracted netlist. The blocks ran at the eight crossed corners
+(doc/crossings.md). What is not met or not built yet is listed in
 [signoff/pending](signoff/pending), which CI prints.
 
 ```
@@ -27,95 +30,154 @@ on the schematic (stage 1 is not drawn yet). What is not met or not built yet is
 
 ## Results
 
-From the CI run of commit 7b0e746 (`bash .ci/run` on a clean clone,
-2026-12-20, signoff 1.6c, 34 min on 8 cores): signoff's spec/table.md as it
-wrote it. The run ended **SIGNOFF OPEN**: all that failed is on
-signoff/pending; nothing is signed off yet. Every row ran on the schematic: the
-rows that the specification wants extracted (ramp40, ramp10, amp_offset,
-settle) are not met until stage 1 is drawn, whatever the table says.
+From the CI run of commit 6fd5c18 (`bash .ci/run` on a clean clone with an
+empty HOME, 2026-12-20, signoff 1.6c, 108 min on 8 cores): each
+configuration's spec/table.md as signoff wrote it. Where a row's bench holds
+stage 1 (adc, settle, amp_offset, gain_cm, gain_modes, powerup, replica_pm),
+stage 1 ran from its extracted netlist and every other block from its
+schematic, which signoff's status calls "on the schematic". crossed.toml runs
+every block on the schematic.
+
+The run ended **SIGNOFF FAIL** on kudrel.toml, **SIGNOFF OPEN** on
+crossed.toml and **SIGNOFF PASS** on stage1.toml. kudrel.toml failed on two
+faults that the run found and that were mended after it:
+
+- The clock generator's change of commit e354ca1 left the comparator offset
+  search without a trip point in 38 of 300 runs (comp_offset, comp_threshold
+  not measured). It is reverted (commit a77d8ad); 12 samples at ff_hot,
+  10 MS/s, where 34 of 50 had failed, then all found their trip point
+  (`signoff sim signoff/kudrel.toml comp_offset --corner ff_hot --at speed=0
+  --samples 12`: 3 sigma 16.9 mV, mean 0.92 mV).
+- At tt, 10 MS/s, the converter's transient stopped on "timestep too small"
+  at 2.75 us (ramp10, ramp_tt, idd10, gain_floor and gain_ceiling not
+  measured). The adc bench now reruns a deck with method=trap where gear
+  stops so (commit 045a0d8); RERUN_LINE
+
+The clock generator of this run differs from the reverted one, so its
+comp_delay and clock-gap figures differ from the design's by a few percent
+(0.752 ns and 0.35-0.70 ns with the reverted generator, `signoff sim`).
+
+### kudrel.toml
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Corrected SNDR at 40 MS/s, model with this corner's tables, -1 dBFS sine near 4.9 MHz | at least 38 |  | dB |  |  |  | not measured |
 | Corrected SNDR at 10 MS/s, model with this corner's tables, -1 dBFS sine near 1.2 MHz | at least 38 |  | dB |  |  |  | not measured |
-| Whole ADC in transistors, stage 1 extracted: worst corrected ramp code from best-fit line, 40 MS/s | at most 2 | 0.8417 | LSB | ss_cold speed=1 | 0.6534 | 0.8417 | met on the schematic |
-| Whole ADC in transistors, stage 1 extracted: worst corrected ramp code from best-fit line, 10 MS/s | at most 2 | 0.7012 | LSB | ff_hot speed=0 | 0.6557 | 0.7012 | met on the schematic |
+| Whole ADC in transistors, stage 1 extracted: worst corrected ramp code from best-fit line, 40 MS/s | at most 2 | 1.0045 | LSB | ff_hot speed=1 | 0.8544 | 1.0045 | met on the schematic |
+| Whole ADC in transistors, stage 1 extracted: worst corrected ramp code from best-fit line, 10 MS/s | at most 2 |  | LSB |  |  |  | not measured |
+| Whole ADC in transistors at the typical corner alone: worst corrected ramp code from best-fit line, both modes | at most 2 |  | LSB |  |  |  | not measured |
 | Model against the transistor ramp's corrected codes, rms, 40 MS/s | at most 0.7 |  | LSB |  |  |  | not measured |
 | Model against the transistor ramp's corrected codes, rms, 10 MS/s | at most 0.7 |  | LSB |  |  |  | not measured |
-| Stage-1 amplifier input-referred offset, 3 sigma about the mean, extracted, both modes | at least -15, at most 15 | 12.006 | mV | ff_hot speed=1, 3sigma of 50 samples | -11.869 | 12.006 | met on the schematic |
-| Comparator offset from its +Vref/4 threshold, 3 sigma about the mean, schematic, both modes | at least -50, at most 50 | 18.659 | mV | ff_hot speed=1, 3sigma of 50 samples | -13.279 | 18.659 | met on the schematic |
-| Stage-1 residue error 10 ns into the amplify phase, 40 MS/s, extracted | at most 3 | 1.7198 | mV | ss_cold speed=1 | 1.7198 | 1.7198 | met on the schematic |
-| Converter supply current averaged over the ramp, 40 MS/s | at most 6 | 2.7711 | mA | tt speed=1 | 2.7711 | 2.7711 | met on the schematic |
-| Converter supply current averaged over the ramp, 10 MS/s | at most 2 | 0.8368 | mA | tt speed=0 | 0.8368 | 0.8368 | met on the schematic |
-| Correction logic in sg13g2_stdcell, worst setup slack at 40 MHz over the flow's corners | at least 0 |  | ns |  |  |  | not measured |
-| Correction logic in sg13g2_stdcell, worst hold slack over the flow's corners | at least 0 |  | ns |  |  |  | not measured |
-| Correction logic layout, violations left by the kit's DRC deck | at most 0 |  | count |  |  |  | not measured |
+| Stage-1 amplifier input-referred offset, 3 sigma about the mean, extracted, both modes | at least -15, at most 15 | 13.007 | mV | ff_hot speed=1, 3sigma of 50 samples | -11.558 | 13.007 | met on the schematic |
+| Comparator offset from its +Vref/4 threshold, 3 sigma about the mean, schematic, both modes | at least -50, at most 50 |  | mV |  |  |  | not measured |
+| Stage-1 residue error 10 ns into the amplify phase, 40 MS/s, extracted | at most 3 | 4.1123 | mV | ss_cold speed=1 | 4.1123 | 4.1123 | missed on the schematic |
+| Replica-bias loop phase margin, worst of the stage-1, stage-2 and stages-3-to-5 cores, both modes | at least 60 | 61.93 | deg | ss_cold speed=0 | 61.93 | 93.5 | met on the schematic |
+| Worst stage output common mode from VCM after VDD rises from 0 V with no initial state, magnitude, both modes | at most 20 | 13.825 | mV | ff_hot speed=0 | 7.1943 | 13.825 | met on the schematic |
+| Converter supply current averaged over the ramp, 40 MS/s | at most 6 | 3.6544 | mA | tt speed=1 | 3.6544 | 3.6544 | met on the schematic |
+| Converter supply current averaged over the ramp, 10 MS/s | at most 2 |  | mA |  |  |  | not measured |
+| Correction RTL in its self-checking Icarus bench against the bit-exact reference: output words that differ | at most 0 |  | count |  |  |  | not measured |
+| Correction RTL in Icarus after reset: output bits that are unknown (X or Z) | at most 0 |  | count |  |  |  | not measured |
+| Table memory: words that read back other than the pattern written through the TBL port | at most 0 |  | count |  |  |  | not measured |
+| Correction logic in sg13g2_stdcell, worst setup slack at 40 MHz over the slow and fast library corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Correction logic in sg13g2_stdcell, worst hold slack over the slow and fast library corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Correction logic layout, violations left by the kit's DRC deck and the router's checker | at most 0 |  | count |  |  |  | not measured |
 | Corrected SNDR at 40 MS/s, stretch | at least 41 |  | dB |  |  |  | not measured (stretch) |
 | Corrected SFDR, both modes, stretch | at least 50 |  | dB |  |  |  | not measured (stretch) |
-| Whole ADC in transistors at the typical corner: worst corrected ramp code from best-fit line, 40 MS/s (first cut, schematic) | at most 2 | 0.6867 | LSB | tt speed=1 | 0.6867 | 0.6867 | met on the schematic |
-| Lowest stage gain of stages 1-3 over their decisions, from the adc bench's block runs (design review R2, R3) | at least 1.88 | 1.8347 |  | ss_cold speed=1 | 1.8347 | 1.9762 | missed on the schematic |
-| Highest stage gain of stages 1-3 over their decisions, from the adc bench's block runs (design review R2, R3) | at most 1.96 | 1.9946 |  | ff_hot speed=1 | 1.8583 | 1.9946 | missed on the schematic |
-| Flash codes 0-3 all seen with its input swept over +/-Vref (design review R5; on the converter's ramp the outer codes need G = 2, see doc/design-review.md) | at least 4 | 4 |  | tt speed=1 | 4 | 4 | met on the schematic |
-| Stage-1 output common mode, settle bench (design review R1) | at least 480, at most 520 | 503.28 | mV | tt speed=1 | 496.8 | 503.28 | met on the schematic |
-| Comparator mean threshold error over seeded samples (design review R5) | at least -10, at most 10 | 2.69 | mV | ff_hot speed=1, mean of 50 samples | 0.55 | 2.69 | met on the schematic |
-| Comparator decision delay after the sampling instant, 5 mV overdrive (budget: decision delay) | at most 0.6 | 0.555 | ns | ss_cold speed=1 | 0.555 | 0.555 | met on the schematic |
-| Non-overlap gap from P1 falling to P2 rising | at least 0.3, at most 0.8 | 0.34972 | ns | ff_hot | 0.34972 | 0.69781 | met on the schematic |
-| Non-overlap gap from P2 falling to P1 rising | at least 0.3, at most 0.8 | 0.3497 | ns | ff_hot | 0.3497 | 0.69768 | met on the schematic |
-| Replica-bias loop phase margin, stage 1 (budget: replica loop) | at least 60 | 78.047 | deg | ss_cold speed=1 | 78.047 | 84.014 | met on the schematic |
-| Stages 1-2 output common mode after VDD ramps from 0 V with no initial state (second review, case 2) | at most 20 | 13.511 | mV | ff_hot | 7.815 | 13.511 | met on the schematic |
-| Output common mode settled within 5 mV after SPEED falls (budget: mode change <= 2 us) | at most 2 | 0.5002 | us | ff_hot | 0.4003 | 0.5002 | met on the schematic |
-| Output common mode settled within 5 mV after SPEED rises (budget: mode change <= 2 us) | at most 2 | 0.3004 | us | ss_cold | 0.3002 | 0.3004 | met on the schematic |
-| Stage-1 G at 10 MS/s against 40 MS/s, one deck (second review, case 1; budget: same G within 1 %) | at least -1, at most 1 | 4.6884 | % | ss_cold | -4.0997 | 4.6884 | missed on the schematic |
+| Lowest stage gain of stages 1-3 over their decisions, from the adc bench's block runs (design review R2, R3) | at least 1.88 |  |  |  |  |  | not measured |
+| Highest stage gain of stages 1-3 over their decisions, from the adc bench's block runs (design review R2, R3) | at most 1.96 |  |  |  |  |  | not measured |
+| Flash codes 0-3 all seen with its input swept over +/-Vref (design review R5) | at least 4 | 4 |  | tt speed=1 | 4 | 4 | met on the schematic |
+| Stage-1 output common mode at the end of the amplify phase, amp_offset bench, nominal (design review R1, R20) | at least 495, at most 505 | 507.56 | mV | ss_cold speed=0 | 493.49 | 507.56 | missed on the schematic |
+| Stage-1 output common mode at the end of the amplify phase, sigma over seeded samples, 3 sigma at most 15 mV (design review R11, R20) | at most 5 | 7.5221 | mV | ss_cold speed=0, sigma of 50 samples | 4.6411 | 7.5221 | missed on the schematic |
+| Stage gain's move with its input common mode, stage-1 core at vcm -/+ 15 mV, magnitude (design review R20; budget: output common mode) | at most 0.1 | 0.14067 | %/mV | ss_cold speed=1 | 0.028398 | 0.14067 | missed on the schematic |
+| Stage-1 gain over seeded samples, every sample (design review R10, R18; budget: stage gain G) | at least 1.8, at most 1.98 | 1.8109 |  | ss_cold speed=1 sample 30 | 1.8109 | 1.9279 | met on the schematic |
+| Stage-1 gain's sigma over its mean, seeded samples (design review R10, R18; budget: stage gain G) | at most 0.01 | 0.0090739 |  | ss_cold speed=1, sigma/mean of 50 samples | 0.0043073 | 0.0090739 | met on the schematic |
+| Phase margin of the bias generator's VTCM loop with the five cores' top plates on VTCM (design review R27) | at least 60 | 67 | deg | ss_cold speed=1 | 67 | 82.32 | met on the schematic |
+| Comparator mean threshold error over seeded samples (design review R5) | at least -10, at most 10 |  | mV |  |  |  | not measured |
+| Comparator decision delay after the sampling instant, 5 mV overdrive (budget: decision delay) | at most 0.6 | 0.74394 | ns | ss_cold speed=1 | 0.74394 | 0.74394 | missed on the schematic |
+| Non-overlap gap from P1 falling to P2 rising | at least 0.3, at most 0.8 | 0.3707 | ns | ff_hot | 0.3707 | 0.7046 | met on the schematic |
+| Non-overlap gap from P2 falling to P1 rising | at least 0.3, at most 0.8 | 0.36394 | ns | ff_hot | 0.36394 | 0.69018 | met on the schematic |
+| Output common mode of every core settled within 5 mV after SPEED falls, clock from 40 to 10 MHz (budget: mode change <= 2 us) | at most 2 | 1.4506 | us | ss_cold speed=1 | 1.4003 | 1.4506 | met on the schematic |
+| Output common mode of every core settled within 5 mV after SPEED rises, 10 MHz clock (budget: mode change <= 2 us) | at most 2 | 0.8005 | us | ss_cold speed=0 | 0.7003 | 0.8005 | met on the schematic |
+| Stage-1 G at 10 MS/s against 40 MS/s, one deck (second review, case 1; budget: same G within 1 %) | at least -1, at most 1 | -1.7682 | % | tt | -1.7682 | 0.039258 | missed on the schematic |
 
-Beside the table, from the same run's logs: raw (uncorrected) ramp error
-0.95-2.10 LSB, corrected 0.65-0.84 LSB; stage gains 1.907-1.929 at tt,
-40 MS/s and 1.933-1.954 at 10 MS/s; stage-1 G moves +1.06 % between modes
-at tt (gain_modes).
+### stage1.toml
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Stage-1 amplifier input-referred offset, 3 sigma about the mean, extracted, both modes | at least -15, at most 15 | -7.3876 | mV | ss_cold speed=0, 3sigma of 50 samples | -7.3876 | 7.0101 | met |
+
+### crossed.toml
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Stage-1 gain, amp_offset block bench, both modes (budget: stage gain G, crossings included) | at least 1.88 | 1.8008 |  | ss_cold_rcbest speed=1 | 1.8008 | 2.141 | missed on the schematic |
+| Stage-1 gain, amp_offset block bench, both modes (budget: stage gain G, crossings included) | at most 1.96 | 2.141 |  | ff_lowv_hot_rcworst speed=1 | 1.8008 | 2.141 | missed on the schematic |
+| Non-overlap gap from P1 falling to P2 rising | at least 0.3, at most 0.8 | 0.35321 | ns | ff_cold_rcworst | 0.35321 | 0.71587 | met on the schematic |
+| Non-overlap gap from P2 falling to P1 rising | at least 0.3, at most 0.8 | 0.34687 | ns | ff_cold_rcworst | 0.34687 | 0.70124 | met on the schematic |
+| Comparator decision delay after the sampling instant, 5 mV overdrive, 40 MS/s (budget: decision delay) | at most 0.6 | 0.69555 | ns | ss_cold_rcbest speed=1 | 0.304 | 0.69555 | missed on the schematic |
+| Replica-bias loop phase margin, worst of cores 1, 2 and 3, both modes (budget: replica loop) | at least 60 | 68.59 | deg | ff_cold_rcworst speed=0 | 68.59 | 101.78 | met on the schematic |
+| Phase margin of the bias generator's VTCM loop with the five cores' top plates on VTCM (design review R27) | at least 60 | 63.61 | deg | ff_cold_rcworst speed=1 | 63.61 | 83.78 | met on the schematic |
+| Stage-1 output common mode at the end of the amplify phase, amp_offset block bench (design review R25) | at least 495, at most 505 | 488.44 | mV | ff_lowv_hot_rcworst speed=0 | 488.44 | 504.46 | missed on the schematic |
+| Stage-1 gain's move with its input common mode, worst of the zero and outer codes (design review R20, R29) | at most 0.1 | 0.20621 | %/mV | ff_lowv_hot_rcworst speed=1 | 0.029211 | 0.20621 | missed on the schematic |
+| Flash codes 0-3 all seen with its input swept over +/-Vref | at least 4 | 4 |  | ss_hot_rcbest speed=1 | 4 | 4 | met on the schematic |
+
+Beside the tables, from the same run's logs: corrected ramp error 0.85-1.00
+LSB at 40 MS/s and 0.90-0.93 LSB at 10 MS/s (ss_cold, ff_hot), raw
+(uncorrected) 2.01-3.01 LSB; stage gains 1.805-1.914 over stages 1-3, both
+modes; supply current 3.27-3.86 mA at 40 MS/s and 1.27-1.44 mA at 10 MS/s.
 
 ## Set-up and use
 
 On a fresh machine with the tools below, two commands do everything:
 
     make adc     # the main job: the whole converter on the 96-conversion ramp at tt, 40 MS/s
-    make test    # pytest, then `signoff run signoff/kudrel.toml`
+    make test    # pytest, then `signoff run` on every configuration in signoff/
 
 Other targets: `make stage` (stage-1 residue transfer, G, output common mode,
 settling and current, both modes), `make lut` (the inverse tables of stages 1
 to 3 at tt in both modes, written to build/lut/), `make mc` (50 fixed-seed
-mismatch samples of the stage-1 amplifier and comparator offsets, both modes).
-Every simulation goes through `signoff sim`, one bench at a time; results and
-logs land in build/.
+mismatch samples of the stage-1 amplifier and comparator offsets, both modes),
+`make gds` (stage 1's core drawn into build/layout/), `make extract` (its
+extracted netlist with each device's pieces merged, which the converter's
+benches simulate), `make layout` (the drawn core's sign-off, stage1.toml) and
+`make layout-png` (the picture in doc/). Every simulation goes through
+`signoff sim`, one bench at a time; results and logs land in build/.
 
 Tools the project needs:
 
-- `signoff`, the project's sign-off tool. `signoff run signoff/kudrel.toml`
-  compares every row of the specification; its last line is the verdict, and
+- `signoff`, the project's sign-off tool. `signoff run signoff/NAME.toml`
+  compares every row of a configuration; its last line is the verdict, and
   only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed
-  is on signoff/pending.
+  is on signoff/pending. It runs DRC, LVS and extraction of the drawn core
+  with the kit's KLayout deck, Magic and netgen.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (PSP and r3_cmc compiled
   models), Icarus Verilog 13, GNU make, Python 3 with numpy and pytest
-  (`requirements.txt`; the make targets install them). `make test` prints
-pytest's captured output, among it the count of mismatches between the RTL
-and the Python reference.
+  (`requirements.txt`; the make targets install them), and KLayout's Python
+  module (`$PYTHON_EXE`) for layout/core1.py. `make test` prints pytest's
+  captured output, among it the count of mismatches between the RTL and the
+  Python reference.
 
 ## Benches
 
-| Bench | Kind | Prints | Run time (CI run) |
+| Bench | Kind | Prints | Runs and run time (CI run of 6fd5c18) |
 |---|---|---|---|
-| adc | command (kudrel.adc) | stage 1-3 block runs with forced decisions for the tables, the whole converter on the 96-conversion ramp from a power-up, the correction RTL in Icarus: raw and corrected codes, max_err_lsb, raw_err_lsb, idd_ma, stage gains g_min, g_max | 6 runs, 883-1054 s each (block runs 224-308 s, converter transient 650-755 s) |
-| settle | deck | stage-1 transfer points, G, output common mode, settling error 10 ns into the amplify phase, current; real clock generator and kudrel_stage2 load | 6 runs, 219-398 s |
-| amp_offset | deck | stage-1 amplifier input-referred offset (50 seeded samples) | 300 runs, 1-4 s |
-| comp_offset | deck | comparator trip point minus +Vref/4, coarse then fine staircase (50 seeded samples) | 300 runs, 7-24 s |
-| comp | deck | decision delay at 5 mV overdrive, threshold error, input capacitance, current | 1 run, 44 s |
-| flash | deck | the flash over +/-Vref: codes seen, each threshold's error | 6 runs, 83-197 s |
-| clkgen | deck | non-overlap gaps, early leads, edges, skew, current | 3 runs, 27-32 s |
-| replica_pm | deck | replica-bias loop phase margin and crossover | 6 runs, about 1 s |
-| powerup | deck + kudrel.powerup | power-up from 0 V, SPEED down and up: common-mode error and settling times | 3 runs, 412-430 s |
-| gain_modes | deck | stage-1 G in both modes from one deck | 3 runs, 93-162 s |
-| lut | command (kudrel.lut) | the tables for reading (make lut), stage gains; no row uses it, so signoff run skips it | not run in CI |
+| adc | command (kudrel.adc) | stage 1-3 block runs with forced decisions for the tables, and beside them the whole converter on the 96-conversion ramp from a power-up; the correction RTL in Icarus: raw and corrected codes, max_err_lsb, raw_err_lsb, idd_ma, stage gains | 6 runs (5 with figures), 37-43 min each: block runs 1025-1515 s and converter transient 2196-2580 s side by side |
+| settle | deck + kudrel.settle | stage-1 transfer points, G, output common mode, settling error 10 ns into the amplify phase, current; real clock generator and kudrel_stage2 load | 1 run, 27 min |
+| amp_offset | deck | stage-1 amplifier input-referred offset, G and output common mode (50 seeded samples) | 306 runs, under 0.4 min each |
+| comp_offset | deck | comparator trip point minus +Vref/4, one tracking transient (50 seeded samples) | 300 runs, up to 1.2 min each |
+| comp | deck | decision delay at 5 mV overdrive, threshold error, input capacitance, current | 1 run, 1.0 min |
+| flash | deck | the flash over +/-Vref: codes seen, each threshold's error | 6 runs, up to 6.1 min |
+| clkgen | deck | non-overlap gaps, early leads, edges, skew, current | 3 runs, up to 1.1 min |
+| replica_pm | command (kudrel.replica_pm) | each core's replica loop and the bias generator's VTCM loop opened in a bench copy: phase margin, crossover, DC gain | 6 runs, under 0.3 min |
+| gain_cm | deck | stage-1 G at vcm -/+ 15 mV, zero and outer codes | 6 runs, up to 1.7 min |
+| powerup | deck + kudrel.powerup | power-up from 0 V, SPEED down and up: common-mode error and settling times | 6 runs, up to 22 min |
+| gain_modes | deck | stage-1 G in both modes from one deck | 3 runs, up to 10.8 min |
+| lut | command (kudrel.lut) | the tables for reading (make lut), stage gains; no row uses it | not run in CI |
 
-Run times are wall-clock per run in the CI run above, eight runs at a time on
-8 cores, one ngspice thread each. pytest took under 1 s.
+The whole CI run took 108 min: crossed.toml 11 min, kudrel.toml 82 min
+(10.3 hours of run time summed over its runs, the adc runs counted once
+though they run two threads), stage1.toml 14 min, pytest 6 s. Runs are
+wall-clock, up to eight at a time on 8 cores, one ngspice thread each.
 
 ## Layout of the repository
 
@@ -126,5 +188,6 @@ Run times are wall-clock per run in the CI run above, eight runs at a time on
 | bench/ | ngspice decks and the Icarus bench of the correction |
 | kudrel/ | Python: ngspice runs and raw files, the adc and lut command benches, tables, codes, the bit-exact correction reference |
 | tests/ | pytest on signals whose answers are known, and the RTL against the reference |
-| signoff/ | kudrel.toml (cells, benches, the project's rows), the locked limits, pending |
-| doc/ | design-review.md (the review table), ports.md, notes/ (each design failure met: cause and fix) |
+| signoff/ | kudrel.toml (cells, benches, the project's rows), stage1.toml (the drawn core), crossed.toml (the crossed corners), the locked limits, pending |
+| layout/ | core1.py (stage 1's core drawn with klayout.db), merge.py (its extracted netlist with each device's pieces merged), png.py |
+| doc/ | design_review.rst (the review table), crossings.md, layout.md, ports.md, notes/ (each design failure met: cause and fix) |
