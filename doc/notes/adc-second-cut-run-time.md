@@ -35,6 +35,13 @@ minutes later.
   and junctions summed, every capacitor kept (layout/merge.py, `make
   extract`): 84 devices. An 8-period cut of the converter's transient took
   135 s against 160 s unmerged.
+- Merging changes how the kit's mismatch model draws the core: a merged
+  device takes one draw, as a multi-finger device of the schematic does,
+  where Magic's netlist draws each piece apart. In the CI run of commit
+  6fd5c18 the amplifier offset was 13.0 mV at 3 sigma on the merged netlist
+  (kudrel.toml) and 7.39 mV on Magic's (stage1.toml), with the same seeds;
+  the schematic gave 12.05 mV. Both meet the specification's 15 mV. The
+  merged figure is the one the converter's rows carry, and the larger.
 - The adc bench's patience is 60 minutes. The warm-up stays at 1 us: at
   0.6 us the stage-1 output common mode was still 5 mV from its final value
   (tt, 40 MS/s, converter transient with the loop nodes saved).
