@@ -20,22 +20,22 @@ deps: $(DEPS)
 
 # the main job: the whole converter on the 96-conversion ramp at tt, 40 MS/s;
 # prints raw and corrected codes, max_err_lsb and idd_ma
-adc: $(DEPS)
+adc: $(DEPS) extract
 	$(SIM) adc --corner tt --at speed=1
 	cat build/signoff/kudrel.sim.adc/spec/adc/tt_speed_1*/command.log
 
 # stage 1: residue transfer, G, output common mode, settling and current, both modes
-stage: $(DEPS)
+stage: $(DEPS) extract
 	$(SIM) settle --corner tt --at speed=1,0
 	grep -h -E "^(#|tr_|g |vocm|idd|err|yfinal|tfinal|drift)" build/signoff/kudrel.sim.settle/spec/settle/tt_speed_*/run.log build/signoff/kudrel.sim.settle/spec/settle/tt_speed_*/post.log
 
 # the inverse tables of stages 1-3 at tt in both modes, written to build/lut/
-lut: $(DEPS)
+lut: $(DEPS) extract
 	$(SIM) lut --corner tt --at speed=1,0
 
 # fixed-seed mismatch: stage-1 amplifier offset, gain and output common mode, and
 # comparator offset, 50 samples, both modes
-mc: $(DEPS)
+mc: $(DEPS) extract
 	$(SIM) amp_offset comp_offset --corner tt --samples 50 --at speed=1,0
 
 pytest: $(DEPS)
