@@ -51,11 +51,16 @@ faults that the run found and that were mended after it:
 - At tt, 10 MS/s, the converter's transient stopped on "timestep too small"
   at 2.75 us (ramp10, ramp_tt, idd10, gain_floor and gain_ceiling not
   measured). The adc bench now reruns a deck with method=trap where gear
-  stops so (commit 045a0d8); RERUN_LINE
+  stops so (commit 045a0d8). With the reverted clock generator the same run
+  (`signoff sim signoff/kudrel.toml adc --corner tt --at speed=0`) ran
+  through on gear: corrected ramp error 0.822 LSB, supply current
+  1.383 mA, stage gains 1.825-1.886.
 
 The clock generator of this run differs from the reverted one, so its
 comp_delay and clock-gap figures differ from the design's by a few percent
-(0.752 ns and 0.35-0.70 ns with the reverted generator, `signoff sim`).
+(0.752 ns and 0.35-0.70 ns with the reverted generator, `signoff sim`), and
+settle gives 4.10 mV with it (`signoff sim signoff/kudrel.toml settle
+--corner ss_cold --at speed=1`) against the run's 4.11 mV.
 
 ### kudrel.toml
 
