@@ -23,8 +23,8 @@ signoff/crossed.toml.
 
 All figures below come from one run of `signoff run signoff/crossed.toml` on
 commit f7f802f (the design of commit abe46a6, schematic, 2026-12-20). The
-design that this commit holds has the same blocks: a fix of the clock
-generator (commit e354ca1) was run and then reverted (section 4). `make
+blocks are the same in the current design: a fix of the clock generator
+(commit e354ca1) was run in CI and then reverted (section 4). `make
 test` runs crossed.toml on every CI run.
 
 The benches run at the crossings are amp_offset (nominal sample: stage-1
@@ -72,8 +72,9 @@ the crossings.
   tail's headroom set G beside the resistor ratio (design review R23, R24),
   and the VTCM loop, which flattens G over the locked corners, does not
   reach the crossings of fast devices with 85 C. G above 2 at four
-  crossings moves the residue past the next stage's range at the ends of a
-  decision, so the R10 fix does not hold there. The rows gain_floor and
+  crossings takes the residue past +/-Vref at the ends of the full-scale
+  range, where the next stages saturate, so the R10 fix does not hold
+  there. The rows gain_floor and
   gain_ceiling of crossed.toml stay, and the cases are listed on
   signoff/pending.
 - The gain's move with the input common mode and the output common mode
