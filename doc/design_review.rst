@@ -143,11 +143,11 @@ answers each.
        benches (doc/notes/cores-gain-second-cut.md)
      - gain_spread, gain_sigma (amp_offset, 50 samples); gain_floor,
        gain_ceiling
-     - gain_sigma handled (0.87 % at most on the extracted core, stage1
-       samples); gain_spread handled on the schematic (1.855-1.961 over 300
-       samples, commits 63c21e5 and 3400197) but 1.794 at ss_cold on the
-       extracted core, open, listed; gain_floor at ss_cold, on the drawn
-       core and at the crossings open, listed (R23)
+     - gain_sigma and gain_spread handled on the drawn core (sigma/mean
+       0.91 % at most, 1.811-1.928 over 300 samples, CI run of commit
+       6fd5c18) and on the schematic (1.855-1.961, commits 63c21e5 and
+       3400197); gain_floor at ss_cold, on the drawn core and at the
+       crossings open, listed (R23)
    * - R11
      - Output common mode had no mismatch figure; 35 mV at 3 sigma estimated
      - sign-off
