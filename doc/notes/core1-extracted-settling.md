@@ -12,20 +12,27 @@ final value (a move below 0.01 mV/ns) 22.9 and 28.8 ns into the phase. The
 drift after it is negligible (below 0.11 mV, and it follows the output
 common mode).
 
-## Cause, as far as the extraction shows it
+## Cause, as far as the runs show it
 
 Magic's netlist adds, beside the wiring, the junctions that the schematic
 leaves out. The largest new load sits on the pair's source nodes SP and SN,
-the degeneration nodes: 129 and 131 fF of wiring, and the drains of the
-640 um tails (127 um^2 of drain each). Capacitance there forms a pole-zero
-doublet with the degeneration, whose slow part sets a tail of the step
-response. The outputs carry 73 fF of wiring each, and the top plates 25 and
-26.6 fF. This cause is read from the netlist; no run has yet split the
-settling between these loads.
+the degeneration nodes: 129 and 131 fF of wiring (69 fF of it to VBP), and
+the drains of the 640 um tails (127 um^2 of drain each). Two copies of the
+settle deck at ss_cold, 40 MS/s, each with the final design's netlist
+changed in one place, ruled both out:
+
+| Copy | err at x = -0.4 V | err at x = +0.4 V |
+|---|---|---|
+| extracted core as drawn | 4.10 mV | 2.95 mV |
+| without the wiring capacitance on SP and SN | 4.14 mV | 3.09 mV |
+| without the tails' junctions | 4.10 mV | 2.95 mV |
+
+The outputs carry 73 fF of wiring each and the top plates 25 and 26.6 fF;
+which load sets the slow tail is not known yet.
 
 ## Status
 
-Listed on signoff/pending (kudrel:spec:settle). Next steps: carry the
-tails' and pair's junction areas in the schematic, so that the design is
-sized against them, draw the tails nearer the pair to shorten SP and SN,
-and rerun settle on the extracted core.
+Listed on signoff/pending (kudrel:spec:settle). Next steps: split the
+slowdown between the outputs', the top plates' and the devices' own
+capacitance in the same way, then mend the largest in the schematic and the
+drawing, and rerun settle on the extracted core.
