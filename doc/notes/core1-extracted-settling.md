@@ -26,13 +26,20 @@ changed in one place, ruled both out:
 | extracted core as drawn | 4.10 mV | 2.95 mV |
 | without the wiring capacitance on SP and SN | 4.14 mV | 3.09 mV |
 | without the tails' junctions | 4.10 mV | 2.95 mV |
+| without the wiring capacitance on VOUTP, VOUTN, TP and TN | 1.92 mV | 1.37 mV |
+| without any wiring capacitance | 1.93 mV | 1.12 mV |
 
-The outputs carry 73 fF of wiring each and the top plates 25 and 26.6 fF;
-which load sets the slow tail is not known yet.
+The wiring on the outputs (73 fF each) and on the top plates (25 and
+26.6 fF) sets the slow part: without it the drawn core settles as the
+schematic does. The outputs' wiring adds to the load that the resistor
+loads charge, and the top plates' wiring divides the sampled charge and
+the feedback of the amplify phase.
 
 ## Status
 
-Listed on signoff/pending (kudrel:spec:settle). Next steps: split the
-slowdown between the outputs', the top plates' and the devices' own
-capacitance in the same way, then mend the largest in the schematic and the
-drawing, and rerun settle on the extracted core.
+Listed on signoff/pending (kudrel:spec:settle). Next steps: shorten the
+output and top-plate routes in layout/core1.py (the top plates leave the
+capacitor array on TopMetal1 and run to the pair's channel, doc/layout.md),
+carry the remaining wiring as estimated loads in the schematic so that the
+loads and the pair are sized against it, and rerun settle on the extracted
+core.
