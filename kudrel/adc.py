@@ -17,20 +17,19 @@ from . import codes, correct, decks, rtl, spice, tables
 
 FLUSH = 4      # conversions after the ramp, so that the last sample's flash bits are captured
 STAGES = (1, 2, 3)
-NOTES = []     # deck reruns, printed with the figures
 
 
 def falls(wave, node, level):
     return spice.crossings(wave["time"], wave[node], level, rising=False)
 
 
-def block_curves(b, workdir):
+def block_curves(b, workdir, notes=None):
     """({(stage, d): (x, y)}, {name: mV}) from the stage blocks with forced decisions:
     the curves in volts, and the common modes that blocks 1 and 2 delivered after
     the warm-up and that blocks 2 and 3 were then driven at."""
     points = decks.sweep(b.vref)
     spice.run_with_fallback(lambda method: decks.stage_deck(b, points, b.warmup, "stages.raw", method),
-                            "stages", workdir, NOTES)
+                            "stages", workdir, [] if notes is None else notes)
     wave = spice.read_raw(Path(workdir) / "stages.raw")
     t = wave["time"]
     half = b.vdd / 2
@@ -112,11 +111,12 @@ def main():
         clock = time.monotonic()
         return job(*args), time.monotonic() - clock
 
+    notes = []     # deck reruns, printed with the figures
     with ThreadPoolExecutor(max_workers=2) as pool:
-        blocks = pool.submit(timed, block_curves, b, workdir)
+        blocks = pool.submit(timed, block_curves, b, workdir, notes)
         ramp = pool.submit(timed, spice.run_with_fallback,
                            lambda method: decks.ramp_deck(b, drive, b.warmup, FLUSH, "adc.raw", method),
-                           "adc", workdir, NOTES)
+                           "adc", workdir, notes)
         (curves, common), t_blocks = blocks.result()
         t_adc = ramp.result()[1]
     image = tables.image(curves, bank=b.speed, vref=b.vref)
@@ -146,7 +146,7 @@ def main():
     print(f"# kudrel adc bench: corner {os.environ.get('SIGNOFF_CORNER', '?')}, speed {b.speed}, "
           f"{len(vin)} ramp conversions after {b.warmup} warm-up")
     print(f"# run times, one thread each, side by side: block runs {t_blocks:.0f} s, whole-converter transient {t_adc:.0f} s")
-    for note in NOTES:
+    for note in notes:
         print(f"# {note}")
     print("# sample  vin_mv  d1 d2 d3 d4 d5 f  raw_dout raw_code  dout code ovr  err_lsb")
     for n, (v, (d, f), r, o, c, e) in enumerate(zip(vin, samples, raw, dout, ovr, err)):

@@ -49,17 +49,16 @@ def split(line):
 
 
 def merge(text):
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for line in logical(text):
         mos = split(line)
         if mos is None:
             out.append(line)
             continue
-        name, (d, g, s, b), model, params = mos
+        _, (d, g, s, b), model, params = mos
         key = (model.lower(), g, b, params.get("l"), frozenset((d, s)))
         if key not in groups:
             groups[key] = []
-            order.append(key)
             out.append(key)
         groups[key].append(mos)
     lines = []
