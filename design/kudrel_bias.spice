@@ -14,6 +14,10 @@ XMN1  ND1    IREF   VSS VSS sg13_lv_nmos w=2u l=1u
 XMN2  ND1    IREF   VSS VSS sg13_lv_nmos w=2u l=1u
 XMN3  ND1    IREF   VSS VSS sg13_lv_nmos w=2u l=1u
 XMNS  IREF   SPEEDB ND1 VSS sg13_lv_nmos w=4u l=0.13u
+* 1 pF filter on the input, a pole of some 7 ns with the diodes' 1/gm. The
+* bare input, 60 fF of gates on an ideal source, stopped the power-up
+* transient at tt on a clock edge after the mode change.
+XCIR  IREF   VSS        cap_cmim w=25.8u l=25.8u
 * 10 k and 1 pF: kick-back filter on the comparator tails' gate line
 XRBN  IREF   VBN    VSS rppd     w=0.5u l=19u
 XCBN  VBN    VSS        cap_cmim w=25.8u l=25.8u
