@@ -18,9 +18,9 @@ clock generator differed, had run through.
 
 IREF is a diode node on an ideal bench current source with only some 60 fF
 of gates on it. At quarter bias the switch XMNS joins three more diodes
-through a small node (ND1), and the 10 kohm VBN filter passes the
-comparators' tail kicks back to it. Gear integration could not bound the
-truncation error on that node at the clock edge. The same node stopped the
+through a small node (ND1), and the comparators' tails hang on VBN, which
+joins IREF through the 10 kohm filter. The timestep collapsed on that node
+at the clock edge. The same node stopped the
 first 10 MS/s converter run (bias-stiff-vbn-filter.md).
 
 ## Fix
@@ -28,7 +28,7 @@ first 10 MS/s converter run (bias-stiff-vbn-filter.md).
 A 1 pF MIM capacitor (XCIR) on IREF, a pole of some 7 ns with the diodes'
 1/gm. The power-up and mode-change figures (`signoff sim
 signoff/kudrel.toml powerup`, one corner and mode a run, extracted core 1,
-this design) are listed below.
+the design of this change) are listed below.
 
 | Corner | Mode | startup | mode change |
 |---|---|---|---|
