@@ -640,19 +640,21 @@ def resistor_tracks():
         for net, side in ((upper, above), (lower, below)):
             if "_" in net and net not in side:
                 side.append(net)
-    return (["VOUTP", "VDD", "SPEED", "GLP", "GLN"] + above + ["SP", "SN", "RSM2", "VSS", "VOUTN"],
+    return (["VOUTP", "-c3a", "VDD", "SPEED", "GLP", "GLN"] + above + ["SP", "SN", "RSM2", "VSS", "-c3b", "VOUTN"],
             ["RSM2", "RSM1"] + below + ["VSS", "SPEEDB"])
 
 
-# the outputs keep quiet tracks between them
+# The outputs keep empty tracks (names starting with "-") from their
+# neighbours: on adjacent tracks they took 73 fF of wiring each, half of it
+# to VCTRL, and the drawn core missed its settling.
 AMP_TRACKS = {
     "tails": ["SP", "VBP", "SN"],
     "c1": ["SP", "VDD", "SN", "VTCM", "SE", "SEB", "VSS"],
-    "c2": ["TP", "VOUTN", "VOUTP", "TN"],
+    "c2": ["TP", "-c2a", "VOUTN", "-c2b", "VOUTP", "-c2c", "TN"],
     "c3": resistor_tracks()[0],
     "c4": resistor_tracks()[1],
     "c5": ["VDD"],
-    "sinks": ["VOUTP", "VCTRL", "VOUTN"],
+    "sinks": ["VOUTP", "-ka", "-kb", "VCTRL", "-kc", "-kd", "VOUTN"],
 }
 
 
@@ -961,8 +963,11 @@ def draw_replica(sheet, x0, top_y):
 # carries a spine's net is linked to its line.
 LEFT_SPINE = ["EA", "EAB", "EC", "ECB", "FA", "FAB", "FC", "FCB"]
 MIDDLE_SPINE = ["VTCM", "SPEED", "SPEEDB", "VCM", "VDD", "VSS"]
-RIGHT_SPINE = ["VOUTP", "VCTRL", "SP", "VBP", "SN", "RSM2",
-               "VR", "RRA", "RRM", "RCA", "RCM", "VOUTN"]
+RIGHT_SPINE = ["VCTRL", "SP", "VBP", "SN", "RSM2",
+               "VR", "RRA", "RRM", "RCA", "RCM"]
+# the outputs come down over the amplifier, inside every channel's own span
+# of their drops, 6 um apart
+OUTPUT_SPINE = ["VOUTP"] + [f"-o{k}" for k in range(9)] + ["VOUTN"]
 # ports: on a spine, on a left-column track stretched to the edge, on a
 # track's end, or on a stub of their own
 PORTS = ["VDD", "VSS", "VINP", "VINN", "VOUTP", "VOUTN", "VREFP", "VREFN", "VCM",
@@ -974,6 +979,7 @@ CAPS_X = 7.0                # capacitor band's left edge
 MIDDLE_X = 58.6
 AXIS_X = 108.0              # amplifier's differential axis
 RIGHT_X = 149.5
+OUTPUT_X = 110.0
 REPLICA_X = 68.62
 STRINGS_RIGHT = 55.5
 RAIL = 2.0
@@ -1035,7 +1041,7 @@ def draw_core():
     middle_left = Spine(sheet, MIDDLE_X, MIDDLE_SPINE)
     middle_right = Spine(sheet, middle_left.right + 2 * PITCH, MIDDLE_SPINE)
     spines = [Spine(sheet, 0.6, LEFT_SPINE), middle_left, middle_right,
-              Spine(sheet, RIGHT_X, RIGHT_SPINE)]
+              Spine(sheet, RIGHT_X, RIGHT_SPINE), Spine(sheet, OUTPUT_X, OUTPUT_SPINE)]
     for spine in spines:
         side = {id(middle_left): [vdd, vss] + left_side,
                 id(middle_right): [vdd, vss] + right_side}.get(id(spine), channels)
