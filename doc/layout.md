@@ -10,7 +10,7 @@ pieces merged (layout/merge.py), which the converter's benches simulate.
 
 ## 1. Floorplan
 
-The core is 157.7 um wide and 222.9 um tall, with the VDD rail along its top
+The core is 156.5 um wide and 230.7 um tall, with the VDD rail along its top
 edge and the VSS rail along its bottom edge. The left column holds, from the
 top, the sampling capacitors, the input and DAC switches directly below them,
 and the mode logic with the DAC drivers. The residue amplifier hangs from the
@@ -22,12 +22,16 @@ their resistor strings stretched under the left column.
 Each row of devices has a channel of Metal3 tracks beside it, one track a
 net, reached by Metal2 drops from the pins. Metal4 lines between and beside
 the columns join the tracks of a net; between the columns each side has its
-own line, and the two are joined on Metal5. The top plates leave the
+own line, and the two are joined on Metal5. The outputs have their own
+two Metal4 lines, 6 um apart, over the amplifier, and keep empty tracks
+beside them in every channel: on the core's right edge and on adjacent
+tracks they carried 73 fF of wiring each and slowed the settling
+(doc/notes/core1-extracted-settling.md). The top plates leave the
 capacitor array on TopMetal1 and come down only onto the pair's channel.
 
 ![kudrel_core1 layout](kudrel_core1-layout.png)
 
-Figure 1: kudrel_core1 from layout/core1.py at commit 636442e, rendered by
+Figure 1: kudrel_core1 from layout/core1.py at commit ffeacfb, rendered by
 `make layout-png` (wells, active, poly, resistors, Metal1 to TopMetal1).
 
 ## 2. Matching

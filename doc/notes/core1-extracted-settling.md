@@ -35,11 +35,33 @@ schematic does. The outputs' wiring adds to the load that the resistor
 loads charge, and the top plates' wiring divides the sampled charge and
 the feedback of the amplify phase.
 
+## Attempts
+
+The later runs are `signoff sim signoff/kudrel.toml settle --corner ss_cold
+--at speed=1` on the extracted core. Output wiring is the sum of Magic's
+wiring capacitance on VOUTP.
+
+| Attempt | Output wiring | err at x = -0.4 V | err at x = +0.4 V |
+|---|---|---|---|
+| drawn as in commit 6fd5c18 | 72.7 fF | 4.10 mV | 2.95 mV |
+| empty tracks between the outputs and their neighbours in the pair, load and sink channels | 48.4 fF | 3.20 mV | 2.15 mV |
+| the same, with the outputs' Metal4 lines moved from the core's right edge to over the amplifier, inside every channel's span of output drops | 39.7 fF | 2.95 mV | 1.91 mV |
+
+Copies of the deck of the second attempt, run by hand up to the first
+held conversion, split what was left. Without the wiring on VOUTP and
+VOUTN the error at x = -0.4 V fell to 1.89 mV, and without the wiring on TP
+and TN to 2.96 mV. So the outputs still set it. The top plates' wiring costs
+little settling, but it lowers G by about 5 % (the residue at x = -0.4 V
+moved from -360.9 to -380.9 mV without it).
+
+Of the 39.7 fF left, 13 fF couple to VCTRL inside the sinks (their drain
+bars run beside the gate bars over 134 um a side) and 11 fF to VSS. Empty
+tracks at the edges of the sink channels changed neither.
+
 ## Status
 
-Listed on signoff/pending (kudrel:spec:settle). Next steps: shorten the
-output and top-plate routes in layout/core1.py (the top plates leave the
-capacitor array on TopMetal1 and run to the pair's channel, doc/layout.md),
-carry the remaining wiring as estimated loads in the schematic so that the
-loads and the pair are sized against it, and rerun settle on the extracted
-core.
+The third attempt is kept (commit ffeacfb). DRC and LVS pass
+(`signoff run signoff/stage1.toml --only drc,lvs`). The settle row is met,
+with 0.05 mV to spare. Longer fingers in the sinks would shorten their
+drain bars, but an odd finger count adds drain area and an even one breaks
+the four-row common centroid, so they were not tried.
