@@ -96,12 +96,12 @@ XRS1  SP    RSM1   VSS  rppd w=1u l=5.94u
 XRS2  RSM2  SN     VSS  rppd w=1u l=5.94u
 XRSX  RSM1  RSM2   VSS  rppd w=1u l=37.02u
 XSWS  RSM1  SPEEDB RSM2 VDD sg13_lv_pmos w=20u l=0.13u ng=4
-* loads 5.95 k; x3.72 at SPEED=0
+* loads 5.95 k; x3.78 at SPEED=0
 XRLP1 VOUTP GLP    VSS  rppd w=2u l=45.80u
-XRLP2 GLP   VSS    VSS  rppd w=2u l=125.07u
+XRLP2 GLP   VSS    VSS  rppd w=2u l=127.64u
 XSWLP GLP   SPEED  VSS  VSS sg13_lv_nmos w=20u l=0.13u ng=4
 XRLN1 VOUTN GLN    VSS  rppd w=2u l=45.80u
-XRLN2 GLN   VSS    VSS  rppd w=2u l=125.07u
+XRLN2 GLN   VSS    VSS  rppd w=2u l=127.64u
 XSWLN GLN   SPEED  VSS  VSS sg13_lv_nmos w=20u l=0.13u ng=4
 * sinks take the current that the loads do not
 XMS1  VOUTP VCTRL  VSS  VSS sg13_lv_nmos w=112u l=8u ng=16
@@ -115,16 +115,16 @@ XMTR  SR    VBP    VDD  VDD sg13_lv_pmos w=160u l=2u ng=16
 XMPR  VR    VTCM   SR   SR  sg13_lv_pmos w=10u l=0.15u ng=2
 XMSR  VR    VCTRL  VSS  VSS sg13_lv_nmos w=28u l=8u ng=4
 XRR1  VR    RRA    VSS  rppd w=1u l=27.46u
-XRR2  RRA   RRM    VSS  rppd w=1u l=75.16u
+XRR2  RRA   RRM    VSS  rppd w=1u l=76.70u
 XRR3  RRM   RRB    VSS  rppd w=1u l=64.44u
-XRR4  RRB   VSS    VSS  rppd w=1u l=175.74u
+XRR4  RRB   VSS    VSS  rppd w=1u l=179.44u
 XSWR1 RRA   SPEED  RRM  VSS sg13_lv_nmos w=4u l=0.13u
 XSWR2 RRA   SPEEDB RRM  VDD sg13_lv_pmos w=8u l=0.13u
 XSWR3 RRB   SPEED  VSS  VSS sg13_lv_nmos w=4u l=0.13u
 XRC1  VCM   RCA    VSS  rppd w=1u l=27.46u
-XRC2  RCA   RCM    VSS  rppd w=1u l=75.16u
+XRC2  RCA   RCM    VSS  rppd w=1u l=76.70u
 XRC3  RCM   RCB    VSS  rppd w=1u l=64.44u
-XRC4  RCB   VSS    VSS  rppd w=1u l=175.74u
+XRC4  RCB   VSS    VSS  rppd w=1u l=179.44u
 XSWC1 RCA   SPEED  RCM  VSS sg13_lv_nmos w=4u l=0.13u
 XSWC2 RCA   SPEEDB RCM  VDD sg13_lv_pmos w=8u l=0.13u
 XSWC3 RCB   SPEED  VSS  VSS sg13_lv_nmos w=4u l=0.13u

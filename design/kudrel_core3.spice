@@ -96,12 +96,12 @@ XRS1  SP    RSM1   VSS  rppd w=1u l=24.59u
 XRS2  RSM2  SN     VSS  rppd w=1u l=24.59u
 XRSX  RSM1  RSM2   VSS  rppd w=1u l=148.88u
 XSWS  RSM1  SPEEDB RSM2 VDD sg13_lv_pmos w=6u l=0.13u ng=1
-* loads 23.80 k; x3.72 at SPEED=0
+* loads 23.80 k; x3.78 at SPEED=0
 XRLP1 VOUTP GLP    VSS  rppd w=2u l=184.06u
-XRLP2 GLP   VSS    VSS  rppd w=2u l=501.11u
+XRLP2 GLP   VSS    VSS  rppd w=2u l=511.39u
 XSWLP GLP   SPEED  VSS  VSS sg13_lv_nmos w=6u l=0.13u ng=1
 XRLN1 VOUTN GLN    VSS  rppd w=2u l=184.06u
-XRLN2 GLN   VSS    VSS  rppd w=2u l=501.11u
+XRLN2 GLN   VSS    VSS  rppd w=2u l=511.39u
 XSWLN GLN   SPEED  VSS  VSS sg13_lv_nmos w=6u l=0.13u ng=1
 * sinks take the current that the loads do not
 XMS1  VOUTP VCTRL  VSS  VSS sg13_lv_nmos w=28u l=8u ng=4
@@ -115,16 +115,16 @@ XMTR  SR    VBP    VDD  VDD sg13_lv_pmos w=80u l=2u ng=8
 XMPR  VR    VTCM   SR   SR  sg13_lv_pmos w=5u l=0.15u ng=1
 XMSR  VR    VCTRL  VSS  VSS sg13_lv_nmos w=14u l=8u ng=2
 XRR1  VR    RRA    VSS  rppd w=1u l=55.19u
-XRR2  RRA   RRM    VSS  rppd w=1u l=150.60u
+XRR2  RRA   RRM    VSS  rppd w=1u l=153.69u
 XRR3  RRM   RRB    VSS  rppd w=1u l=129.15u
-XRR4  RRB   VSS    VSS  rppd w=1u l=351.75u
+XRR4  RRB   VSS    VSS  rppd w=1u l=358.97u
 XSWR1 RRA   SPEED  RRM  VSS sg13_lv_nmos w=4u l=0.13u
 XSWR2 RRA   SPEEDB RRM  VDD sg13_lv_pmos w=8u l=0.13u
 XSWR3 RRB   SPEED  VSS  VSS sg13_lv_nmos w=4u l=0.13u
 XRC1  VCM   RCA    VSS  rppd w=1u l=55.19u
-XRC2  RCA   RCM    VSS  rppd w=1u l=150.60u
+XRC2  RCA   RCM    VSS  rppd w=1u l=153.69u
 XRC3  RCM   RCB    VSS  rppd w=1u l=129.15u
-XRC4  RCB   VSS    VSS  rppd w=1u l=351.75u
+XRC4  RCB   VSS    VSS  rppd w=1u l=358.97u
 XSWC1 RCA   SPEED  RCM  VSS sg13_lv_nmos w=4u l=0.13u
 XSWC2 RCA   SPEEDB RCM  VDD sg13_lv_pmos w=8u l=0.13u
 XSWC3 RCB   SPEED  VSS  VSS sg13_lv_nmos w=4u l=0.13u

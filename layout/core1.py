@@ -580,9 +580,9 @@ NEUTRAL = [
 RESISTORS = {
     # name    pcell   w    l       pieces  top      far end
     "XRLP1": ("rppd", 2.0, 45.80,  2,      "VOUTP", "GLP"),
-    "XRLP2": ("rppd", 2.0, 125.07, 4,      "GLP",   "VSS"),
+    "XRLP2": ("rppd", 2.0, 127.64, 4,      "GLP",   "VSS"),
     "XRLN1": ("rppd", 2.0, 45.80,  2,      "VOUTN", "GLN"),
-    "XRLN2": ("rppd", 2.0, 125.07, 4,      "GLN",   "VSS"),
+    "XRLN2": ("rppd", 2.0, 127.64, 4,      "GLN",   "VSS"),
     "XRS1":  ("rppd", 1.0, 5.94,   1,      "SP",    "RSM1"),
     "XRSX":  ("rppd", 1.0, 37.02,  1,      "RSM2",  "RSM1"),
     "XRS2":  ("rppd", 1.0, 5.94,   1,      "SN",    "RSM2"),
@@ -839,12 +839,12 @@ REPLICA_NMOS = [
 REPLICA_STRINGS = [
     # name    pcell   l        pieces  from    to
     ("XRR1",  "rppd", 27.46,   1,      "VR",   "RRA"),
-    ("XRR2",  "rppd", 75.16,   2,      "RRA",  "RRM"),
+    ("XRR2",  "rppd", 76.70,   2,      "RRA",  "RRM"),
     ("XRR3",  "rppd", 64.44,   2,      "RRM",  "RRB"),
-    ("XRR4",  "rppd", 175.74,  4,      "RRB",  "VSS"),
-    ("XRC4",  "rppd", 175.74,  4,      "VSS",  "RCB"),
+    ("XRR4",  "rppd", 179.44,  4,      "RRB",  "VSS"),
+    ("XRC4",  "rppd", 179.44,  4,      "VSS",  "RCB"),
     ("XRC3",  "rppd", 64.44,   2,      "RCB",  "RCM"),
-    ("XRC2",  "rppd", 75.16,   2,      "RCM",  "RCA"),
+    ("XRC2",  "rppd", 76.70,   2,      "RCM",  "RCA"),
     ("XRC1",  "rppd", 27.46,   1,      "RCA",  "VCM"),
 ]
 STRING_W = 1.0
