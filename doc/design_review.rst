@@ -105,9 +105,9 @@ Two cases were added before the first cut was designed.
    * - 1
      - Quarter bias with every resistor x4 moves G by 7.7 %
      - sign-off
-     - second cut: degeneration x4 and loads x3.72 at SPEED = 0
+     - second cut: degeneration x4 and loads x3.78 at SPEED = 0, replica strings scaled with the loads
      - gain_mode_change (bench/gain_modes.sp)
-     - see the CI run; open, listed where it misses
+     - met at tt, ss_cold and ff_hot on the drawn core (-0.83, +0.88, +0.15 %, gain_modes on b8ca22b); not yet in a CI run
    * - 2
      - No bench powers up the bias or moves SPEED
      - blocking
