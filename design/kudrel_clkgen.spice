@@ -5,8 +5,8 @@
 * P1 is high while CLK is high, P2 while CLK is low. Each side is a NAND of
 * its clock polarity and the other side's loaded complement output (P2B or
 * P1B), so a phase rises only after the other phase's real, loaded edge has
-* crossed: the non-overlap gap is NAND + Z + delay pair + main driver, all gate
-* delays, independent of the period (same circuit at 40 and 10 MS/s).
+* crossed: the non-overlap gap is NAND + Z + delay pair + main driver, gate
+* delays and one RC, independent of the period (same circuit at 40 and 10 MS/s).
 *
 *   CLK fall -> NAND1 -> Z1E -> Y1E -> P1E falls      (4 gates: the sampling
 *                                                      instant; short path)
@@ -21,7 +21,7 @@
 * over tt, ss_cold, ff_hot). The first inverters are P-heavy because the
 * gate path lags on its rising edge.
 * Figures with the bench's stand-in loads (500 fF P/PB, 200 fF early):
-* tt gap 0.46 ns, lead 0.23 ns, edges 136 ps, 188 uA at 40 MS/s.
+* tt gap 0.49 ns, lead 0.21 ns, edges 185 ps, 153 uA at 40 MS/s.
 * Junction areas: not given, so the kit model computes as/ad/ps/pd from w
 * and ng.
 
@@ -35,7 +35,13 @@ XMCp CLKB CLK VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 * ---- side 1 (P1) ----
 * NAND1 = NAND(CLK, P2B): P2B, the late input of the falling edge, on top of
 * the stack. CLK falling pulls N1 up through XN1d: the early edge's first gate.
-XN1a N1 P2B N1s VSS sg13_lv_nmos w=2.5u l=0.13u
+* N1 falls through a 3.5 kohm rppd. That edge starts both P1E and P1 rising,
+* so the gap grows by 55-90 ps over the corners while the lead and the spacing
+* of P1E and P1 that the comparator follows stay as they were. Gate delays
+* alone spread from 0.29 ns (ff, 1.32 V, 0 C) to 0.67 ns (ss, 85 C) against
+* the 0.3-0.8 ns window.
+XRN1 N1 N1R VSS rppd w=0.5u l=6.5u
+XN1a N1R P2B N1s VSS sg13_lv_nmos w=2.5u l=0.13u
 XN1b N1s CLK VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 XN1c N1 P2B VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 XN1d N1 CLK VDD VDD sg13_lv_pmos w=1.5u l=0.13u
@@ -72,7 +78,8 @@ XM1cn P1B Y1B VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8
 XM1cp P1B Y1B VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16
 
 * ---- side 2 (P2): mirror of side 1 on CLKB and P1B, same sizes ----
-XN2a N2 P1B N2s VSS sg13_lv_nmos w=2.5u l=0.13u
+XRN2 N2 N2R VSS rppd w=0.5u l=6.5u
+XN2a N2R P1B N2s VSS sg13_lv_nmos w=2.5u l=0.13u
 XN2b N2s CLKB VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 XN2c N2 P1B VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 XN2d N2 CLKB VDD VDD sg13_lv_pmos w=1.5u l=0.13u
