@@ -23,9 +23,9 @@ signoff/crossed.toml.
 
 All figures below come from one run of `signoff run signoff/crossed.toml` on
 commit f7f802f (the design of commit abe46a6, schematic, 2026-12-20). The
-blocks are the same in the current design: a fix of the clock generator
-(commit e354ca1) was run in CI and then reverted (section 4). `make
-test` runs crossed.toml on every CI run.
+blocks are the same in the current design except the clock generator,
+whose third fix (commit feb8816, section 4) was rerun on the clkgen bench
+alone. `make test` runs crossed.toml on every CI run.
 
 The benches run at the crossings are amp_offset (nominal sample: stage-1
 gain and output common mode), gain_cm (gain against the input common mode),
@@ -55,17 +55,21 @@ in both; the comparator delay is the 40 MS/s figure.
 
 With the clock generator of commit e354ca1, the CI run of commit 6fd5c18 gave
 gaps of 0.347 to 0.716 ns and comparator delays of 0.304 to 0.696 ns over
-the crossings.
+the crossings. With that of commit feb8816,
+`signoff sim signoff/crossed.toml clkgen` gave gaps of 0.363 ns
+(ff_cold_rcworst) to 0.732 ns (ss_hot_rcbest).
 
 ## 4. Findings
 
-- The clock generator's gap falls below 0.3 ns at ff, 1.32 V, 0 C. A
+- The clock generator's gap fell below 0.3 ns at ff, 1.32 V, 0 C. A
   resistor in the delay inverters' pull-down (commit e354ca1) met the gap at
   every crossing, but moved the comparator's phases so far that its offset
   search found no trip point in 38 of 300 runs at the locked corners, and it
-  was reverted (doc/notes/clkgen-gap-fast-cold.md). The rows clock_gap12
-  and clock_gap21 of crossed.toml stay, and the case is listed on
-  signoff/pending.
+  was reverted. A resistor in each NAND's pull-down (commit feb8816) delays
+  the early and main rising edges together, meets the gap at every crossing
+  and leaves the comparator's phases where they were
+  (doc/notes/clkgen-gap-fast-cold.md). The rows clock_gap12 and clock_gap21
+  of crossed.toml stay, as the gap's guard at the fast end.
 - The stage-1 gain spreads from 1.80 to 2.14 over the crossings, against
   1.86-1.96 at the locked corners. It rises with temperature and at low
   supply on fast devices: the pair's gm and its drain conductance at the
