@@ -141,7 +141,8 @@ The third attempt (commit feb8816) meets clock_gap12 and clock_gap21 at
 the eight crossings and the three corners, and the comparator's phases,
 delay and trip points stay as they were. comp_offset ran with 50 samples
 only at ff_hot, 10 MS/s, and with 12 at the other corners and modes.
-settle, powerup and the adc bench have not been rerun. Each phase now
-rises 55-90 ps later and stays high that much less, out of 12.5 or 50 ns.
-The settle figure is taken 10 ns after the amplify phase's own edge, so it
-should not see the shift, but that is not shown by a run.
+Each phase now rises 55-90 ps later and stays high that much less, out of
+12.5 or 50 ns. settle (`signoff sim signoff/kudrel.toml settle --corner
+ss_cold --at speed=1` on commit feb8816) gives 4.10 mV, as before the
+change (4.10 mV on the design of commit a77d8ad). powerup and the adc bench
+have not been rerun.
