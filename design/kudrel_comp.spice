@@ -36,8 +36,13 @@ XCN GN BN cap_cmim w=3.65u l=3.65u
 * --- preamplifier: NMOS pair, rppd loads to VDD, gain about 4 (auto-zero leaves
 * --- Vos/(1+A) of the pair and loads; the latch offset is divided by A)
 * small pair: its mismatch is auto-zeroed, its gate capacitance divides the input
-XM1 DA GP TAIL VSS sg13_lv_nmos w=1.5u l=0.13u
-XM2 DB GN TAIL VSS sg13_lv_nmos w=1.5u l=0.13u
+XM1 CA GP TAIL VSS sg13_lv_nmos w=1.5u l=0.13u
+XM2 CB GN TAIL VSS sg13_lv_nmos w=1.5u l=0.13u
+* cascodes, gates on VDD: the floating gates GP/GN no longer see the latch's
+* kick on DA/DB through the pair's Cgd. Saturated at ss_cold (0.29 V across
+* them), close to triode at ff_hot (0.13 V), where the delay has margin.
+XM3 DA VDD CA VSS sg13_lv_nmos w=3u l=0.13u
+XM4 DB VDD CB VSS sg13_lv_nmos w=3u l=0.13u
 * tail: 6 x the 2u/1u bias unit, 60 uA [15 uA]; 40 uA left the decision at
 * ss_cold 0.63 ns for 5 mV (the bandwidth and gain at the latch strobe)
 XMT TAIL VBN VSS VSS sg13_lv_nmos w=12u l=1u
@@ -93,4 +98,11 @@ XMK4 OUTN OUTP VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 * --- the folded load strings to the pair, the auto-zero switch and the latch, 25 um
 CWDA DA VSS 5f
 CWDB DB VSS 5f
+
+* --- preamplifier output hold, 60 fF each. At ss_cold the strobe pulled DA/DB
+* --- down by 0.14 V through the 4 um latch pair and halved DA - DB. With 60 fF
+* --- the drop is 50 mV, and the P1 switches' kick on GP/GN reaches DA/DB
+* --- (time constant about 1 ns, 4 ns at SPEED = 0) after the latch has resolved.
+XCDA DA VSS cap_cmim w=6.32u l=6.32u
+XCDB DB VSS cap_cmim w=6.32u l=6.32u
 .ends kudrel_comp
