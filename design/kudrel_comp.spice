@@ -41,8 +41,9 @@ XM2 CB GN TAIL VSS sg13_lv_nmos w=1.5u l=0.13u
 * cascodes, gates on VDD: the floating gates GP/GN no longer see the latch's
 * kick on DA/DB through the pair's Cgd. Saturated at ss_cold (0.29 V across
 * them), close to triode at ff_hot (0.13 V), where the delay has margin.
-XM3 DA VDD CA VSS sg13_lv_nmos w=3u l=0.13u
-XM4 DB VDD CB VSS sg13_lv_nmos w=3u l=0.13u
+* Junctions given: besides overlaps they are all the capacitance of CA/CB.
+XM3 DA VDD CA VSS sg13_lv_nmos w=3u l=0.13u as=0.72p ad=0.72p ps=3.48u pd=3.48u
+XM4 DB VDD CB VSS sg13_lv_nmos w=3u l=0.13u as=0.72p ad=0.72p ps=3.48u pd=3.48u
 * tail: 6 x the 2u/1u bias unit, 60 uA [15 uA]; 40 uA left the decision at
 * ss_cold 0.63 ns for 5 mV (the bandwidth and gain at the latch strobe)
 XMT TAIL VBN VSS VSS sg13_lv_nmos w=12u l=1u
