@@ -166,10 +166,14 @@ overlaps, and the 12 samples then all ran.
 | the same, comp_threshold | ss_cold | -3.46 mV | -0.25 mV |
 | the same, comp_offset | tt | 17.64 mV | 16.08 mV |
 | the same, comp_threshold | tt | -0.83 mV | 0.29 mV |
+| the same, comp_offset | ff_hot | 22.08 mV | 23.69 mV |
+| the same, comp_threshold | ff_hot | 2.30 mV | 1.21 mV |
 | `signoff sim signoff/kudrel.toml comp_offset --at speed=0 --samples 12`, comp_offset | ff_hot | 16.91 mV | 16.31 mV |
 | the same, comp_threshold | ff_hot | 0.92 mV | 0.37 mV |
 | the same, comp_offset | ss_cold | 15.53 mV | 10.41 mV |
 | the same, comp_threshold | ss_cold | -1.33 mV | -0.75 mV |
+| the same, comp_offset | tt | 14.59 mV | 12.13 mV |
+| the same, comp_threshold | tt | -1.17 mV | -0.25 mV |
 | `signoff sim signoff/kudrel.toml flash --at speed=1`, flash_codes | tt | not rerun | 4 |
 
 Every comp_offset sample found its trip point, before and after. The
@@ -177,11 +181,14 @@ comp_offset figure is the row's value, the larger distance of mean plus or
 minus 3 sigma from zero. At ss_cold, 40 MS/s, the input capacitance cin_ff
 fell from 9.83 to 8.84 fF and the supply current from 54.4 to 53.2 uA.
 comp_delay's row is at 40 MS/s only, so the 10 MS/s figure is not a row.
+The one figure that grew is comp_offset at ff_hot, 40 MS/s, where sigma
+went from 6.6 to 7.5 mV on the same 12 samples. There the cascodes are close
+to triode.
 
 ## Status
 
 comp_delay is met at ss_cold (0.535 ns) and at the crossing ss_cold_rcbest
 (0.538 ns) on the schematic. comp_offset and comp_threshold were rerun on 12
-samples at four of their six corner and mode pairs (not ff_hot at 40 MS/s
-nor tt at 10 MS/s), not on the row's 50. The stage and converter benches
-that hold this comparator (adc, lut, settle and the others) were not rerun.
+samples at all six corner and mode pairs, not on the row's 50, and stay
+within their limits. The stage and converter benches that hold this
+comparator (adc, lut, settle and the others) were not rerun.
