@@ -25,7 +25,8 @@ All figures below come from one run of `signoff run signoff/crossed.toml` on
 commit f7f802f (the design of commit abe46a6, schematic, 2026-12-20). The
 blocks are the same in the current design except the clock generator,
 whose third fix (commit feb8816, section 4) was rerun on the clkgen bench
-alone. `make test` runs crossed.toml on every CI run.
+alone, and the comparator (commit 0a9b7d6, section 4), rerun on the comp
+bench at ss_cold_rcbest alone. `make test` runs crossed.toml on every CI run.
 
 The benches run at the crossings are amp_offset (nominal sample: stage-1
 gain and output common mode), gain_cm (gain against the input common mode),
@@ -83,9 +84,12 @@ the crossings. With that of commit feb8816,
   signoff/pending.
 - The gain's move with the input common mode and the output common mode
   follow the same headroom at 1.08 V and 85 C. Listed on signoff/pending.
-- The comparator's delay at ss, 1.08 V, 0 C with passives best is 0.709 ns,
-  as at ss_cold (0.752 ns); the cause is the same
-  (doc/notes/comp-decision-delay-second-cut.md). Listed on signoff/pending.
+- The comparator's delay at ss, 1.08 V, 0 C with passives best was
+  0.709 ns, as at ss_cold (0.752 ns), for the same cause. Cascodes on the
+  preamplifier pair and 60 fF on its outputs (commit 0a9b7d6) bring it to
+  0.538 ns there (`signoff sim signoff/crossed.toml comp --corner
+  ss_cold_rcbest`) and 0.535 ns at ss_cold
+  (doc/notes/comp-decision-delay-second-cut.md).
 - The replica and VTCM loops keep at least 63.6 degrees, and the flash sees
   all four codes, at every crossing. The loops keep their rows in
   crossed.toml, whose margins are the thinnest there; the flash has none.
