@@ -368,10 +368,12 @@ signoff/pending.
        worst
      - sign-off
      - 2 kohm rppd in each delay inverter's pull-down (commit e354ca1) met
-       the gaps (0.347-0.716 ns) but broke the comparator offset search at
-       ff_hot, 10 MS/s; reverted (doc/notes/clkgen-gap-fast-cold.md)
+       the gaps but broke the comparator offset search at ff_hot, 10 MS/s,
+       and was reverted; 3.5 kohm rppd in each NAND's pull-down (commit
+       feb8816) delays the early and main phases together: 0.363-0.732 ns
+       (doc/notes/clkgen-gap-fast-cold.md)
      - clock_gap12, clock_gap21 of crossed.toml; comp_offset
-     - open, listed
+     - fixed
    * - X2
      - Stage-1 G 1.801-2.141 over the crossings; above 2 at four of them
      - sign-off
@@ -395,7 +397,91 @@ signoff/pending.
    * - X5
      - Comparator delay 0.709 ns at ss, 1.08 V, 0 C, passives best
      - sign-off
-     - none: the same cause as at ss_cold
+     - cascodes on the preamplifier pair and 60 fF on its outputs (commit
+       0a9b7d6): 0.176-0.539 ns over the eight crossings
        (doc/notes/comp-decision-delay-second-cut.md)
      - comp_delay of crossed.toml
-     - open, listed
+     - fixed
+
+8. Late changes of the second cut
+=================================
+
+Two schematic changes of the second cut's last session were read against
+the specification by a reviewer who had no part in them: the 1 pF filter on
+the bias generator's IREF input (commit cdde3b6) and the comparator's
+cascodes and 60 fF preamplifier load (commits 0a9b7d6, 4a1519b). Both were
+accepted with the findings below. The reviewer ran nothing; the runs named
+in the last column were made afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Finding
+     - Severity
+     - Test or run
+     - Status
+   * - C2
+     - The power-up stop was a solver failure in a deck at reltol 1e-3;
+       the filter may hide a kick on VBN rather than mend it
+     - design
+     - powerup on commit a9958b8 at reltol 1e-4, IREF and VBN saved
+     - open: not run
+   * - C3
+     - Power-up figures were taken before the clock generator, comparator
+       and 10 MS/s load changes were merged
+     - sign-off
+     - startup, mode_change_down, mode_change_up in CI
+     - open until the CI run of the merged design
+   * - C5
+     - The comparator's cascodes may leave saturation at ff with resistors
+       high and at quarter bias; the preamplifier then loses its shield
+     - design
+     - cascode drain-source voltage at the corners and crossings; comp and
+       comp_offset at ff_lowv_hot_rcworst and ff_cold_rcworst
+     - open: comp ran at the eight crossings (0.176-0.539 ns), offset not
+   * - C6
+     - The delay fix is a race with the P1 switches' kick and could fail at
+       a crossing that was not run
+     - sign-off
+     - `signoff sim signoff/crossed.toml comp`, all eight crossings
+     - fixed: 0.176-0.539 ns, worst at ss_cold_rcbest
+   * - C7
+     - The 60 fF slows the preamplifier (about 1.1 ns at ss_cold, 4 ns at
+       10 MS/s), so a moving input is decided some 12 mV late on the row's
+       sine (estimate)
+     - design
+     - comp with the input slewing 11 mV/ns through the sampling instant;
+       the redundancy budget and the model's thresholds
+     - open: the sndr bench and model (next issue)
+   * - C8
+     - Offset shown on 12 samples a corner; the row needs 50, and one sample
+       had stopped on the solver before commit 4a1519b
+     - sign-off
+     - comp_offset, comp_threshold at 50 samples, three corners, two modes
+     - open until CI
+   * - C9
+     - The comparator's devices other than the cascodes carry no junction
+       areas, against the check's rule
+     - sign-off
+     - as, ad, ps, pd on every device, then comp and comp_offset again
+     - open
+   * - C10
+     - Both solver stops were in the two decks at reltol 1e-3 (powerup,
+       comp_offset)
+     - design
+     - the failing cases at 1e-4 on their old netlists
+     - open: not run
+   * - C11
+     - The benches that hold the comparator (adc, lut, settle, powerup,
+       flash) were not rerun with it
+     - sign-off
+     - CI run of the merged design; flash at the crossings
+     - open until CI
+
+C1, C4 and C12 to C14 are notes: the filter is a sound element (about
+670 um^2, a pole near 7 ns at both biases, far inside the mode-change
+budget); kick-back into the sampler falls; auto-zero covers the cascode;
+the latch regenerates as before, and the 13 comparators' capacitors take
+about 1040 um^2.
