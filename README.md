@@ -30,37 +30,22 @@ simulates its extracted netlist. The blocks ran at the eight crossed corners
 
 ## Results
 
-From the CI run of commit 6fd5c18 (`bash .ci/run` on a clean clone with an
-empty HOME, 2026-12-20, signoff 1.6c, 108 min on 8 cores): each
+From the CI run of commit 61d09ce (`bash .ci/run` on a clean clone with an
+empty HOME, 2026-12-21, signoff 1.6c, 104 min on 8 cores, exit 0): each
 configuration's spec/table.md as signoff wrote it. Where a row's bench holds
 stage 1 (adc, settle, amp_offset, gain_cm, gain_modes, powerup, replica_pm),
 stage 1 ran from its extracted netlist and every other block from its
 schematic, which signoff's status calls "on the schematic". crossed.toml runs
 every block on the schematic.
 
-The run ended **SIGNOFF FAIL** on kudrel.toml, **SIGNOFF OPEN** on
-crossed.toml and **SIGNOFF PASS** on stage1.toml. kudrel.toml failed on two
-faults that the run found and that were mended after it:
-
-- The clock generator's change of commit e354ca1 left the comparator offset
-  search without a trip point in 38 of 300 runs (comp_offset, comp_threshold
-  not measured). It is reverted (commit a77d8ad); 12 samples at ff_hot,
-  10 MS/s, where 34 of 50 had failed, then all found their trip point
-  (`signoff sim signoff/kudrel.toml comp_offset --corner ff_hot --at speed=0
-  --samples 12`: 3 sigma 16.9 mV, mean 0.92 mV).
-- At tt, 10 MS/s, the converter's transient stopped on "timestep too small"
-  at 2.75 us (ramp10, ramp_tt, idd10, gain_floor and gain_ceiling not
-  measured). The adc bench now reruns a deck with method=trap where gear
-  stops so (commit 045a0d8). With the reverted clock generator the same run
-  (`signoff sim signoff/kudrel.toml adc --corner tt --at speed=0`) ran
-  through on gear: corrected ramp error 0.822 LSB, supply current
-  1.383 mA, stage gains 1.825-1.886.
-
-The clock generator of this run differs from the reverted one, so its
-comp_delay and clock-gap figures differ from the design's by a few percent
-(0.752 ns and 0.35-0.70 ns with the reverted generator, `signoff sim`), and
-settle gives 4.10 mV with it (`signoff sim signoff/kudrel.toml settle
---corner ss_cold --at speed=1`) against the run's 4.11 mV.
+The run ended **SIGNOFF OPEN** on kudrel.toml and crossed.toml (every row
+that failed is on signoff/pending) and **SIGNOFF PASS** on stage1.toml.
+Against the CI run of commit a9958b8, which stopped on the powerup transient
+at tt, this run has the 1 pF filter on the bias generator's IREF input, the
+drawn core's output wiring mend (settle 4.10 to 2.90 mV), the 10 MS/s load
+factor x3.78 (gain_mode_change), the clock generator's NAND resistors (the
+crossings' clock gaps) and the cascoded comparator (comp_delay 0.752 to
+0.535 ns). The notes in doc/notes/ give each change with its attempts.
 
 ### kudrel.toml
 
@@ -68,18 +53,18 @@ settle gives 4.10 mV with it (`signoff sim signoff/kudrel.toml settle
 |---|---|---|---|---|---|---|---|
 | Corrected SNDR at 40 MS/s, model with this corner's tables, -1 dBFS sine near 4.9 MHz | at least 38 |  | dB |  |  |  | not measured |
 | Corrected SNDR at 10 MS/s, model with this corner's tables, -1 dBFS sine near 1.2 MHz | at least 38 |  | dB |  |  |  | not measured |
-| Whole ADC in transistors, stage 1 extracted: worst corrected ramp code from best-fit line, 40 MS/s | at most 2 | 1.0045 | LSB | ff_hot speed=1 | 0.8544 | 1.0045 | met on the schematic |
-| Whole ADC in transistors, stage 1 extracted: worst corrected ramp code from best-fit line, 10 MS/s | at most 2 |  | LSB |  |  |  | not measured |
-| Whole ADC in transistors at the typical corner alone: worst corrected ramp code from best-fit line, both modes | at most 2 |  | LSB |  |  |  | not measured |
+| Whole ADC in transistors, stage 1 extracted: worst corrected ramp code from best-fit line, 40 MS/s | at most 2 | 1.3093 | LSB | ss_cold speed=1 | 0.8196 | 1.3093 | met on the schematic |
+| Whole ADC in transistors, stage 1 extracted: worst corrected ramp code from best-fit line, 10 MS/s | at most 2 | 0.8414 | LSB | ss_cold speed=0 | 0.793 | 0.8414 | met on the schematic |
+| Whole ADC in transistors at the typical corner alone: worst corrected ramp code from best-fit line, both modes | at most 2 | 0.8196 | LSB | tt speed=1 | 0.793 | 0.8196 | met on the schematic |
 | Model against the transistor ramp's corrected codes, rms, 40 MS/s | at most 0.7 |  | LSB |  |  |  | not measured |
 | Model against the transistor ramp's corrected codes, rms, 10 MS/s | at most 0.7 |  | LSB |  |  |  | not measured |
-| Stage-1 amplifier input-referred offset, 3 sigma about the mean, extracted, both modes | at least -15, at most 15 | 13.007 | mV | ff_hot speed=1, 3sigma of 50 samples | -11.558 | 13.007 | met on the schematic |
-| Comparator offset from its +Vref/4 threshold, 3 sigma about the mean, schematic, both modes | at least -50, at most 50 |  | mV |  |  |  | not measured |
-| Stage-1 residue error 10 ns into the amplify phase, 40 MS/s, extracted | at most 3 | 4.1123 | mV | ss_cold speed=1 | 4.1123 | 4.1123 | missed on the schematic |
-| Replica-bias loop phase margin, worst of the stage-1, stage-2 and stages-3-to-5 cores, both modes | at least 60 | 61.93 | deg | ss_cold speed=0 | 61.93 | 93.5 | met on the schematic |
-| Worst stage output common mode from VCM after VDD rises from 0 V with no initial state, magnitude, both modes | at most 20 | 13.825 | mV | ff_hot speed=0 | 7.1943 | 13.825 | met on the schematic |
-| Converter supply current averaged over the ramp, 40 MS/s | at most 6 | 3.6544 | mA | tt speed=1 | 3.6544 | 3.6544 | met on the schematic |
-| Converter supply current averaged over the ramp, 10 MS/s | at most 2 |  | mA |  |  |  | not measured |
+| Stage-1 amplifier input-referred offset, 3 sigma about the mean, extracted, both modes | at least -15, at most 15 | -14.494 | mV | ff_hot speed=1, 3sigma of 50 samples | -14.494 | 13.891 | met on the schematic |
+| Comparator offset from its +Vref/4 threshold, 3 sigma about the mean, schematic, both modes | at least -50, at most 50 | -14.45 | mV | ff_hot speed=1, 3sigma of 50 samples | -14.45 | 14.206 | met on the schematic |
+| Stage-1 residue error 10 ns into the amplify phase, 40 MS/s, extracted | at most 3 | 2.9037 | mV | ss_cold speed=1 | 2.9037 | 2.9037 | met on the schematic |
+| Replica-bias loop phase margin, worst of the stage-1, stage-2 and stages-3-to-5 cores, both modes | at least 60 | 60.18 | deg | ss_cold speed=0 | 60.18 | 92.26 | met on the schematic |
+| Worst stage output common mode from VCM after VDD rises from 0 V with no initial state, magnitude, both modes | at most 20 | 13.066 | mV | ff_hot speed=0 | 7.6 | 13.066 | met on the schematic |
+| Converter supply current averaged over the ramp, 40 MS/s | at most 6 | 3.6242 | mA | tt speed=1 | 3.6242 | 3.6242 | met on the schematic |
+| Converter supply current averaged over the ramp, 10 MS/s | at most 2 | 1.3798 | mA | tt speed=0 | 1.3798 | 1.3798 | met on the schematic |
 | Correction RTL in its self-checking Icarus bench against the bit-exact reference: output words that differ | at most 0 |  | count |  |  |  | not measured |
 | Correction RTL in Icarus after reset: output bits that are unknown (X or Z) | at most 0 |  | count |  |  |  | not measured |
 | Table memory: words that read back other than the pattern written through the TBL port | at most 0 |  | count |  |  |  | not measured |
@@ -88,28 +73,28 @@ settle gives 4.10 mV with it (`signoff sim signoff/kudrel.toml settle
 | Correction logic layout, violations left by the kit's DRC deck and the router's checker | at most 0 |  | count |  |  |  | not measured |
 | Corrected SNDR at 40 MS/s, stretch | at least 41 |  | dB |  |  |  | not measured (stretch) |
 | Corrected SFDR, both modes, stretch | at least 50 |  | dB |  |  |  | not measured (stretch) |
-| Lowest stage gain of stages 1-3 over their decisions, from the adc bench's block runs (design review R2, R3) | at least 1.88 |  |  |  |  |  | not measured |
-| Highest stage gain of stages 1-3 over their decisions, from the adc bench's block runs (design review R2, R3) | at most 1.96 |  |  |  |  |  | not measured |
+| Lowest stage gain of stages 1-3 over their decisions, from the adc bench's block runs (design review R2, R3) | at least 1.88 | 1.806 |  | ss_cold speed=1 | 1.806 | 1.8691 | missed on the schematic |
+| Highest stage gain of stages 1-3 over their decisions, from the adc bench's block runs (design review R2, R3) | at most 1.96 | 1.9369 |  | ff_hot speed=0 | 1.8698 | 1.9369 | met on the schematic |
 | Flash codes 0-3 all seen with its input swept over +/-Vref (design review R5) | at least 4 | 4 |  | tt speed=1 | 4 | 4 | met on the schematic |
-| Stage-1 output common mode at the end of the amplify phase, amp_offset bench, nominal (design review R1, R20) | at least 495, at most 505 | 507.56 | mV | ss_cold speed=0 | 493.49 | 507.56 | missed on the schematic |
-| Stage-1 output common mode at the end of the amplify phase, sigma over seeded samples, 3 sigma at most 15 mV (design review R11, R20) | at most 5 | 7.5221 | mV | ss_cold speed=0, sigma of 50 samples | 4.6411 | 7.5221 | missed on the schematic |
-| Stage gain's move with its input common mode, stage-1 core at vcm -/+ 15 mV, magnitude (design review R20; budget: output common mode) | at most 0.1 | 0.14067 | %/mV | ss_cold speed=1 | 0.028398 | 0.14067 | missed on the schematic |
-| Stage-1 gain over seeded samples, every sample (design review R10, R18; budget: stage gain G) | at least 1.8, at most 1.98 | 1.8109 |  | ss_cold speed=1 sample 30 | 1.8109 | 1.9279 | met on the schematic |
-| Stage-1 gain's sigma over its mean, seeded samples (design review R10, R18; budget: stage gain G) | at most 0.01 | 0.0090739 |  | ss_cold speed=1, sigma/mean of 50 samples | 0.0043073 | 0.0090739 | met on the schematic |
+| Stage-1 output common mode at the end of the amplify phase, amp_offset bench, nominal (design review R1, R20) | at least 495, at most 505 | 507.75 | mV | ss_cold speed=0 | 493.68 | 507.75 | missed on the schematic |
+| Stage-1 output common mode at the end of the amplify phase, sigma over seeded samples, 3 sigma at most 15 mV (design review R11, R20) | at most 5 | 8.4076 | mV | ss_cold speed=0, sigma of 50 samples | 4.3855 | 8.4076 | missed on the schematic |
+| Stage gain's move with its input common mode, stage-1 core at vcm -/+ 15 mV, magnitude (design review R20; budget: output common mode) | at most 0.1 | 0.1396 | %/mV | ss_cold speed=1 | 0.028111 | 0.1396 | missed on the schematic |
+| Stage-1 gain over seeded samples, every sample (design review R10, R18; budget: stage gain G) | at least 1.8, at most 1.98 | 1.8014 |  | ss_cold speed=1 sample 48 | 1.8014 | 1.9128 | met on the schematic |
+| Stage-1 gain's sigma over its mean, seeded samples (design review R10, R18; budget: stage gain G) | at most 0.01 | 0.0090566 |  | ss_cold speed=1, sigma/mean of 50 samples | 0.0046976 | 0.0090566 | met on the schematic |
 | Phase margin of the bias generator's VTCM loop with the five cores' top plates on VTCM (design review R27) | at least 60 | 67 | deg | ss_cold speed=1 | 67 | 82.32 | met on the schematic |
-| Comparator mean threshold error over seeded samples (design review R5) | at least -10, at most 10 |  | mV |  |  |  | not measured |
-| Comparator decision delay after the sampling instant, 5 mV overdrive (budget: decision delay) | at most 0.6 | 0.74394 | ns | ss_cold speed=1 | 0.74394 | 0.74394 | missed on the schematic |
-| Non-overlap gap from P1 falling to P2 rising | at least 0.3, at most 0.8 | 0.3707 | ns | ff_hot | 0.3707 | 0.7046 | met on the schematic |
-| Non-overlap gap from P2 falling to P1 rising | at least 0.3, at most 0.8 | 0.36394 | ns | ff_hot | 0.36394 | 0.69018 | met on the schematic |
-| Output common mode of every core settled within 5 mV after SPEED falls, clock from 40 to 10 MHz (budget: mode change <= 2 us) | at most 2 | 1.4506 | us | ss_cold speed=1 | 1.4003 | 1.4506 | met on the schematic |
-| Output common mode of every core settled within 5 mV after SPEED rises, 10 MHz clock (budget: mode change <= 2 us) | at most 2 | 0.8005 | us | ss_cold speed=0 | 0.7003 | 0.8005 | met on the schematic |
-| Stage-1 G at 10 MS/s against 40 MS/s, one deck (second review, case 1; budget: same G within 1 %) | at least -1, at most 1 | -1.7682 | % | tt | -1.7682 | 0.039258 | missed on the schematic |
+| Comparator mean threshold error over seeded samples (design review R5) | at least -10, at most 10 | -0.78171 | mV | ss_cold speed=0, mean of 50 samples | -0.78171 | -0.1221 | met on the schematic |
+| Comparator decision delay after the sampling instant, 5 mV overdrive (budget: decision delay) | at most 0.6 | 0.53508 | ns | ss_cold speed=1 | 0.53508 | 0.53508 | met on the schematic |
+| Non-overlap gap from P1 falling to P2 rising | at least 0.3, at most 0.8 | 0.72452 | ns | ss_cold | 0.3831 | 0.72452 | met on the schematic |
+| Non-overlap gap from P2 falling to P1 rising | at least 0.3, at most 0.8 | 0.37687 | ns | ff_hot | 0.37687 | 0.71083 | met on the schematic |
+| Output common mode of every core settled within 5 mV after SPEED falls, clock from 40 to 10 MHz (budget: mode change <= 2 us) | at most 2 | 1.4506 | us | ss_cold speed=1 | 1.4503 | 1.4506 | met on the schematic |
+| Output common mode of every core settled within 5 mV after SPEED rises, 10 MHz clock (budget: mode change <= 2 us) | at most 2 | 0.8005 | us | ss_cold speed=0 | 0.7503 | 0.8005 | met on the schematic |
+| Stage-1 G at 10 MS/s against 40 MS/s, one deck (second review, case 1; budget: same G within 1 %) | at least -1, at most 1 | -0.98428 | % | tt | -0.98428 | 0.69168 | met on the schematic |
 
 ### stage1.toml
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Stage-1 amplifier input-referred offset, 3 sigma about the mean, extracted, both modes | at least -15, at most 15 | -7.3876 | mV | ss_cold speed=0, 3sigma of 50 samples | -7.3876 | 7.0101 | met |
+| Stage-1 amplifier input-referred offset, 3 sigma about the mean, extracted, both modes | at least -15, at most 15 | 7.2777 | mV | ss_cold speed=0, 3sigma of 50 samples | -6.969 | 7.2777 | met |
 
 ### crossed.toml
 
@@ -117,19 +102,19 @@ settle gives 4.10 mV with it (`signoff sim signoff/kudrel.toml settle
 |---|---|---|---|---|---|---|---|
 | Stage-1 gain, amp_offset block bench, both modes (budget: stage gain G, crossings included) | at least 1.88 | 1.8008 |  | ss_cold_rcbest speed=1 | 1.8008 | 2.141 | missed on the schematic |
 | Stage-1 gain, amp_offset block bench, both modes (budget: stage gain G, crossings included) | at most 1.96 | 2.141 |  | ff_lowv_hot_rcworst speed=1 | 1.8008 | 2.141 | missed on the schematic |
-| Non-overlap gap from P1 falling to P2 rising | at least 0.3, at most 0.8 | 0.35321 | ns | ff_cold_rcworst | 0.35321 | 0.71587 | met on the schematic |
-| Non-overlap gap from P2 falling to P1 rising | at least 0.3, at most 0.8 | 0.34687 | ns | ff_cold_rcworst | 0.34687 | 0.70124 | met on the schematic |
-| Comparator decision delay after the sampling instant, 5 mV overdrive, 40 MS/s (budget: decision delay) | at most 0.6 | 0.69555 | ns | ss_cold_rcbest speed=1 | 0.304 | 0.69555 | missed on the schematic |
-| Replica-bias loop phase margin, worst of cores 1, 2 and 3, both modes (budget: replica loop) | at least 60 | 68.59 | deg | ff_cold_rcworst speed=0 | 68.59 | 101.78 | met on the schematic |
-| Phase margin of the bias generator's VTCM loop with the five cores' top plates on VTCM (design review R27) | at least 60 | 63.61 | deg | ff_cold_rcworst speed=1 | 63.61 | 83.78 | met on the schematic |
-| Stage-1 output common mode at the end of the amplify phase, amp_offset block bench (design review R25) | at least 495, at most 505 | 488.44 | mV | ff_lowv_hot_rcworst speed=0 | 488.44 | 504.46 | missed on the schematic |
-| Stage-1 gain's move with its input common mode, worst of the zero and outer codes (design review R20, R29) | at most 0.1 | 0.20621 | %/mV | ff_lowv_hot_rcworst speed=1 | 0.029211 | 0.20621 | missed on the schematic |
-| Flash codes 0-3 all seen with its input swept over +/-Vref | at least 4 | 4 |  | ss_hot_rcbest speed=1 | 4 | 4 | met on the schematic |
+| Non-overlap gap from P1 falling to P2 rising | at least 0.3, at most 0.8 | 0.73169 | ns | ss_hot_rcbest | 0.36903 | 0.73169 | met on the schematic |
+| Non-overlap gap from P2 falling to P1 rising | at least 0.3, at most 0.8 | 0.3633 | ns | ff_cold_rcworst | 0.3633 | 0.71764 | met on the schematic |
+| Comparator decision delay after the sampling instant, 5 mV overdrive, 40 MS/s (budget: decision delay) | at most 0.6 | 0.53876 | ns | ss_cold_rcbest speed=1 | 0.17614 | 0.53876 | met on the schematic |
+| Replica-bias loop phase margin, worst of cores 1, 2 and 3, both modes (budget: replica loop) | at least 60 | 68.13 | deg | ff_cold_rcworst speed=0 | 68.13 | 101.38 | met on the schematic |
+| Phase margin of the bias generator's VTCM loop with the five cores' top plates on VTCM (design review R27) | at least 60 | 63.62 | deg | ff_cold_rcworst speed=1 | 63.62 | 83.78 | met on the schematic |
+| Stage-1 output common mode at the end of the amplify phase, amp_offset block bench (design review R25) | at least 495, at most 505 | 488.5 | mV | ff_lowv_hot_rcworst speed=0 | 488.5 | 504.43 | missed on the schematic |
+| Stage-1 gain's move with its input common mode, worst of the zero and outer codes (design review R20, R29) | at most 0.1 | 0.20621 | %/mV | ff_lowv_hot_rcworst speed=1 | 0.029181 | 0.20621 | missed on the schematic |
 
-Beside the tables, from the same run's logs: corrected ramp error 0.85-1.00
-LSB at 40 MS/s and 0.90-0.93 LSB at 10 MS/s (ss_cold, ff_hot), raw
-(uncorrected) 2.01-3.01 LSB; stage gains 1.805-1.914 over stages 1-3, both
-modes; supply current 3.27-3.86 mA at 40 MS/s and 1.27-1.44 mA at 10 MS/s.
+Beside the tables, from the same run's logs: corrected ramp error 0.82-1.31
+LSB at 40 MS/s and 0.79-0.84 LSB at 10 MS/s; stage gains 1.806-1.937 over
+stages 1-3, both modes; supply current 3.24-3.85 mA at 40 MS/s and
+1.26-1.44 mA at 10 MS/s. The adc run at ff_hot, 10 MS/s stopped on gear and
+ran through on its trap rerun, as the bench's output says.
 
 ## Set-up and use
 
@@ -164,24 +149,24 @@ Tools the project needs:
 
 ## Benches
 
-| Bench | Kind | Prints | Runs and run time (CI run of 6fd5c18) |
+| Bench | Kind | Prints | Runs and run time (CI run of 61d09ce) |
 |---|---|---|---|
-| adc | command (kudrel.adc) | stage 1-3 block runs with forced decisions for the tables, and beside them the whole converter on the 96-conversion ramp from a power-up; the correction RTL in Icarus: raw and corrected codes, max_err_lsb, raw_err_lsb, idd_ma, stage gains | 6 runs (5 with figures), 37-43 min each: block runs 1025-1515 s and converter transient 2196-2580 s side by side |
-| settle | deck + kudrel.settle | stage-1 transfer points, G, output common mode, settling error 10 ns into the amplify phase, current; real clock generator and kudrel_stage2 load | 1 run, 27 min |
+| adc | command (kudrel.adc) | stage 1-3 block runs with forced decisions for the tables, and beside them the whole converter on the 96-conversion ramp from a power-up; the correction RTL in Icarus: raw and corrected codes, max_err_lsb, raw_err_lsb, idd_ma, stage gains | 6 runs, up to 47 min each, block runs and converter transient side by side |
+| settle | deck + kudrel.settle | stage-1 transfer points, G, output common mode, settling error 10 ns into the amplify phase, current; real clock generator and kudrel_stage2 load | 1 run, 25 min |
 | amp_offset | deck | stage-1 amplifier input-referred offset, G and output common mode (50 seeded samples) | 306 runs, under 0.4 min each |
-| comp_offset | deck | comparator trip point minus +Vref/4, one tracking transient (50 seeded samples) | 300 runs, up to 1.2 min each |
-| comp | deck | decision delay at 5 mV overdrive, threshold error, input capacitance, current | 1 run, 1.0 min |
-| flash | deck | the flash over +/-Vref: codes seen, each threshold's error | 6 runs, up to 6.1 min |
-| clkgen | deck | non-overlap gaps, early leads, edges, skew, current | 3 runs, up to 1.1 min |
+| comp_offset | deck | comparator trip point minus +Vref/4, one tracking transient (50 seeded samples) | 300 runs, up to 0.9 min each |
+| comp | deck | decision delay at 5 mV overdrive, threshold error, input capacitance, current | 1 run, 0.9 min |
+| flash | deck | the flash over +/-Vref: codes seen, each threshold's error | 6 runs, up to 5.3 min |
+| clkgen | deck | non-overlap gaps, early leads, edges, skew, current | 3 runs, up to 0.9 min |
 | replica_pm | command (kudrel.replica_pm) | each core's replica loop and the bias generator's VTCM loop opened in a bench copy: phase margin, crossover, DC gain | 6 runs, under 0.3 min |
-| gain_cm | deck | stage-1 G at vcm -/+ 15 mV, zero and outer codes | 6 runs, up to 1.7 min |
-| powerup | deck + kudrel.powerup | power-up from 0 V, SPEED down and up: common-mode error and settling times | 6 runs, up to 22 min |
-| gain_modes | deck | stage-1 G in both modes from one deck | 3 runs, up to 10.8 min |
+| gain_cm | deck | stage-1 G at vcm -/+ 15 mV, zero and outer codes | 6 runs, up to 1.3 min |
+| powerup | deck + kudrel.powerup | power-up from 0 V, SPEED down and up: common-mode error and settling times | 6 runs, up to 18 min |
+| gain_modes | deck | stage-1 G in both modes from one deck | 3 runs, up to 12.3 min |
 | lut | command (kudrel.lut) | the tables for reading (make lut), stage gains; no row uses it | not run in CI |
 
-The whole CI run took 108 min: crossed.toml 11 min, kudrel.toml 82 min
-(10.3 hours of run time summed over its runs, the adc runs counted once
-though they run two threads), stage1.toml 14 min, pytest 6 s. Runs are
+The whole CI run took 104 min: crossed.toml about 4 min, kudrel.toml 88 min
+(11.0 hours of run time summed over its runs, the adc runs counted once
+though they run two threads), stage1.toml 13 min, pytest 7 s. Runs are
 wall-clock, up to eight at a time on 8 cores, one ngspice thread each.
 
 ## Layout of the repository
