@@ -22,11 +22,12 @@ signoff/crossed.toml.
 ## 2. What was run
 
 All figures below come from one run of `signoff run signoff/crossed.toml` on
-commit f7f802f (the design of commit abe46a6, schematic, 2026-12-20). The
-blocks are the same in the current design except the clock generator,
-whose third fix (commit feb8816, section 4) was rerun on the clkgen bench
-alone, and the comparator (commit 0a9b7d6, section 4), rerun on the comp
-bench at ss_cold_rcbest alone. `make test` runs crossed.toml on every CI run.
+commit f7f802f (the design of commit abe46a6, schematic, 2026-12-20),
+except the clkgen and comp rows, which come from the CI run of commit
+61d09ce with the clock generator's third fix (commit feb8816) and the
+cascoded comparator (commit 0a9b7d6). The flash row predates that
+comparator and was not rerun at the crossings. `make test` runs
+crossed.toml on every CI run.
 
 The benches run at the crossings are amp_offset (nominal sample: stage-1
 gain and output common mode), gain_cm (gain against the input common mode),
@@ -47,9 +48,9 @@ in both; the comparator delay is the 40 MS/s figure.
 | amp_offset | G, 10 MS/s | 1.88-1.96 | 1.989 | 2.051 | 1.851 | 1.879 | 1.891 | 2.009 | 1.902 | 2.036 | missed at 6 |
 | amp_offset | output common mode (mV) | 495-505 | 495.4 | 488.4 | 502.2 | 491.6 | 494.5 | 498.7 | 497.3 | 496.9 | missed at 3 |
 | gain_cm | G's move with input common mode (%/mV) | at most 0.1 | 0.173 | 0.206 | 0.039 | 0.119 | 0.132 | 0.182 | 0.143 | 0.200 | missed at 7 |
-| clkgen | gap P1-P2 (ns) | 0.3-0.8 | 0.668 | 0.446 | 0.297 | 0.639 | 0.519 | 0.541 | 0.519 | 0.548 | missed at 1 |
-| clkgen | gap P2-P1 (ns) | 0.3-0.8 | 0.653 | 0.437 | 0.291 | 0.625 | 0.509 | 0.530 | 0.507 | 0.536 | missed at 1 |
-| comp | decision delay (ns) | at most 0.6 | 0.588 | 0.364 | 0.247 | 0.709 | 0.518 | 0.435 | 0.527 | 0.467 | missed at 1 |
+| clkgen | gap P1-P2 (ns) | 0.3-0.8 | 0.732 | 0.519 | 0.369 | 0.709 | 0.588 | 0.605 | 0.597 | 0.620 | met |
+| clkgen | gap P2-P1 (ns) | 0.3-0.8 | 0.718 | 0.510 | 0.363 | 0.695 | 0.578 | 0.595 | 0.586 | 0.609 | met |
+| comp | decision delay (ns) | at most 0.6 | 0.492 | 0.280 | 0.176 | 0.539 | 0.382 | 0.352 | 0.420 | 0.389 | met |
 | replica_pm | worst core's margin (deg) | at least 60 | 77.7 | 82.2 | 68.6 | 71.8 | 69.9 | 77.7 | 71.0 | 82.9 | met |
 | replica_pm | VTCM loop margin (deg) | at least 60 | 76.1 | 71.9 | 63.6 | 70.1 | 67.8 | 74.1 | 67.0 | 73.6 | met |
 | flash | codes seen | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | met |
