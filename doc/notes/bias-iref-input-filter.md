@@ -40,3 +40,13 @@ the design of this change) are listed below.
 | ff_hot | 10 MS/s | 13.61 mV | 0.75 us |
 
 The limits are 20 mV and 2 us. Every run reached its end on gear.
+
+## Check at a tighter tolerance
+
+The design review of the late changes (section 8, C2 and C10) asked whether
+the stop was numerical. The failing deck of commit a9958b8 (no filter), with
+its reltol raised from 1e-3 to the configuration's 1e-4 and nothing else
+changed, ran by hand through its 3 us at tt, 40 MS/s: startup 8.62 mV and
+mode change 1.40 us, against 8.72 mV and 1.40 us with the filter at 1e-3.
+So the stop was the solver's, and the filter leaves the figures as they
+were. The filter stays: the powerup deck keeps its 1e-3 for run time.
