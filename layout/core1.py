@@ -640,21 +640,21 @@ def resistor_tracks():
         for net, side in ((upper, above), (lower, below)):
             if "_" in net and net not in side:
                 side.append(net)
-    return (["VOUTP", "-c3a", "VDD", "SPEED", "GLP", "GLN"] + above + ["SP", "SN", "RSM2", "VSS", "-c3b", "VOUTN"],
+    return (["VOUTP", None, "VDD", "SPEED", "GLP", "GLN"] + above + ["SP", "SN", "RSM2", "VSS", None, "VOUTN"],
             ["RSM2", "RSM1"] + below + ["VSS", "SPEEDB"])
 
 
-# The outputs keep empty tracks (names starting with "-") from their
-# neighbours: on adjacent tracks they took 73 fF of wiring each, half of it
-# to VCTRL, and the drawn core missed its settling.
+# The outputs keep empty tracks (None) from their neighbours: on adjacent
+# tracks they took 73 fF of wiring each, half of it to VCTRL, and the drawn
+# core missed its settling.
 AMP_TRACKS = {
     "tails": ["SP", "VBP", "SN"],
     "c1": ["SP", "VDD", "SN", "VTCM", "SE", "SEB", "VSS"],
-    "c2": ["TP", "-c2a", "VOUTN", "-c2b", "VOUTP", "-c2c", "TN"],
+    "c2": ["TP", None, "VOUTN", None, "VOUTP", None, "TN"],
     "c3": resistor_tracks()[0],
     "c4": resistor_tracks()[1],
     "c5": ["VDD"],
-    "sinks": ["VOUTP", "-ka", "-kb", "VCTRL", "-kc", "-kd", "VOUTN"],
+    "sinks": ["VOUTP", None, None, "VCTRL", None, None, "VOUTN"],
 }
 
 
@@ -967,7 +967,7 @@ RIGHT_SPINE = ["VCTRL", "SP", "VBP", "SN", "RSM2",
                "VR", "RRA", "RRM", "RCA", "RCM"]
 # the outputs come down over the amplifier, inside every channel's own span
 # of their drops, 6 um apart
-OUTPUT_SPINE = ["VOUTP"] + [f"-o{k}" for k in range(9)] + ["VOUTN"]
+OUTPUT_SPINE = ["VOUTP"] + [None] * 9 + ["VOUTN"]
 # ports: on a spine, on a left-column track stretched to the edge, on a
 # track's end, or on a stub of their own
 PORTS = ["VDD", "VSS", "VINP", "VINN", "VOUTP", "VOUTN", "VREFP", "VREFN", "VCM",
