@@ -2,10 +2,11 @@
 # replica_pm.py: replica-bias loop phase margin of cores 1 to 3
 # -----------------------------------------------------------------------------
 """Each core's replica loop, and the bias generator's VTCM loop, is opened in a bench copy of its .subckt: the gate
-of the one device whose gate is the replica load's tap (RRM) moves to a new net,
-and an AC source between that net and the tap injects the test signal. The
-product netlist is never edited, and the device is found by its gate net
-because an extracted netlist renumbers devices.
+of every device whose gate is the replica load's tap (RRM: the error
+amplifier's input and the start-up follower) moves to a new net, and an AC
+source between that net and the tap injects the test signal. The product
+netlist is never edited, and the devices are found by their gate net because
+an extracted netlist renumbers devices.
 
 Loop gain T = -v(tap) / v(gate), so a negative-feedback loop starts near 0
 degrees, and the phase margin is 180 degrees plus the phase of T where |T| = 1.
@@ -87,9 +88,10 @@ def mos_nodes(line):
 
 
 def open_loop(lines, tap=TAP, opened=OPENED, suffix=SUFFIX):
-    """The .subckt lines renamed NAME+suffix, with the gate of the one MOS whose
-    gate is tap (or of its parallel pieces, in an extracted netlist) moved to net
-    opened and an AC source from opened to tap. Returns (lines, device names)."""
+    """The .subckt lines renamed NAME+suffix, with the gate of every MOS whose
+    gate is tap (parallel pieces too, in an extracted netlist) moved to net
+    opened and an AC source from opened to tap, so that no path from the tap
+    stays closed. Returns (lines, device names)."""
     header = lines[0].split()
     if any(w.lower() == opened.lower() for ln in lines for w in ln.split()):
         raise LoopError(f"{header[1]}: net {opened} exists already")
@@ -102,11 +104,8 @@ def open_loop(lines, tap=TAP, opened=OPENED, suffix=SUFFIX):
             found.append((name, frozenset((d.lower(), s.lower())), b.lower()))
             line = " ".join([name, d, opened, s, b] + rest)
         body.append(line)
-    # a drawn device comes back as one instance per finger group, in parallel
-    if len({(ends, bulk) for _, ends, bulk in found}) != 1:
-        names = [name for name, _, _ in found]
-        what = "no device" if not found else f"{len(found)} devices ({', '.join(names)})"
-        raise LoopError(f"{header[1]}: {what} with its gate on {tap}")
+    if not found:
+        raise LoopError(f"{header[1]}: no device with its gate on {tap}")
     header[1] += suffix
     ends = lines[-1].split()
     ends = [ends[0]] + ([ends[1] + suffix] if len(ends) > 1 else [])

@@ -117,10 +117,12 @@ def test_a_core_without_rrm_fails():
         replica_pm.open_loop(replica_pm.subckt(text, "kudrel_core1"))
 
 
-def test_two_devices_on_rrm_fail():
+def test_every_gate_on_rrm_is_opened():
     text = CASE.read_text().replace("XSW1  RRM SPEED RRA", "XSW1  RRM RRM RRA")
-    with pytest.raises(replica_pm.LoopError, match="2 devices"):
-        replica_pm.open_loop(replica_pm.subckt(text, "kudrel_core1"))
+    lines, device = replica_pm.open_loop(replica_pm.subckt(text, "kudrel_core1"))
+    assert device == "XMEA+XSW1"
+    assert "XSW1 RRM RRM_LOOP RRA VSS sg13_lv_pmos w=4u l=0.13u" in [" ".join(ln.split()) for ln in lines]
+    assert "XMEA EAD RRM_LOOP VSS VSS sg13_lv_pmos w=4u l=1u" in lines
 
 
 def test_a_missing_core_fails():
