@@ -114,27 +114,35 @@ XMS2  VOUTN VCTRL  VSS  VSS sg13_lv_nmos w=112u l=8u ng=16
 XMTR  SR    VBP    VDD  VDD sg13_lv_pmos w=160u l=2u ng=16
 XMPR  VR    VTCM   SR   SR  sg13_lv_pmos w=10u l=0.15u ng=2
 XMSR  VR    VCTRL  VSS  VSS sg13_lv_nmos w=28u l=8u ng=4
-XRR1  VR    RRA    VSS  rppd w=1u l=27.46u
-XRR2  RRA   RRM    VSS  rppd w=1u l=76.70u
-XRR3  RRM   RRB    VSS  rppd w=1u l=64.44u
-XRR4  RRB   VSS    VSS  rppd w=1u l=179.44u
-XSWR1 RRA   SPEED  RRM  VSS sg13_lv_nmos w=4u l=0.13u
+* tap 1.7 % higher than the VCM string's, totals kept: VR sits 8.4 mV under
+* VCM, the amplify phase's lift of the drawn core's output common mode
+XRR1  VR    RRA    VSS  rppd w=1u l=26.36u
+XRR2  RRA   RRM    VSS  rppd w=1u l=73.64u
+XRR3  RRM   RRB    VSS  rppd w=1u l=65.54u
+XRR4  RRB   VSS    VSS  rppd w=1u l=182.52u
+* switches wide, so that the string draws a quarter of a load's current at
+* 40 MS/s at every corner (4 um ones: -11 mV of output common mode, ss_cold)
+XSWR1 RRA   SPEED  RRM  VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XSWR2 RRA   SPEEDB RRM  VDD sg13_lv_pmos w=8u l=0.13u
-XSWR3 RRB   SPEED  VSS  VSS sg13_lv_nmos w=4u l=0.13u
+XSWR3 RRB   SPEED  VSS  VSS sg13_lv_nmos w=6u l=0.13u
 XRC1  VCM   RCA    VSS  rppd w=1u l=27.46u
 XRC2  RCA   RCM    VSS  rppd w=1u l=76.70u
 XRC3  RCM   RCB    VSS  rppd w=1u l=64.44u
 XRC4  RCB   VSS    VSS  rppd w=1u l=179.44u
-XSWC1 RCA   SPEED  RCM  VSS sg13_lv_nmos w=4u l=0.13u
+XSWC1 RCA   SPEED  RCM  VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XSWC2 RCA   SPEEDB RCM  VDD sg13_lv_pmos w=8u l=0.13u
-XSWC3 RCB   SPEED  VSS  VSS sg13_lv_nmos w=4u l=0.13u
+XSWC3 RCB   SPEED  VSS  VSS sg13_lv_nmos w=6u l=0.13u
+* 0.88 pF across the upper string: the tap follows VR above the string's
+* pole; replica_pm 59.6 -> 61.7 deg at ss_cold, 10 MS/s (drawn over the strings)
+XCFF  RRM   VR         cap_cmim w=24u l=24u
 * RRM up: less current in XMEA, VCTRL up, the sinks pull VR down
 XMET  EAT   VBP    VDD  VDD sg13_lv_pmos w=20u l=2u ng=2
 XMEA  EAD   RRM    EAT  EAT sg13_lv_pmos w=16u  l=2u ng=2
 XMEB  VCTRL RCM    EAT  EAT sg13_lv_pmos w=16u  l=2u ng=2
 XMEC  EAD   EAD    VSS  VSS sg13_lv_nmos w=2u   l=4u
 XMED  VCTRL EAD    VSS  VSS sg13_lv_nmos w=2u   l=4u
-* start-up: while VR sits far above VCM the follower lifts VCTRL; in
-* operation its gate is below its source and it is off
-XMSU  VDD   VR     VCTRL VSS sg13_lv_nmos w=2u l=0.5u
+* start-up: while VR sits far above VCM the follower lifts VCTRL. Gate on
+* the tap, not on VR: in operation it then sits at or below its source
+* (VR kept 12 mV of subthreshold leakage on VCTRL at ff_hot, 10 MS/s)
+XMSU  VDD   RRM    VCTRL VSS sg13_lv_nmos w=2u l=0.5u
 .ends kudrel_core1

@@ -829,21 +829,21 @@ REPLICA_NMOS = [
     ("XMSR",  "nmos", 28.0, 8.0,  4,  0.0,   "VR",    "VCTRL", "VSS"),
     ("XMEC",  "nmos", 2.0,  4.0,  1,  35.0,  "EAD",   "EAD",   "VSS"),
     ("XMED",  "nmos", 2.0,  4.0,  1,  40.9,  "VCTRL", "EAD",   "VSS"),
-    ("XMSU",  "nmos", 2.0,  0.5,  1,  46.8,  "VDD",   "VR",    "VCTRL"),
-    ("XSWR1", "nmos", 4.0,  0.13, 1,  49.2,  "RRA",   "SPEED", "RRM"),
-    ("XSWR3", "nmos", 4.0,  0.13, 1,  51.2,  "RRB",   "SPEED", "VSS"),
-    ("XSWC1", "nmos", 4.0,  0.13, 1,  53.2,  "RCA",   "SPEED", "RCM"),
-    ("XSWC3", "nmos", 4.0,  0.13, 1,  55.2,  "RCB",   "SPEED", "VSS"),
+    ("XMSU",  "nmos", 2.0,  0.5,  1,  49.6,  "VDD",   "RRM",   "VCTRL"),
+    ("XSWR1", "nmos", 8.0,  0.13, 2,  53.2,  "RRA",   "SPEED", "RRM"),
+    ("XSWR3", "nmos", 6.0,  0.13, 1,  56.75, "RRB",   "SPEED", "VSS"),
+    ("XSWC1", "nmos", 8.0,  0.13, 2,  61.3,  "RCA",   "SPEED", "RCM"),
+    ("XSWC3", "nmos", 6.0,  0.13, 1,  64.8,  "RCB",   "SPEED", "VSS"),
 ]
 # one chain top down: the string from VR, then the one from VCM upside down,
 # the two meeting on VSS in the middle; a resistor longer than a stripe is
 # drawn in series pieces
 REPLICA_STRINGS = [
     # name    pcell   l        pieces  from    to
-    ("XRR1",  "rppd", 27.46,   1,      "VR",   "RRA"),
-    ("XRR2",  "rppd", 76.70,   2,      "RRA",  "RRM"),
-    ("XRR3",  "rppd", 64.44,   2,      "RRM",  "RRB"),
-    ("XRR4",  "rppd", 179.44,  4,      "RRB",  "VSS"),
+    ("XRR1",  "rppd", 26.36,   1,      "VR",   "RRA"),
+    ("XRR2",  "rppd", 73.64,   2,      "RRA",  "RRM"),
+    ("XRR3",  "rppd", 65.54,   2,      "RRM",  "RRB"),
+    ("XRR4",  "rppd", 182.52,  4,      "RRB",  "VSS"),
     ("XRC4",  "rppd", 179.44,  4,      "VSS",  "RCB"),
     ("XRC3",  "rppd", 64.44,   2,      "RCB",  "RCM"),
     ("XRC2",  "rppd", 76.70,   2,      "RCM",  "RCA"),
@@ -901,7 +901,8 @@ def draw_replica(sheet, x0, top_y):
         c8.drop(g, dev.g)
         for pins, net in ((dev.d, d), (dev.s, s)):
             for pin in pins:
-                if net in REPLICA_TRACKS["c9"] and net != "VR":
+                # a multi-finger drain bar lies on the gate side: up to c8
+                if net in REPLICA_TRACKS["c9"] and net != "VR" and pin.down:
                     low.append((net, pin))
                 else:
                     c8.drop(net, pin)
@@ -956,6 +957,29 @@ def draw_replica(sheet, x0, top_y):
     return ch, y_top + STRING_W + 0.6
 
 
+CFF_W = 24.0      # XCFF, 0.88 pF
+
+
+def draw_feedforward(sheet, c9, top):
+    """XCFF over the replica strings: bottom plate on VR, top plate on RRM,
+    each down onto its track of c9."""
+    x0, y0 = STRINGS_RIGHT - CFF_W - 3.0, c9.top + 2.5
+    assert y0 + CFF_W + 0.6 < top, "XCFF reaches over the strings"
+    sheet.pcell("cmim", {"w": um(CFF_W), "l": um(CFF_W)}, x0, y0)
+    # bottom plate: a Metal5 tab at the left
+    xb, yb = x0 + 2.0, c9.y["VR"]
+    sheet.box("Metal5", xb - 0.5, yb - PAD / 2, xb + 0.5, y0 - 0.3)
+    sheet.via(xb, yb, "Metal3", "Metal5")
+    c9.extend("VR", xb)
+    # top plate: TopMetal1 from the plate's middle, down at the right
+    xt, yt = x0 + CFF_W - 2.0, c9.y["RRM"]
+    sheet.box("TopMetal1", xt - 0.82, yt - 0.82, xt + 0.82, y0 + CFF_W / 2)
+    sheet.square("TopVia1", xt, yt, 0.42)
+    sheet.square("Metal5", xt, yt, 0.62)
+    sheet.via(xt, yt, "Metal3", "Metal5")
+    c9.extend("RRM", xt)
+
+
 # ============================================================================
 # Core
 # ============================================================================
@@ -1004,6 +1028,7 @@ def draw_core():
     well(sheet, -0.3, -0.3, width + 0.3, RAIL + 0.3)
     amp = draw_amplifier(sheet, AXIS_X, vdd)
     rep, strings_top = draw_replica(sheet, REPLICA_X, amp["bottom"].bottom - 1.2)
+    draw_feedforward(sheet, rep["c9"], strings_top)
     vss = Strap(sheet, "VSS", "p", 0.0, width, rep["c9"].bottom - 0.6 - RAIL, RAIL)
     c2 = amp["c2"]
     caps_y = min((c2.top + c2.bottom) / 2 - CAP_SPAN / 2, -0.6 - CAP_SPAN)
