@@ -14,7 +14,7 @@
 * Bias: VBN is the gate of the 2u/1u unit (10 uA at SPEED = 1, 2.5 uA at SPEED = 0);
 * tail = 6 units (60 uA, 15 uA). Quarter bias: load 13k -> 52k by opening a PMOS
 * short at the supply end, so the load drop (about 0.4 V) and the gain hold.
-* Junction areas (as/ad/ps/pd) are omitted: small devices, second order here.
+* Junction areas: not given, so the kit model computes as/ad/ps/pd from w and ng.
 .subckt kudrel_comp VDD VSS INP INN TP TN S SB SE SEB SPEED VBN OUTP OUTN
 
 * --- input transmission gates: long-ish L lowers Vth (kit: Vth falls with L),

@@ -467,7 +467,12 @@ in the last column were made afterwards.
        areas, against the check's rule
      - sign-off
      - as, ad, ps, pd on every device, then comp and comp_offset again
-     - open
+     - fixed without a change of figures: the kit's sg13_lv_nmos and
+       sg13_lv_pmos wrappers compute as, ad, ps and pd from w and ng when
+       none are given (one 3u/0.13u nmos without areas, `show` after `op`
+       in ngspice: as = ad = 1.02e-12, ps = pd = 6.68e-6), so every device
+       of the comparator was simulated with junction areas; the comparator's
+       header said otherwise and now says what the kit does
    * - C10
      - Both solver stops were in the two decks at reltol 1e-3 (powerup,
        comp_offset)
