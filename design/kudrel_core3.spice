@@ -118,18 +118,16 @@ XRR1  VR    RRA    VSS  rppd w=1u l=55.19u
 XRR2  RRA   RRM    VSS  rppd w=1u l=153.69u
 XRR3  RRM   RRB    VSS  rppd w=1u l=129.15u
 XRR4  RRB   VSS    VSS  rppd w=1u l=358.97u
-* switches wide, so that the string draws a quarter of a load's current at
-* 40 MS/s at every corner (4 um ones: -11 mV of output common mode, ss_cold)
-XSWR1 RRA   SPEED  RRM  VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XSWR1 RRA   SPEED  RRM  VSS sg13_lv_nmos w=4u l=0.13u
 XSWR2 RRA   SPEEDB RRM  VDD sg13_lv_pmos w=8u l=0.13u
-XSWR3 RRB   SPEED  VSS  VSS sg13_lv_nmos w=6u l=0.13u
+XSWR3 RRB   SPEED  VSS  VSS sg13_lv_nmos w=4u l=0.13u
 XRC1  VCM   RCA    VSS  rppd w=1u l=55.19u
 XRC2  RCA   RCM    VSS  rppd w=1u l=153.69u
 XRC3  RCM   RCB    VSS  rppd w=1u l=129.15u
 XRC4  RCB   VSS    VSS  rppd w=1u l=358.97u
-XSWC1 RCA   SPEED  RCM  VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XSWC1 RCA   SPEED  RCM  VSS sg13_lv_nmos w=4u l=0.13u
 XSWC2 RCA   SPEEDB RCM  VDD sg13_lv_pmos w=8u l=0.13u
-XSWC3 RCB   SPEED  VSS  VSS sg13_lv_nmos w=6u l=0.13u
+XSWC3 RCB   SPEED  VSS  VSS sg13_lv_nmos w=4u l=0.13u
 * RRM up: less current in XMEA, VCTRL up, the sinks pull VR down
 XMET  EAT   VBP    VDD  VDD sg13_lv_pmos w=10u l=2u
 XMEA  EAD   RRM    EAT  EAT sg13_lv_pmos w=16u  l=2u ng=2
@@ -138,8 +136,7 @@ XMEC  EAD   EAD    VSS  VSS sg13_lv_nmos w=2u   l=4u
 XMED  VCTRL EAD    VSS  VSS sg13_lv_nmos w=2u   l=4u
 * loop compensation: the sinks' gates alone are too light here
 XCVC  VCTRL VSS        cap_cmim w=84u l=84u
-* start-up: while VR sits far above VCM the follower lifts VCTRL. Gate on
-* the tap, not on VR: in operation it then sits at or below its source
-* (VR kept 12 mV of subthreshold leakage on VCTRL at ff_hot, 10 MS/s)
-XMSU  VDD   RRM    VCTRL VSS sg13_lv_nmos w=2u l=0.5u
+* start-up: while VR sits far above VCM the follower lifts VCTRL; in
+* operation its gate is below its source and it is off
+XMSU  VDD   VR     VCTRL VSS sg13_lv_nmos w=2u l=0.5u
 .ends kudrel_core3

@@ -101,7 +101,7 @@ def open_loop(lines, tap=TAP, opened=OPENED, suffix=SUFFIX):
         mos = mos_nodes(line)
         if mos and mos[1][1].lower() == tap.lower():
             name, (d, g, s, b), rest = mos
-            found.append((name, frozenset((d.lower(), s.lower())), b.lower()))
+            found.append(name)
             line = " ".join([name, d, opened, s, b] + rest)
         body.append(line)
     if not found:
@@ -110,7 +110,7 @@ def open_loop(lines, tap=TAP, opened=OPENED, suffix=SUFFIX):
     ends = lines[-1].split()
     ends = [ends[0]] + ([ends[1] + suffix] if len(ends) > 1 else [])
     source = f"Vloop {opened} {tap} dc 0 ac 1"
-    return [" ".join(header)] + body + [source, " ".join(ends)], "+".join(name for name, _, _ in found)
+    return [" ".join(header)] + body + [source, " ".join(ends)], "+".join(found)
 
 
 # ---------------------------------------------------------------- phase margin

@@ -144,6 +144,24 @@ def test_bench_measures_the_known_loop(tmp_path):
     assert dc == pytest.approx(20 * np.log10(abs(two_pole(1e3))), abs=0.1)
 
 
+def test_bench_opens_both_paths_of_a_loop_with_two(tmp_path):
+    # a second 1 mS device on RRM doubles the loop gain; with one of the two
+    # left closed, the measured gain would come out near 1 instead of 200
+    text = CASE.read_text().replace(
+        "+ w=4u l=1u\n", "+ w=4u l=1u\nXMSU EAD RRM VSS VSS sg13_lv_pmos w=4u l=1u\n", 1)
+    case = tmp_path / "two_paths.spice"
+    case.write_text(text)
+    header = tmp_path / "header.spice"
+    header.write_text("* no kit: the case's stand-ins are ideal\n")
+    b = decks.Bench(header=str(header), netlist=str(case), speed=1, vdd=1.2, vcm=0.5, vref=0.4)
+    pm, fc, dc, device = replica_pm.measure(b, "kudrel_core1", text, tmp_path)
+    want_pm, want_fc = exact(2 * A0)
+    assert device == "XMEA+XMSU"
+    assert pm == pytest.approx(want_pm, abs=0.5)
+    assert fc == pytest.approx(want_fc, rel=0.02)
+    assert dc == pytest.approx(20 * np.log10(abs(two_pole(1e3, 2 * A0))), abs=0.1)
+
+
 def test_bench_needs_its_settings(monkeypatch):
     for name in ("SIGNOFF_SPEED", "SIGNOFF_VCM", "SIGNOFF_VREF"):
         monkeypatch.setenv("SIGNOFF_HEADER", "h")
