@@ -486,3 +486,216 @@ C1, C4 and C12 to C14 are notes: the filter is a sound element (about
 budget); kick-back into the sampler falls; auto-zero covers the cascode;
 the latch regenerates as before, and the 13 comparators' capacitors take
 about 1040 um^2.
+
+9. Replica bias, third session of the second cut
+================================================
+
+The replica bias of the three cores changed in commits 8b0bbd1, b3d3cf4 and
+3252b4c: the start-up follower XMSU has its gate on the tap RRM instead of
+VR, the string switches are wider, core 1's replica tap sits 1.7 % above the
+VCM string's, core 1 has a 0.88 pF MIM (XCFF) from RRM to VR, replica_pm
+opens every gate on RRM, and crossed.toml simulates the extracted core 1.
+The reviewer, who had no part in these changes, read the diff against the
+specification and ran nothing. The figures below are the designer's (from
+the commit messages and netlist comments, which do not name their runs),
+figures of the CI run of commit 61d09ce as the pending list gives them, or
+the reviewer's estimates from the netlists and the kit's figures.
+Severity is *design* (the circuit or its layout may fail a row, a corner or a
+state), *sign-off* (a row or check is not shown, or a bench is weak) or
+*style*. The findings are listed with the most urgent first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Finding
+     - Severity
+     - Test or run
+     - Status
+   * - D1
+     - With its gate on RRM the follower can lift VCTRL only to about
+       0.713 VR minus its threshold. At ss, 1.08 V, 0 C the replica output
+       with the sinks off stops near 0.9-0.95 V (XMTR leaves saturation), so
+       RRM reaches about 0.65-0.68 V and, with a threshold near 0.5 V at
+       L = 0.5 um, VCTRL stalls near 0.15-0.2 V, where the gate on VR gave
+       about 0.4 V (estimate). The error amplifier must lift the rest with
+       its tail current alone: about 0.2 V on 12 pF at 2.5 uA takes 1 us in
+       core 1 at 10 MS/s, and core 3 (10.6 pF of MIM plus its sinks, half
+       the current) needs several microseconds, against the startup row
+       read 1 us after VDD is up. This is the failure of review R22 that the
+       follower was added to fix
+     - design
+     - powerup (startup) at tt, ss_cold and ff_hot in both modes, and at
+       ss_cold_rcbest and ff_lowv_hot_rcworst, with each core's VCTRL and
+       the follower's current saved
+     - open
+   * - D2
+     - The wider switches cannot make the string four loads at every
+       corner. XSWR1's source sits on the 0.35 V tap with its bulk on VSS,
+       so at ss, 1.08 V, 0 C its overdrive is a fraction of that of XSWLP
+       (source on VSS), and XSWR2 (gate at 0 V, source at 0.35 V) is off
+       there. Its resistance therefore moves with supply, temperature and
+       process in a way the load switch does not, and a fixed width trims
+       one corner only. The architecture puts the mode switches at the
+       resistors' ground or supply ends to avoid this
+     - design
+     - output_cm at 40 MS/s on the extracted core at the three corners and
+       the eight crossings, with XSWR1's on-resistance printed from the
+       operating point at each
+     - open
+   * - D3
+     - The trim is not shown to centre the window. A fixed 8.4 mV shift
+       against a lift of 3 to 8 mV (the designer's figures) puts the end of the amplify phase 0.4 to
+       5.4 mV under VCM if the reset value equals VR, so the low-lift case
+       lands at 494.6 mV. The tap ratio is the same in both modes, so one
+       shift must also serve two amplify-phase lengths. A ratio can shift
+       the spread but not narrow it, and the extracted core spread over
+       493.7-507.8 mV (14.1 mV) in the CI run of commit 61d09ce. Changes 1
+       and 2 must therefore take out at least 4 mV of spread before one
+       trim can hold the 10 mV window
+     - sign-off
+     - output_cm (amp_offset nominal, extracted) on commit b3d3cf4 at the
+       three corners and eight crossings in both modes, each printed with
+       its reset value and its lift
+     - open
+   * - D4
+     - replica_pm is shown at one case only (the designer's 61.7 deg at
+       ss_cold, 10 MS/s, 1.7 deg above the row). XCFF's zero (about 7 MHz at 10 MS/s and
+       26 MHz at 40 MS/s, nominal passives) is an rppd-times-MIM product
+       that moves by about 1.5 times between passives worst and best, while
+       the crossover is set by MOS transconductance and VCTRL's capacitance.
+       Above the divider's pole XCFF raises the loop gain by up to 1/0.713
+       (3 dB) with no phase lead, so a corner whose crossover sits there
+       loses margin. ss_cold_rcbest at 10 MS/s is the likely worst case
+     - sign-off
+     - replica_pm on the extracted core, core1_pm_deg in both modes at tt,
+       ss_cold and ff_hot (kudrel.toml) and at the eight crossings
+       (crossed.toml)
+     - open
+   * - D5
+     - Cores 2 and 3 took core 1's switch widths without scaling. Core 1's
+       string needs the resistance of about 5 um of switch (four times a
+       20 um XSWLP), core 2's about 2.5 um (four times 10 um) and core 3's
+       about 3 um (its replica holds 2 R_L against a 6 um XSWLP). At 8 um
+       and 6 um, cores 2 and 3 now carry too little switch resistance, and
+       their 40 MS/s output common mode moves up where core 1's moved down.
+       Their old 4 um pair was nearer their target
+     - design
+     - each core's output common mode at 40 MS/s at the three corners (the
+       powerup bench reads every core), before and after commit b3d3cf4
+     - open
+   * - D6
+     - The margins of cores 2 and 3 are not given after changes 1 and 2,
+       though the wider switches add junction and overlap capacitance on
+       RRM, RRA and RRB, and changes 1 to 3 left core 1 at 59.6 deg before
+       XCFF was added. Their schematics
+       carry no junction areas and no estimated wire loads, so replica_pm
+       on them cannot see the tap's added capacitance at all
+     - sign-off
+     - as, ad, ps and pd on the cores' replica devices, switches and
+       follower, wire loads on RRM, RCM, VR and VCTRL, then core2_pm_deg
+       and core3_pm_deg at every corner and crossing in both modes
+     - open
+   * - D7
+     - The follower no longer takes part in the mode change up. When the
+       replica's tail current quadruples, VR overshoots and the gate on VR
+       could conduct. On RRM it would need RRM at VCTRL plus a threshold,
+       about 0.9 V, so VR above 1.25 V, which the supply does not reach.
+       VCTRL's rise is left to the error amplifier
+     - sign-off
+     - mode_change_up at tt, ss_cold and ff_hot, compared with the CI run
+       of commit 61d09ce
+     - open
+   * - D8
+     - XCFF's Metal5 plate lies over stripes 5 to 16 of the 18, which are
+       XRR4 of the replica string and XRC4, XRC3 and XRC2 of the VCM
+       string. XRR1 to XRR3 are not covered. The two strings' ratio sets VR
+       against VCM to a fraction of a percent, and metal cover shifts a
+       poly resistor's sheet resistance in a way that extraction does not
+       model. Here the cover differs between the strings and falls on both
+       sides of the VCM string's tap. The plate, on VR, also couples into
+       RCB, RCM and RCA, the error amplifier's other input
+     - design
+     - a check in the layout script that both strings carry the same cover
+       or none (XCFF moved beside the strings), and the extracted
+       netlist's coupling from VR to the RC nodes listed
+     - open
+   * - D9
+     - Opening every gate on RRM is right in principle, because every
+       active path from the tap passes the gate of XMEA or XMSU, and the
+       strings, XCFF and wiring coupling stay on the return side. No test
+       shows it, though. The new test checks only names and lines, and the
+       known-loop test still has one device, so a bench that opened one of
+       two paths would pass. The old guard is gone, so any device gated by
+       RRM is now opened without a word. open_loop still collects ends and
+       bulk for the removed check
+     - sign-off
+     - a case in tests/cases with two known paths from the tap whose sum
+       gives the margin, where a factor of 2 in either path fails, and the
+       bench's printed device list on the extracted core (XMEA's pieces and
+       XMSU)
+     - open
+   * - D10
+     - DRC and LVS of the drawn core are not reported for commit b3d3cf4,
+       which moves the replica's nmos devices and adds XCFF with a TopMetal1 strap across
+       its plate edge. The plates are the right way round (Metal5 bottom
+       plate on VR, the driven node, and TopMetal1 on RRM, as cap_cmim's
+       PLUS and MINUS order in the schematic), but LVS may not tell them
+       apart, so that rests on the script
+     - sign-off
+     - `make layout` (stage1.toml DRC and LVS) on commit b3d3cf4, then the
+       extracted rows and the layout image
+     - open (the plate orientation is settled by reading)
+   * - D11
+     - crossed.toml now runs amp_offset, gain_cm and replica_pm on the
+       extracted core at eight crossings in two modes. The CI run of commit
+       61d09ce took 104 min against 40, of which the crossings took about
+       4 min on the schematic. The pending list's crossed rows and the
+       crossings report still carry schematic figures
+     - sign-off
+     - a timed CI run, with the crossed figures rerun and marked extracted
+       in the pending list and the crossings report
+     - open
+   * - D12
+     - At ff_hot, 10 MS/s, RRM (held at RCM, 0.350 V) and VCTRL (0.35 V)
+       are equal, so XMSU sits at zero gate-source voltage rather than
+       below it. By the subthreshold slope that leaves about a thirtieth of
+       the old leak, some 0.4 mV (estimate), but a crossing where VCTRL
+       falls further raises it by e for each 40 mV or so
+     - design
+     - XMSU's gate-source voltage and current at the operating point, and
+       output_cm, at ff_hot, fs_hot and ff_lowv_hot_rcworst, 10 MS/s
+     - open
+   * - D13
+     - Comments give figures without their runs (59.6 to 61.7 deg, -11 mV,
+       12 mV), and "12 mV of subthreshold leakage" gives a current in
+       volts. Cores 2 and 3 repeat core 1's figures, and core 3's comment
+       says a quarter of a load where its replica holds a half.
+       draw_feedforward says it lies over the replica strings, while it
+       lies mostly over the VCM string, and its assert message reads as the
+       intended state. The bench's docstring says no path from the tap
+       stays closed, which is true of active paths only
+     - style
+     - reading
+     - open
+   * - D14
+     - The three design failures (the follower's leak, the 4 um switches,
+       the 59.6 deg margin) have no design notes. The start-up note still
+       puts the follower's gate on VR, and the extracted common-mode note
+       and the pending list's output_cm line predate the trim
+     - style
+     - reading
+     - open
+
+The reviewer's reading settled the following. XCFF's bottom plate sits on VR,
+the replica output that XMPR and XMSR drive, and its Metal5 tab overlaps the
+plate, which extends 0.6 um past the MIM, by 0.3 um. No ideal element enters
+a product cell, since the bench's AC source sits in a bench copy. XCFF's time
+constants with the string (about 16 ns at 10 MS/s, 4 ns at 40 MS/s) sit far
+inside the 2 us mode-change budget, and it speeds the tap's response to VR
+rather than slowing it. The new tap ratios, 0.7127 at 10 MS/s and 0.7132 at
+40 MS/s against 0.7007 and 0.7012, differ by 1.71 % in both modes, and the
+string still changes by the loads' factor of 3.787 between modes. Supply
+current, settling and the amplifier's gain devices are untouched, so the
+current, settle and gain rows move only through the output common mode (D3).
