@@ -91,17 +91,17 @@ XM2   VOUTN TN     SN   SN  sg13_lv_pmos w=40u l=0.15u ng=8
 * off devices of the pair's size cross-coupled: cancel the pair's Cgd
 XMNP  VOUTN TP     VOUTN VDD sg13_lv_pmos w=40u l=0.15u ng=8
 XMNN  VOUTP TN     VOUTP VDD sg13_lv_pmos w=40u l=0.15u ng=8
-* degeneration 1.60 k per side; x4 at SPEED=0, switch at the AC ground
-XRS1  SP    RSM1   VSS  rppd w=1u l=5.94u
-XRS2  RSM2  SN     VSS  rppd w=1u l=5.94u
-XRSX  RSM1  RSM2   VSS  rppd w=1u l=37.02u
+* degeneration 1.58 k per side; x4 at SPEED=0, switch at the AC ground
+XRS1  SP    RSM1   VSS  rppd w=1u l=5.88u
+XRS2  RSM2  SN     VSS  rppd w=1u l=5.88u
+XRSX  RSM1  RSM2   VSS  rppd w=1u l=36.73u
 XSWS  RSM1  SPEEDB RSM2 VDD sg13_lv_pmos w=20u l=0.13u ng=4
-* loads 5.95 k; x3.78 at SPEED=0
+* loads 5.95 k; x3.81 at SPEED=0
 XRLP1 VOUTP GLP    VSS  rppd w=2u l=45.80u
-XRLP2 GLP   VSS    VSS  rppd w=2u l=127.64u
+XRLP2 GLP   VSS    VSS  rppd w=2u l=128.56u
 XSWLP GLP   SPEED  VSS  VSS sg13_lv_nmos w=20u l=0.13u ng=4
 XRLN1 VOUTN GLN    VSS  rppd w=2u l=45.80u
-XRLN2 GLN   VSS    VSS  rppd w=2u l=127.64u
+XRLN2 GLN   VSS    VSS  rppd w=2u l=128.56u
 XSWLN GLN   SPEED  VSS  VSS sg13_lv_nmos w=20u l=0.13u ng=4
 * sinks take the current that the loads do not
 XMS1  VOUTP VCTRL  VSS  VSS sg13_lv_nmos w=112u l=8u ng=16
@@ -114,35 +114,38 @@ XMS2  VOUTN VCTRL  VSS  VSS sg13_lv_nmos w=112u l=8u ng=16
 XMTR  SR    VBP    VDD  VDD sg13_lv_pmos w=160u l=2u ng=16
 XMPR  VR    VTCM   SR   SR  sg13_lv_pmos w=10u l=0.15u ng=2
 XMSR  VR    VCTRL  VSS  VSS sg13_lv_nmos w=28u l=8u ng=4
-* tap 1.7 % higher than the VCM string's, totals kept: VR sits 8.4 mV under
-* VCM, the amplify phase's lift of the drawn core's output common mode
-XRR1  VR    RRA    VSS  rppd w=1u l=26.36u
-XRR2  RRA   RRM    VSS  rppd w=1u l=73.64u
-XRR3  RRM   RRB    VSS  rppd w=1u l=65.54u
-XRR4  RRB   VSS    VSS  rppd w=1u l=182.52u
-* switches wide, so that the string draws a quarter of a load's current at
-* 40 MS/s at every corner (4 um ones: -11 mV of output common mode, ss_cold)
-XSWR1 RRA   SPEED  RRM  VSS sg13_lv_nmos w=8u l=0.13u ng=2
+* tap 2.1 % above the VCM string's, totals kept: VR sits under VCM by the
+* drawn core's lift of its output common mode in the amplify phase
+XRR1  VR    RRA    VSS  rppd w=1u l=26.13u
+XRR2  RRA   RRM    VSS  rppd w=1u l=72.98u
+XRR3  RRM   RRB    VSS  rppd w=1u l=65.78u
+XRR4  RRB   VSS    VSS  rppd w=1u l=183.16u
+* switches wide: at 40 MS/s the string then draws a quarter of a load's
+* current, and the output common mode holds at ss_cold
+XSWR1 RRA   SPEED  RRM  VSS sg13_lv_nmos w=16u l=0.13u ng=4
 XSWR2 RRA   SPEEDB RRM  VDD sg13_lv_pmos w=8u l=0.13u
 XSWR3 RRB   SPEED  VSS  VSS sg13_lv_nmos w=6u l=0.13u
 XRC1  VCM   RCA    VSS  rppd w=1u l=27.46u
 XRC2  RCA   RCM    VSS  rppd w=1u l=76.70u
 XRC3  RCM   RCB    VSS  rppd w=1u l=64.44u
 XRC4  RCB   VSS    VSS  rppd w=1u l=179.44u
-XSWC1 RCA   SPEED  RCM  VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XSWC1 RCA   SPEED  RCM  VSS sg13_lv_nmos w=16u l=0.13u ng=4
 XSWC2 RCA   SPEEDB RCM  VDD sg13_lv_pmos w=8u l=0.13u
 XSWC3 RCB   SPEED  VSS  VSS sg13_lv_nmos w=6u l=0.13u
-* 0.88 pF across the upper string: the tap follows VR above the string's
-* pole; replica_pm 59.6 -> 61.7 deg at ss_cold, 10 MS/s (drawn over the strings)
+* across the upper string: the tap follows VR above the string's pole, which
+* sets the replica loop's margin at ss_cold, 10 MS/s
 XCFF  RRM   VR         cap_cmim w=24u l=24u
+* 2 pF on VCTRL, the loop's dominant pole, beside the sinks' 12 pF: the
+* drawn strings' wiring left the margin under 60 deg at ff_cold_rcworst
+XCCTRL VCTRL VSS       cap_cmim w=36u l=36u
 * RRM up: less current in XMEA, VCTRL up, the sinks pull VR down
 XMET  EAT   VBP    VDD  VDD sg13_lv_pmos w=20u l=2u ng=2
 XMEA  EAD   RRM    EAT  EAT sg13_lv_pmos w=16u  l=2u ng=2
 XMEB  VCTRL RCM    EAT  EAT sg13_lv_pmos w=16u  l=2u ng=2
 XMEC  EAD   EAD    VSS  VSS sg13_lv_nmos w=2u   l=4u
 XMED  VCTRL EAD    VSS  VSS sg13_lv_nmos w=2u   l=4u
-* start-up: while VR sits far above VCM the follower lifts VCTRL. Gate on
-* the tap, not on VR: in operation it then sits at or below its source
-* (VR kept 12 mV of subthreshold leakage on VCTRL at ff_hot, 10 MS/s)
-XMSU  VDD   RRM    VCTRL VSS sg13_lv_nmos w=2u l=0.5u
+* start-up: while VR sits far above VCM the follower lifts VCTRL. Its gate
+* is on the tap, at or below its source in operation: on VR it leaked into
+* VCTRL at ff_hot, 10 MS/s and pulled the output common mode down
+XMSU  VDD   RRM    VCTRL VSS sg13_lv_nmos w=8u l=0.5u ng=2
 .ends kudrel_core1

@@ -225,7 +225,7 @@ These were fixed in the plan before the second cut started.
    * - R19
      - Two configurations not run by CI; time short
      - sign-off
-     - make test runs signoff on every signoff/*.toml
+     - make test runs signoff on every configuration in signoff/
      - the CI log
      - handled
    * - R20
@@ -534,7 +534,13 @@ state), *sign-off* (a row or check is not shown, or a bench is weak) or
      - powerup (startup) at tt, ss_cold and ff_hot in both modes, and at
        ss_cold_rcbest and ff_lowv_hot_rcworst, with each core's VCTRL and
        the follower's current saved
-     - open
+     - fixed: the powerup bench at tt, ss_cold and ff_hot, both modes, on the
+       drawn core with core 1's follower 8 um wide on the tap and cores 2
+       and 3 back to the follower on VR: startup 7.48-13.13 mV, core 1
+       0.00-2.64 mV (`signoff sim signoff/kudrel.toml powerup`). With the
+       follower on the tap in all three cores, stages 2 to 5 were up to
+       388 mV high at ss_cold, 40 MS/s, as the finding said. powerup was
+       not run at the crossings
    * - D2
      - The wider switches cannot make the string four loads at every
        corner. XSWR1's source sits on the 0.35 V tap with its bulk on VSS,
@@ -548,7 +554,12 @@ state), *sign-off* (a row or check is not shown, or a bench is weak) or
      - output_cm at 40 MS/s on the extracted core at the three corners and
        the eight crossings, with XSWR1's on-resistance printed from the
        operating point at each
-     - open
+     - met with figures: output_cm at the eight crossings, both modes, on the
+       drawn core, 495.55-504.23 mV with 8 um switches and 496.27-504.01 mV
+       with the final 16 um ones and a 2.1 % trim (`signoff sim
+       signoff/crossed.toml amp_offset --at speed=1,0`). The switch's
+       resistance does not track: the width trades ss_cold against the hot
+       crossings at 40 MS/s
    * - D3
      - The trim is not shown to centre the window. A fixed 8.4 mV shift
        against a lift of 3 to 8 mV (the designer's figures) puts the end of the amplify phase 0.4 to
@@ -563,7 +574,10 @@ state), *sign-off* (a row or check is not shown, or a bench is weak) or
      - output_cm (amp_offset nominal, extracted) on commit b3d3cf4 at the
        three corners and eight crossings in both modes, each printed with
        its reset value and its lift
-     - open
+     - met with figures: 496.28-501.59 mV at tt, ss_cold and ff_hot in both
+       modes, 496.27-504.01 mV at the crossings, on the final tree; the
+       reset values and lifts were printed for the locked corners only
+       (doc/notes/core1-output-cm-nominal.md)
    * - D4
      - replica_pm is shown at one case only (the designer's 61.7 deg at
        ss_cold, 10 MS/s, 1.7 deg above the row). XCFF's zero (about 7 MHz at 10 MS/s and
@@ -577,7 +591,11 @@ state), *sign-off* (a row or check is not shown, or a bench is weak) or
      - replica_pm on the extracted core, core1_pm_deg in both modes at tt,
        ss_cold and ff_hot (kudrel.toml) and at the eight crossings
        (crossed.toml)
-     - open
+     - fixed: the crossings gave 59.81 deg at ff_cold_rcworst, 10 MS/s, where
+       a pole of the drawn strings' wiring on VR sits near the crossover and
+       XCFF does not help. A 1.97 pF MIM XCCTRL on VCTRL lowers the dominant
+       pole: 64.00 deg worst at the locked corners and 61.92 deg at the
+       crossings, on the final tree
    * - D5
      - Cores 2 and 3 took core 1's switch widths without scaling. Core 1's
        string needs the resistance of about 5 um of switch (four times a
@@ -589,7 +607,8 @@ state), *sign-off* (a row or check is not shown, or a bench is weak) or
      - design
      - each core's output common mode at 40 MS/s at the three corners (the
        powerup bench reads every core), before and after commit b3d3cf4
-     - open
+     - fixed: cores 2 and 3 are back to their 4 um switches and the follower
+       on VR, as in commit be85b60
    * - D6
      - The margins of cores 2 and 3 are not given after changes 1 and 2,
        though the wider switches add junction and overlap capacitance on
@@ -601,7 +620,8 @@ state), *sign-off* (a row or check is not shown, or a bench is weak) or
      - as, ad, ps and pd on the cores' replica devices, switches and
        follower, wire loads on RRM, RCM, VR and VCTRL, then core2_pm_deg
        and core3_pm_deg at every corner and crossing in both modes
-     - open
+     - closed by D5: cores 2 and 3 are unchanged. The kit computes junction
+       areas from w and ng where a schematic gives none (section 8, C9)
    * - D7
      - The follower no longer takes part in the mode change up. When the
        replica's tail current quadruples, VR overshoots and the gate on VR
@@ -611,7 +631,8 @@ state), *sign-off* (a row or check is not shown, or a bench is weak) or
      - sign-off
      - mode_change_up at tt, ss_cold and ff_hot, compared with the CI run
        of commit 61d09ce
-     - open
+     - met with figures: mode change 0.75-0.80 us at 10 MS/s starts and
+       1.45 us at 40 MS/s starts, as in the CI run of commit 61d09ce
    * - D8
      - XCFF's Metal5 plate lies over stripes 5 to 16 of the 18, which are
        XRR4 of the replica string and XRC4, XRC3 and XRC2 of the VCM
@@ -625,7 +646,9 @@ state), *sign-off* (a row or check is not shown, or a bench is weak) or
      - a check in the layout script that both strings carry the same cover
        or none (XCFF moved beside the strings), and the extracted
        netlist's coupling from VR to the RC nodes listed
-     - open
+     - fixed in part: XCFF sits centred where the two strings meet, so that
+       its plate covers XRR2 to XRR4 and XRC4 to XRC2 alike; its two tabs
+       still cross the VCM string's two lowest stripes
    * - D9
      - Opening every gate on RRM is right in principle, because every
        active path from the tap passes the gate of XMEA or XMSU, and the
@@ -640,7 +663,10 @@ state), *sign-off* (a row or check is not shown, or a bench is weak) or
        gives the margin, where a factor of 2 in either path fails, and the
        bench's printed device list on the extracted core (XMEA's pieces and
        XMSU)
-     - open
+     - fixed: a known-answer case with two 1 mS devices on the tap (commit
+       a7a42c7), which fails when the bench opens one of them only (tried
+       with a patch that opened the first device: three tests failed);
+       open_loop keeps only the device names
    * - D10
      - DRC and LVS of the drawn core are not reported for commit b3d3cf4,
        which moves the replica's nmos devices and adds XCFF with a TopMetal1 strap across
@@ -651,7 +677,9 @@ state), *sign-off* (a row or check is not shown, or a bench is weak) or
      - sign-off
      - `make layout` (stage1.toml DRC and LVS) on commit b3d3cf4, then the
        extracted rows and the layout image
-     - open (the plate orientation is settled by reading)
+     - fixed: DRC and LVS pass after each layout change of this session
+       (`signoff run signoff/stage1.toml --only drc,lvs`); the full
+       stage1.toml runs in CI
    * - D11
      - crossed.toml now runs amp_offset, gain_cm and replica_pm on the
        extracted core at eight crossings in two modes. The CI run of commit
@@ -661,7 +689,8 @@ state), *sign-off* (a row or check is not shown, or a bench is weak) or
      - sign-off
      - a timed CI run, with the crossed figures rerun and marked extracted
        in the pending list and the crossings report
-     - open
+     - open: the crossed figures in the pending list and in doc/crossings.md
+       now come from the drawn core; the CI time stays listed (ci_time)
    * - D12
      - At ff_hot, 10 MS/s, RRM (held at RCM, 0.350 V) and VCTRL (0.35 V)
        are equal, so XMSU sits at zero gate-source voltage rather than
@@ -671,7 +700,9 @@ state), *sign-off* (a row or check is not shown, or a bench is weak) or
      - design
      - XMSU's gate-source voltage and current at the operating point, and
        output_cm, at ff_hot, fs_hot and ff_lowv_hot_rcworst, 10 MS/s
-     - open
+     - met with figures: the 8 um follower costs 1.2 mV at ff_hot, 10 MS/s
+       (497.29 to 496.06 mV before the x3.81 load); ff_lowv_hot_rcworst and
+       fs_hot at 10 MS/s gave 497.5 and 499.7 mV
    * - D13
      - Comments give figures without their runs (59.6 to 61.7 deg, -11 mV,
        12 mV), and "12 mV of subthreshold leakage" gives a current in
@@ -683,7 +714,8 @@ state), *sign-off* (a row or check is not shown, or a bench is weak) or
        stays closed, which is true of active paths only
      - style
      - reading
-     - open
+     - fixed: the comments carry no figures, core 3 is reverted, and the
+       docstrings say what the code does
    * - D14
      - The three design failures (the follower's leak, the 4 um switches,
        the 59.6 deg margin) have no design notes. The start-up note still
@@ -691,7 +723,10 @@ state), *sign-off* (a row or check is not shown, or a bench is weak) or
        and the pending list's output_cm line predate the trim
      - style
      - reading
-     - open
+     - fixed: doc/notes/core1-output-cm-nominal.md and
+       doc/notes/core1-output-cm-sigma.md; the start-up and extracted
+       common-mode notes carry the change
+
 
 The reviewer's reading settled the following. XCFF's bottom plate sits on VR,
 the replica output that XMPR and XMSR drive, and its Metal5 tab overlaps the

@@ -90,8 +90,8 @@ def mos_nodes(line):
 def open_loop(lines, tap=TAP, opened=OPENED, suffix=SUFFIX):
     """The .subckt lines renamed NAME+suffix, with the gate of every MOS whose
     gate is tap (parallel pieces too, in an extracted netlist) moved to net
-    opened and an AC source from opened to tap, so that no path from the tap
-    stays closed. Returns (lines, device names)."""
+    opened and an AC source from opened to tap, so that no device driven from
+    the tap closes the loop. Returns (lines, device names)."""
     header = lines[0].split()
     if any(w.lower() == opened.lower() for ln in lines for w in ln.split()):
         raise LoopError(f"{header[1]}: net {opened} exists already")

@@ -580,12 +580,12 @@ NEUTRAL = [
 RESISTORS = {
     # name    pcell   w    l       pieces  top      far end
     "XRLP1": ("rppd", 2.0, 45.80,  2,      "VOUTP", "GLP"),
-    "XRLP2": ("rppd", 2.0, 127.64, 4,      "GLP",   "VSS"),
+    "XRLP2": ("rppd", 2.0, 128.56, 4,      "GLP",   "VSS"),
     "XRLN1": ("rppd", 2.0, 45.80,  2,      "VOUTN", "GLN"),
-    "XRLN2": ("rppd", 2.0, 127.64, 4,      "GLN",   "VSS"),
-    "XRS1":  ("rppd", 1.0, 5.94,   1,      "SP",    "RSM1"),
-    "XRSX":  ("rppd", 1.0, 37.02,  1,      "RSM2",  "RSM1"),
-    "XRS2":  ("rppd", 1.0, 5.94,   1,      "SN",    "RSM2"),
+    "XRLN2": ("rppd", 2.0, 128.56, 4,      "GLN",   "VSS"),
+    "XRS1":  ("rppd", 1.0, 5.88,   1,      "SP",    "RSM1"),
+    "XRSX":  ("rppd", 1.0, 36.73,  1,      "RSM2",  "RSM1"),
+    "XRS2":  ("rppd", 1.0, 5.88,   1,      "SN",    "RSM2"),
 }
 # left to right, every device centred on the axis; dummies as long as the
 # longest load piece
@@ -829,10 +829,10 @@ REPLICA_NMOS = [
     ("XMSR",  "nmos", 28.0, 8.0,  4,  0.0,   "VR",    "VCTRL", "VSS"),
     ("XMEC",  "nmos", 2.0,  4.0,  1,  35.0,  "EAD",   "EAD",   "VSS"),
     ("XMED",  "nmos", 2.0,  4.0,  1,  40.9,  "VCTRL", "EAD",   "VSS"),
-    ("XMSU",  "nmos", 2.0,  0.5,  1,  49.6,  "VDD",   "RRM",   "VCTRL"),
-    ("XSWR1", "nmos", 8.0,  0.13, 2,  53.2,  "RRA",   "SPEED", "RRM"),
+    ("XMSU",  "nmos", 8.0,  0.5,  2,  49.6,  "VDD",   "RRM",   "VCTRL"),
+    ("XSWR1", "nmos", 16.0, 0.13, 4,  53.2,  "RRA",   "SPEED", "RRM"),
     ("XSWR3", "nmos", 6.0,  0.13, 1,  56.75, "RRB",   "SPEED", "VSS"),
-    ("XSWC1", "nmos", 8.0,  0.13, 2,  61.3,  "RCA",   "SPEED", "RCM"),
+    ("XSWC1", "nmos", 16.0, 0.13, 4,  61.3,  "RCA",   "SPEED", "RCM"),
     ("XSWC3", "nmos", 6.0,  0.13, 1,  64.8,  "RCB",   "SPEED", "VSS"),
 ]
 # one chain top down: the string from VR, then the one from VCM upside down,
@@ -840,10 +840,10 @@ REPLICA_NMOS = [
 # drawn in series pieces
 REPLICA_STRINGS = [
     # name    pcell   l        pieces  from    to
-    ("XRR1",  "rppd", 26.36,   1,      "VR",   "RRA"),
-    ("XRR2",  "rppd", 73.64,   2,      "RRA",  "RRM"),
-    ("XRR3",  "rppd", 65.54,   2,      "RRM",  "RRB"),
-    ("XRR4",  "rppd", 182.52,  4,      "RRB",  "VSS"),
+    ("XRR1",  "rppd", 26.13,   1,      "VR",   "RRA"),
+    ("XRR2",  "rppd", 72.98,   2,      "RRA",  "RRM"),
+    ("XRR3",  "rppd", 65.78,   2,      "RRM",  "RRB"),
+    ("XRR4",  "rppd", 183.16,  4,      "RRB",  "VSS"),
     ("XRC4",  "rppd", 179.44,  4,      "VSS",  "RCB"),
     ("XRC3",  "rppd", 64.44,   2,      "RCB",  "RCM"),
     ("XRC2",  "rppd", 76.70,   2,      "RCM",  "RCA"),
@@ -961,16 +961,22 @@ CFF_W = 24.0      # XCFF, 0.88 pF
 
 
 def draw_feedforward(sheet, c9, top):
-    """XCFF over the replica strings: bottom plate on VR, top plate on RRM,
-    each down onto its track of c9."""
-    x0, y0 = STRINGS_RIGHT - CFF_W - 3.0, c9.top + 2.5
-    assert y0 + CFF_W + 0.6 < top, "XCFF reaches over the strings"
+    """XCFF over the strings, centred where the two strings meet, so that its
+    plate covers as much of the replica string as of the VCM string; bottom
+    plate on VR, top plate on RRM, each down onto its track of c9."""
+    replica = sum(n for name, _, _, n, _, _ in REPLICA_STRINGS if name.startswith("XRR"))
+    y_top = top - STRING_W - 0.6
+    y_mid = y_top - (replica - 0.5) * STRING_PITCH + STRING_W / 2
+    x0, y0 = STRINGS_RIGHT - CFF_W - 3.0, y_mid - CFF_W / 2
+    assert y0 - 0.6 > c9.top + 1.0 and y0 + CFF_W + 0.6 < top, "XCFF leaves the strings"
     sheet.pcell("cmim", {"w": um(CFF_W), "l": um(CFF_W)}, x0, y0)
+
     # bottom plate: a Metal5 tab at the left
     xb, yb = x0 + 2.0, c9.y["VR"]
     sheet.box("Metal5", xb - 0.5, yb - PAD / 2, xb + 0.5, y0 - 0.3)
     sheet.via(xb, yb, "Metal3", "Metal5")
     c9.extend("VR", xb)
+
     # top plate: TopMetal1 from the plate's middle, down at the right
     xt, yt = x0 + CFF_W - 2.0, c9.y["RRM"]
     sheet.box("TopMetal1", xt - 0.82, yt - 0.82, xt + 0.82, y0 + CFF_W / 2)
@@ -978,6 +984,33 @@ def draw_feedforward(sheet, c9, top):
     sheet.square("Metal5", xt, yt, 0.62)
     sheet.via(xt, yt, "Metal3", "Metal5")
     c9.extend("RRM", xt)
+
+
+CCTRL_W = 36.0    # XCCTRL, 1.97 pF
+
+
+def draw_control_cap(sheet, sinks, vss, top, bottom):
+    """XCCTRL in the free space between the strings and the left column:
+    bottom plate up onto the column's VSS strap, top plate across to the
+    VCTRL track of the sink channel level with it."""
+    x0, y0 = CAPS_X + 3.0, (top + bottom) / 2 - CCTRL_W / 2
+    assert y0 - 0.6 > bottom + 0.6 and y0 + CCTRL_W + 0.6 < top - 0.6, "no room for XCCTRL"
+    sheet.pcell("cmim", {"w": um(CCTRL_W), "l": um(CCTRL_W)}, x0, y0)
+
+    # bottom plate: a Metal5 tab up to the strap
+    xb, yb = x0 + 2.0, vss.y0 + 0.5
+    sheet.box("Metal5", xb - 0.5, y0 + CCTRL_W + 0.3, xb + 0.5, yb + PAD / 2)
+    sheet.via(xb, yb, "Metal3", "Metal5")
+
+    # top plate: TopMetal1 to the right, down onto VCTRL
+    inside = [c for c in sinks if y0 + 2.0 < c.y["VCTRL"] < y0 + CCTRL_W - 2.0]
+    channel = min(inside, key=lambda c: abs(c.y["VCTRL"] - (y0 + CCTRL_W / 2)))
+    xt, yt = x0 + CCTRL_W + 2.5, channel.y["VCTRL"]
+    sheet.box("TopMetal1", x0 + CCTRL_W / 2, yt - 0.82, xt + 0.82, yt + 0.82)
+    sheet.square("TopVia1", xt, yt, 0.42)
+    sheet.square("Metal5", xt, yt, 0.62)
+    sheet.via(xt, yt, "Metal3", "Metal5")
+    channel.extend("VCTRL", xt)
 
 
 # ============================================================================
@@ -1036,6 +1069,8 @@ def draw_core():
     assert base > strings_top, "left column over the replica strings"
     left = left_column(sheet, base)
     logic_vss, logic, logic_vdd, sw_vss, switches, sw_vdd = left
+    sinks = [amp[k] for k in amp if k[0] == "k" and k[1:].isdigit()]
+    draw_control_cap(sheet, sinks, logic_vss, base, strings_top)
 
     # capacitors above the switches, bottom plates down into their channel
     exits, plates, box = draw_caps(sheet, CAPS_X + BAND + 0.6, caps_y + BAND + 0.6)

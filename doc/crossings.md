@@ -29,6 +29,14 @@ cascoded comparator (commit 0a9b7d6). The flash row predates that
 comparator and was not rerun at the crossings. `make test` runs
 crossed.toml on every CI run.
 
+Since this session, crossed.toml simulates stage 1's drawn core (Magic's
+netlist, parallel pieces merged), as kudrel.toml does. The amp_offset,
+gain_cm and replica_pm rows below come from `signoff sim
+signoff/crossed.toml amp_offset gain_cm replica_pm --at speed=1,0` on the
+working tree before the CI run that the README names (the output common
+mode's mend, doc/notes/core1-output-cm-nominal.md); that CI run repeats
+them.
+
 The benches run at the crossings are amp_offset (nominal sample: stage-1
 gain and output common mode), gain_cm (gain against the input common mode),
 clkgen, comp (decision delay), flash and replica_pm (the three cores' replica
@@ -44,15 +52,15 @@ in both; the comparator delay is the 40 MS/s figure.
 
 | Bench | Figure | Limit | ss_hot rcbest | ff_lowv_hot rcworst | ff_cold rcworst | ss_cold rcbest | sf_cold | sf_hot | fs_cold | fs_hot | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| amp_offset | G, 40 MS/s | 1.88-1.96 | 1.888 | 2.141 | 2.001 | 1.801 | 1.908 | 2.000 | 1.905 | 2.032 | missed at 5 |
-| amp_offset | G, 10 MS/s | 1.88-1.96 | 1.989 | 2.051 | 1.851 | 1.879 | 1.891 | 2.009 | 1.902 | 2.036 | missed at 6 |
-| amp_offset | output common mode (mV) | 495-505 | 495.4 | 488.4 | 502.2 | 491.6 | 494.5 | 498.7 | 497.3 | 496.9 | missed at 3 |
-| gain_cm | G's move with input common mode (%/mV) | at most 0.1 | 0.173 | 0.206 | 0.039 | 0.119 | 0.132 | 0.182 | 0.143 | 0.200 | missed at 7 |
+| amp_offset | G, 40 MS/s | 1.88-1.96 | 1.822 | 2.066 | 1.960 | 1.752 | 1.860 | 1.934 | 1.853 | 1.958 | missed at 5 |
+| amp_offset | G, 10 MS/s | 1.88-1.96 | 1.942 | 2.006 | 1.829 | 1.849 | 1.865 | 1.965 | 1.871 | 1.985 | missed at 7 |
+| amp_offset | output common mode (mV) | 495-505 | 501.5 | 504.0 | 498.2 | 497.4 | 497.8 | 502.5 | 499.2 | 503.6 | met |
+| gain_cm | G's move with input common mode (%/mV) | at most 0.1 | 0.174 | 0.203 | 0.036 | 0.117 | 0.128 | 0.180 | 0.137 | 0.198 | missed at 7 |
 | clkgen | gap P1-P2 (ns) | 0.3-0.8 | 0.732 | 0.519 | 0.369 | 0.709 | 0.588 | 0.605 | 0.597 | 0.620 | met |
 | clkgen | gap P2-P1 (ns) | 0.3-0.8 | 0.718 | 0.510 | 0.363 | 0.695 | 0.578 | 0.595 | 0.586 | 0.609 | met |
 | comp | decision delay (ns) | at most 0.6 | 0.492 | 0.280 | 0.176 | 0.539 | 0.382 | 0.352 | 0.420 | 0.389 | met |
-| replica_pm | worst core's margin (deg) | at least 60 | 77.7 | 82.2 | 68.6 | 71.8 | 69.9 | 77.7 | 71.0 | 82.9 | met |
-| replica_pm | VTCM loop margin (deg) | at least 60 | 76.1 | 71.9 | 63.6 | 70.1 | 67.8 | 74.1 | 67.0 | 73.6 | met |
+| replica_pm | worst core's margin (deg) | at least 60 | 73.4 | 69.6 | 61.9 | 67.8 | 65.4 | 71.3 | 66.0 | 71.7 | met |
+| replica_pm | VTCM loop margin (deg) | at least 60 | 76.0 | 71.9 | 63.6 | 70.1 | 67.7 | 74.1 | 66.9 | 73.6 | met |
 | flash | codes seen | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | met |
 
 With the clock generator of commit e354ca1, the CI run of commit 6fd5c18 gave
@@ -83,14 +91,22 @@ the crossings. With that of commit feb8816,
   there. The rows gain_floor and
   gain_ceiling of crossed.toml stay, and the cases are listed on
   signoff/pending.
-- The gain's move with the input common mode and the output common mode
-  follow the same headroom at 1.08 V and 85 C. Listed on signoff/pending.
+- The gain's move with the input common mode follows the same headroom at
+  1.08 V and 85 C. Listed on signoff/pending.
+- On the drawn core the output common mode met 495-505 mV at every
+  crossing after its mend (496.3-504.0 mV); the mode switches of the
+  replica string set the 40 MS/s value, highest at the hot crossings. The
+  drawn core's top-plate wiring takes some 5 % off G, which widens the
+  gain rows' misses at the slow crossings (1.752 at ss_cold_rcbest).
+- The replica loop's margin on the drawn core fell to 59.8 degrees at
+  ff_cold_rcworst, 10 MS/s, before a 1.97 pF capacitor on VCTRL lowered
+  the loop's dominant pole (61.9 degrees).
 - The comparator's delay at ss, 1.08 V, 0 C with passives best was
   0.709 ns, as at ss_cold (0.752 ns), for the same cause. Cascodes on the
   preamplifier pair and 60 fF on its outputs (commit 0a9b7d6) bring it to
   0.538 ns there (`signoff sim signoff/crossed.toml comp --corner
   ss_cold_rcbest`) and 0.535 ns at ss_cold
   (doc/notes/comp-decision-delay-second-cut.md).
-- The replica and VTCM loops keep at least 63.6 degrees, and the flash sees
+- The replica and VTCM loops keep at least 61.9 degrees, and the flash sees
   all four codes, at every crossing. The loops keep their rows in
   crossed.toml, whose margins are the thinnest there; the flash has none.

@@ -38,3 +38,9 @@ signoff/pending with the extracted figures. A mend would scale the load
 resistors by the measured loss of G and retune the tap of the replica
 strings, both in the schematic and in layout/core1.py, and then rerun the
 extracted rows.
+
+## Later change
+
+The nominal output common mode was brought inside 495-505 mV in the third
+session of the second cut (doc/notes/core1-output-cm-nominal.md); its
+spread under mismatch stays open (doc/notes/core1-output-cm-sigma.md).

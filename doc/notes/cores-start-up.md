@@ -26,3 +26,12 @@ state): at 10 MS/s every core's output common mode was still 1.02-1.14 V
 - Result: startup 5.4-9.3 mV over tt, ss_cold and ff_hot in both modes, and
   the output common mode settles to a SPEED change in 0.65-1.05 us
   (bench/powerup.sp, schematic). The benches that power up now warm up 1 us.
+
+## Later change
+
+Core 1's follower has its gate on the replica string's tap RRM since the
+third session of the second cut: on VR it leaked into VCTRL at ff_hot,
+10 MS/s and pulled the output common mode down by 12 mV. On the tap it
+lifts VCTRL less, so it is 8 um wide. Cores 2 and 3 keep the follower on
+VR; on the tap they started too slowly at ss_cold
+(doc/notes/core1-output-cm-nominal.md).
