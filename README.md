@@ -30,22 +30,22 @@ simulates its extracted netlist. The blocks ran at the eight crossed corners
 
 ## Results
 
-From the CI run of commit 61d09ce (`bash .ci/run` on a clean clone with an
-empty HOME, 2026-12-21, signoff 1.6c, 104 min on 8 cores, exit 0): each
+From the CI run of commit a6febcd (`bash .ci/run` on a clean clone with an
+empty HOME, 2026-12-21, signoff 1.6c, 103 min on 8 cores, exit 0): each
 configuration's spec/table.md as signoff wrote it. Where a row's bench holds
 stage 1 (adc, settle, amp_offset, gain_cm, gain_modes, powerup, replica_pm),
 stage 1 ran from its extracted netlist and every other block from its
-schematic, which signoff's status calls "on the schematic". crossed.toml runs
-every block on the schematic.
+schematic, which signoff's status calls "on the schematic". crossed.toml now
+runs stage 1 from its extracted netlist too.
 
 The run ended **SIGNOFF OPEN** on kudrel.toml and crossed.toml (every row
 that failed is on signoff/pending) and **SIGNOFF PASS** on stage1.toml.
-Against the CI run of commit a9958b8, which stopped on the powerup transient
-at tt, this run has the 1 pF filter on the bias generator's IREF input, the
-drawn core's output wiring mend (settle 4.10 to 2.90 mV), the 10 MS/s load
-factor x3.78 (gain_mode_change), the clock generator's NAND resistors (the
-crossings' clock gaps) and the cascoded comparator (comp_delay 0.752 to
-0.535 ns). The notes in doc/notes/ give each change with its attempts.
+Against the CI run of commit 61d09ce, this run has stage 1's output common
+mode inside 495-505 mV at the corners and the crossings: core 1's start-up
+follower on the replica tap, wider string switches, a trimmed replica tap,
+two MIM capacitors in the replica loop, 1 % less degeneration and the
+10 MS/s load at x3.81 (doc/notes/core1-output-cm-nominal.md). The notes in
+doc/notes/ give each change with its attempts.
 
 ### kudrel.toml
 
@@ -53,18 +53,18 @@ crossings' clock gaps) and the cascoded comparator (comp_delay 0.752 to
 |---|---|---|---|---|---|---|---|
 | Corrected SNDR at 40 MS/s, model with this corner's tables, -1 dBFS sine near 4.9 MHz | at least 38 |  | dB |  |  |  | not measured |
 | Corrected SNDR at 10 MS/s, model with this corner's tables, -1 dBFS sine near 1.2 MHz | at least 38 |  | dB |  |  |  | not measured |
-| Whole ADC in transistors, stage 1 extracted: worst corrected ramp code from best-fit line, 40 MS/s | at most 2 | 1.3093 | LSB | ss_cold speed=1 | 0.8196 | 1.3093 | met on the schematic |
-| Whole ADC in transistors, stage 1 extracted: worst corrected ramp code from best-fit line, 10 MS/s | at most 2 | 0.8414 | LSB | ss_cold speed=0 | 0.793 | 0.8414 | met on the schematic |
-| Whole ADC in transistors at the typical corner alone: worst corrected ramp code from best-fit line, both modes | at most 2 | 0.8196 | LSB | tt speed=1 | 0.793 | 0.8196 | met on the schematic |
+| Whole ADC in transistors, stage 1 extracted: worst corrected ramp code from best-fit line, 40 MS/s | at most 2 | 1.264 | LSB | ss_cold speed=1 | 0.7115 | 1.264 | met on the schematic |
+| Whole ADC in transistors, stage 1 extracted: worst corrected ramp code from best-fit line, 10 MS/s | at most 2 | 0.8017 | LSB | ss_cold speed=0 | 0.6713 | 0.8017 | met on the schematic |
+| Whole ADC in transistors at the typical corner alone: worst corrected ramp code from best-fit line, both modes | at most 2 | 0.7914 | LSB | tt speed=0 | 0.7115 | 0.7914 | met on the schematic |
 | Model against the transistor ramp's corrected codes, rms, 40 MS/s | at most 0.7 |  | LSB |  |  |  | not measured |
 | Model against the transistor ramp's corrected codes, rms, 10 MS/s | at most 0.7 |  | LSB |  |  |  | not measured |
-| Stage-1 amplifier input-referred offset, 3 sigma about the mean, extracted, both modes | at least -15, at most 15 | -14.494 | mV | ff_hot speed=1, 3sigma of 50 samples | -14.494 | 13.891 | met on the schematic |
+| Stage-1 amplifier input-referred offset, 3 sigma about the mean, extracted, both modes | at least -15, at most 15 | 12.559 | mV | ff_hot speed=1, 3sigma of 50 samples | -10.777 | 12.559 | met on the schematic |
 | Comparator offset from its +Vref/4 threshold, 3 sigma about the mean, schematic, both modes | at least -50, at most 50 | -14.45 | mV | ff_hot speed=1, 3sigma of 50 samples | -14.45 | 14.206 | met on the schematic |
-| Stage-1 residue error 10 ns into the amplify phase, 40 MS/s, extracted | at most 3 | 2.9037 | mV | ss_cold speed=1 | 2.9037 | 2.9037 | met on the schematic |
-| Replica-bias loop phase margin, worst of the stage-1, stage-2 and stages-3-to-5 cores, both modes | at least 60 | 60.18 | deg | ss_cold speed=0 | 60.18 | 92.26 | met on the schematic |
-| Worst stage output common mode from VCM after VDD rises from 0 V with no initial state, magnitude, both modes | at most 20 | 13.066 | mV | ff_hot speed=0 | 7.6 | 13.066 | met on the schematic |
-| Converter supply current averaged over the ramp, 40 MS/s | at most 6 | 3.6242 | mA | tt speed=1 | 3.6242 | 3.6242 | met on the schematic |
-| Converter supply current averaged over the ramp, 10 MS/s | at most 2 | 1.3798 | mA | tt speed=0 | 1.3798 | 1.3798 | met on the schematic |
+| Stage-1 residue error 10 ns into the amplify phase, 40 MS/s, extracted | at most 3 | 2.9338 | mV | ss_cold speed=1 | 2.9338 | 2.9338 | met on the schematic |
+| Replica-bias loop phase margin, worst of the stage-1, stage-2 and stages-3-to-5 cores, both modes | at least 60 | 64 | deg | ss_cold speed=0 | 64 | 82.28 | met on the schematic |
+| Worst stage output common mode from VCM after VDD rises from 0 V with no initial state, magnitude, both modes | at most 20 | 13.108 | mV | ff_hot speed=0 | 7.4622 | 13.108 | met on the schematic |
+| Converter supply current averaged over the ramp, 40 MS/s | at most 6 | 3.6237 | mA | tt speed=1 | 3.6237 | 3.6237 | met on the schematic |
+| Converter supply current averaged over the ramp, 10 MS/s | at most 2 | 1.3796 | mA | tt speed=0 | 1.3796 | 1.3796 | met on the schematic |
 | Correction RTL in its self-checking Icarus bench against the bit-exact reference: output words that differ | at most 0 |  | count |  |  |  | not measured |
 | Correction RTL in Icarus after reset: output bits that are unknown (X or Z) | at most 0 |  | count |  |  |  | not measured |
 | Table memory: words that read back other than the pattern written through the TBL port | at most 0 |  | count |  |  |  | not measured |
@@ -73,48 +73,48 @@ crossings' clock gaps) and the cascoded comparator (comp_delay 0.752 to
 | Correction logic layout, violations left by the kit's DRC deck and the router's checker | at most 0 |  | count |  |  |  | not measured |
 | Corrected SNDR at 40 MS/s, stretch | at least 41 |  | dB |  |  |  | not measured (stretch) |
 | Corrected SFDR, both modes, stretch | at least 50 |  | dB |  |  |  | not measured (stretch) |
-| Lowest stage gain of stages 1-3 over their decisions, from the adc bench's block runs (design review R2, R3) | at least 1.88 | 1.806 |  | ss_cold speed=1 | 1.806 | 1.8691 | missed on the schematic |
-| Highest stage gain of stages 1-3 over their decisions, from the adc bench's block runs (design review R2, R3) | at most 1.96 | 1.9369 |  | ff_hot speed=0 | 1.8698 | 1.9369 | met on the schematic |
+| Lowest stage gain of stages 1-3 over their decisions, from the adc bench's block runs (design review R2, R3) | at least 1.88 | 1.8051 |  | ss_cold speed=1 | 1.8051 | 1.8696 | missed on the schematic |
+| Highest stage gain of stages 1-3 over their decisions, from the adc bench's block runs (design review R2, R3) | at most 1.96 | 1.9352 |  | ff_hot speed=0 | 1.8715 | 1.9352 | met on the schematic |
 | Flash codes 0-3 all seen with its input swept over +/-Vref (design review R5) | at least 4 | 4 |  | tt speed=1 | 4 | 4 | met on the schematic |
-| Stage-1 output common mode at the end of the amplify phase, amp_offset bench, nominal (design review R1, R20) | at least 495, at most 505 | 507.75 | mV | ss_cold speed=0 | 493.68 | 507.75 | missed on the schematic |
-| Stage-1 output common mode at the end of the amplify phase, sigma over seeded samples, 3 sigma at most 15 mV (design review R11, R20) | at most 5 | 8.4076 | mV | ss_cold speed=0, sigma of 50 samples | 4.3855 | 8.4076 | missed on the schematic |
-| Stage gain's move with its input common mode, stage-1 core at vcm -/+ 15 mV, magnitude (design review R20; budget: output common mode) | at most 0.1 | 0.1396 | %/mV | ss_cold speed=1 | 0.028111 | 0.1396 | missed on the schematic |
-| Stage-1 gain over seeded samples, every sample (design review R10, R18; budget: stage gain G) | at least 1.8, at most 1.98 | 1.8014 |  | ss_cold speed=1 sample 48 | 1.8014 | 1.9128 | met on the schematic |
-| Stage-1 gain's sigma over its mean, seeded samples (design review R10, R18; budget: stage gain G) | at most 0.01 | 0.0090566 |  | ss_cold speed=1, sigma/mean of 50 samples | 0.0046976 | 0.0090566 | met on the schematic |
-| Phase margin of the bias generator's VTCM loop with the five cores' top plates on VTCM (design review R27) | at least 60 | 67 | deg | ss_cold speed=1 | 67 | 82.32 | met on the schematic |
+| Stage-1 output common mode at the end of the amplify phase, amp_offset bench, nominal (design review R1, R20) | at least 495, at most 505 | 496.28 | mV | ff_hot speed=0 | 496.28 | 501.59 | met on the schematic |
+| Stage-1 output common mode at the end of the amplify phase, sigma over seeded samples, 3 sigma at most 15 mV (design review R11, R20) | at most 5 | 6.6582 | mV | ss_cold speed=0, sigma of 50 samples | 3.5642 | 6.6582 | missed on the schematic |
+| Stage gain's move with its input common mode, stage-1 core at vcm -/+ 15 mV, magnitude (design review R20; budget: output common mode) | at most 0.1 | 0.13872 | %/mV | ss_cold speed=1 | 0.028054 | 0.13872 | missed on the schematic |
+| Stage-1 gain over seeded samples, every sample (design review R10, R18; budget: stage gain G) | at least 1.8, at most 1.98 | 1.8085 |  | ss_cold speed=1 sample 22 | 1.8085 | 1.9218 | met on the schematic |
+| Stage-1 gain's sigma over its mean, seeded samples (design review R10, R18; budget: stage gain G) | at most 0.01 | 0.0087125 |  | ss_cold speed=1, sigma/mean of 50 samples | 0.004694 | 0.0087125 | met on the schematic |
+| Phase margin of the bias generator's VTCM loop with the five cores' top plates on VTCM (design review R27) | at least 60 | 67 | deg | ss_cold speed=1 | 67 | 82.31 | met on the schematic |
 | Comparator mean threshold error over seeded samples (design review R5) | at least -10, at most 10 | -0.78171 | mV | ss_cold speed=0, mean of 50 samples | -0.78171 | -0.1221 | met on the schematic |
 | Comparator decision delay after the sampling instant, 5 mV overdrive (budget: decision delay) | at most 0.6 | 0.53508 | ns | ss_cold speed=1 | 0.53508 | 0.53508 | met on the schematic |
 | Non-overlap gap from P1 falling to P2 rising | at least 0.3, at most 0.8 | 0.72452 | ns | ss_cold | 0.3831 | 0.72452 | met on the schematic |
 | Non-overlap gap from P2 falling to P1 rising | at least 0.3, at most 0.8 | 0.37687 | ns | ff_hot | 0.37687 | 0.71083 | met on the schematic |
 | Output common mode of every core settled within 5 mV after SPEED falls, clock from 40 to 10 MHz (budget: mode change <= 2 us) | at most 2 | 1.4506 | us | ss_cold speed=1 | 1.4503 | 1.4506 | met on the schematic |
 | Output common mode of every core settled within 5 mV after SPEED rises, 10 MHz clock (budget: mode change <= 2 us) | at most 2 | 0.8005 | us | ss_cold speed=0 | 0.7503 | 0.8005 | met on the schematic |
-| Stage-1 G at 10 MS/s against 40 MS/s, one deck (second review, case 1; budget: same G within 1 %) | at least -1, at most 1 | -0.98428 | % | tt | -0.98428 | 0.69168 | met on the schematic |
+| Stage-1 G at 10 MS/s against 40 MS/s, one deck (second review, case 1; budget: same G within 1 %) | at least -1, at most 1 | 0.86778 | % | ss_cold | -0.8579 | 0.86778 | met on the schematic |
 
 ### stage1.toml
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Stage-1 amplifier input-referred offset, 3 sigma about the mean, extracted, both modes | at least -15, at most 15 | 7.2777 | mV | ss_cold speed=0, 3sigma of 50 samples | -6.969 | 7.2777 | met |
+| Stage-1 amplifier input-referred offset, 3 sigma about the mean, extracted, both modes | at least -15, at most 15 | -8.5483 | mV | ss_cold speed=0, 3sigma of 50 samples | -8.5483 | 7.7135 | met |
 
 ### crossed.toml
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Stage-1 gain, amp_offset block bench, both modes (budget: stage gain G, crossings included) | at least 1.88 | 1.8008 |  | ss_cold_rcbest speed=1 | 1.8008 | 2.141 | missed on the schematic |
-| Stage-1 gain, amp_offset block bench, both modes (budget: stage gain G, crossings included) | at most 1.96 | 2.141 |  | ff_lowv_hot_rcworst speed=1 | 1.8008 | 2.141 | missed on the schematic |
+| Stage-1 gain, amp_offset block bench, both modes (budget: stage gain G, crossings included) | at least 1.88 | 1.7515 |  | ss_cold_rcbest speed=1 | 1.7515 | 2.0662 | missed on the schematic |
+| Stage-1 gain, amp_offset block bench, both modes (budget: stage gain G, crossings included) | at most 1.96 | 2.0662 |  | ff_lowv_hot_rcworst speed=1 | 1.7515 | 2.0662 | missed on the schematic |
 | Non-overlap gap from P1 falling to P2 rising | at least 0.3, at most 0.8 | 0.73169 | ns | ss_hot_rcbest | 0.36903 | 0.73169 | met on the schematic |
 | Non-overlap gap from P2 falling to P1 rising | at least 0.3, at most 0.8 | 0.3633 | ns | ff_cold_rcworst | 0.3633 | 0.71764 | met on the schematic |
 | Comparator decision delay after the sampling instant, 5 mV overdrive, 40 MS/s (budget: decision delay) | at most 0.6 | 0.53876 | ns | ss_cold_rcbest speed=1 | 0.17614 | 0.53876 | met on the schematic |
-| Replica-bias loop phase margin, worst of cores 1, 2 and 3, both modes (budget: replica loop) | at least 60 | 68.13 | deg | ff_cold_rcworst speed=0 | 68.13 | 101.38 | met on the schematic |
-| Phase margin of the bias generator's VTCM loop with the five cores' top plates on VTCM (design review R27) | at least 60 | 63.62 | deg | ff_cold_rcworst speed=1 | 63.62 | 83.78 | met on the schematic |
-| Stage-1 output common mode at the end of the amplify phase, amp_offset block bench (design review R25) | at least 495, at most 505 | 488.5 | mV | ff_lowv_hot_rcworst speed=0 | 488.5 | 504.43 | missed on the schematic |
-| Stage-1 gain's move with its input common mode, worst of the zero and outer codes (design review R20, R29) | at most 0.1 | 0.20621 | %/mV | ff_lowv_hot_rcworst speed=1 | 0.029181 | 0.20621 | missed on the schematic |
+| Replica-bias loop phase margin, worst of cores 1, 2 and 3, both modes (budget: replica loop) | at least 60 | 61.92 | deg | ff_cold_rcworst speed=0 | 61.92 | 82.83 | met on the schematic |
+| Phase margin of the bias generator's VTCM loop with the five cores' top plates on VTCM (design review R27) | at least 60 | 63.58 | deg | ff_cold_rcworst speed=1 | 63.58 | 83.74 | met on the schematic |
+| Stage-1 output common mode at the end of the amplify phase, amp_offset block bench (design review R25) | at least 495, at most 505 | 504.01 | mV | ff_lowv_hot_rcworst speed=1 | 496.27 | 504.01 | met on the schematic |
+| Stage-1 gain's move with its input common mode, worst of the zero and outer codes (design review R20, R29) | at most 0.1 | 0.2026 | %/mV | ff_lowv_hot_rcworst speed=1 | 0.02763 | 0.2026 | missed on the schematic |
 
-Beside the tables, from the same run's logs: corrected ramp error 0.82-1.31
-LSB at 40 MS/s and 0.79-0.84 LSB at 10 MS/s; stage gains 1.806-1.937 over
+Beside the tables, from the same run's logs: corrected ramp error 0.71-1.26
+LSB at 40 MS/s and 0.67-0.80 LSB at 10 MS/s; stage gains 1.805-1.935 over
 stages 1-3, both modes; supply current 3.24-3.85 mA at 40 MS/s and
-1.26-1.44 mA at 10 MS/s. The adc run at ff_hot, 10 MS/s stopped on gear and
-ran through on its trap rerun, as the bench's output says.
+1.26-1.44 mA at 10 MS/s. The adc run at tt, 10 MS/s stopped on gear and ran
+through on its trap rerun, as the bench's output says.
 
 ## Set-up and use
 
@@ -149,24 +149,24 @@ Tools the project needs:
 
 ## Benches
 
-| Bench | Kind | Prints | Runs and run time (CI run of 61d09ce) |
+| Bench | Kind | Prints | Runs and run time (CI run of a6febcd) |
 |---|---|---|---|
-| adc | command (kudrel.adc) | stage 1-3 block runs with forced decisions for the tables, and beside them the whole converter on the 96-conversion ramp from a power-up; the correction RTL in Icarus: raw and corrected codes, max_err_lsb, raw_err_lsb, idd_ma, stage gains | 6 runs, up to 47 min each, block runs and converter transient side by side |
-| settle | deck + kudrel.settle | stage-1 transfer points, G, output common mode, settling error 10 ns into the amplify phase, current; real clock generator and kudrel_stage2 load | 1 run, 25 min |
-| amp_offset | deck | stage-1 amplifier input-referred offset, G and output common mode (50 seeded samples) | 306 runs, under 0.4 min each |
+| adc | command (kudrel.adc) | stage 1-3 block runs with forced decisions for the tables, and beside them the whole converter on the 96-conversion ramp from a power-up; the correction RTL in Icarus: raw and corrected codes, max_err_lsb, raw_err_lsb, idd_ma, stage gains | 6 runs, up to 45.5 min each, block runs and converter transient side by side |
+| settle | deck + kudrel.settle | stage-1 transfer points, G, output common mode, settling error 10 ns into the amplify phase, current; real clock generator and kudrel_stage2 load | 1 run, 24.5 min |
+| amp_offset | deck | stage-1 amplifier input-referred offset, G and output common mode (50 seeded samples) | 306 runs, under 0.4 min each; 16 at the crossings |
 | comp_offset | deck | comparator trip point minus +Vref/4, one tracking transient (50 seeded samples) | 300 runs, up to 0.9 min each |
-| comp | deck | decision delay at 5 mV overdrive, threshold error, input capacitance, current | 1 run, 0.9 min |
-| flash | deck | the flash over +/-Vref: codes seen, each threshold's error | 6 runs, up to 5.3 min |
-| clkgen | deck | non-overlap gaps, early leads, edges, skew, current | 3 runs, up to 0.9 min |
-| replica_pm | command (kudrel.replica_pm) | each core's replica loop and the bias generator's VTCM loop opened in a bench copy: phase margin, crossover, DC gain | 6 runs, under 0.3 min |
-| gain_cm | deck | stage-1 G at vcm -/+ 15 mV, zero and outer codes | 6 runs, up to 1.3 min |
-| powerup | deck + kudrel.powerup | power-up from 0 V, SPEED down and up: common-mode error and settling times | 6 runs, up to 18 min |
-| gain_modes | deck | stage-1 G in both modes from one deck | 3 runs, up to 12.3 min |
+| comp | deck | decision delay at 5 mV overdrive, threshold error, input capacitance, current | 1 run, 1.0 min; 8 at the crossings, up to 0.9 min |
+| flash | deck | the flash over +/-Vref: codes seen, each threshold's error | 6 runs, up to 5.5 min |
+| clkgen | deck | non-overlap gaps, early leads, edges, skew, current | 3 runs, up to 1.0 min; 8 at the crossings, up to 0.9 min |
+| replica_pm | command (kudrel.replica_pm) | each core's replica loop and the bias generator's VTCM loop opened in a bench copy: phase margin, crossover, DC gain | 6 runs, under 0.3 min; 16 at the crossings |
+| gain_cm | deck | stage-1 G at vcm -/+ 15 mV, zero and outer codes | 6 runs, up to 1.3 min; 16 at the crossings, up to 1.3 min |
+| powerup | deck + kudrel.powerup | power-up from 0 V, SPEED down and up: common-mode error and settling times | 6 runs, up to 18.7 min |
+| gain_modes | deck | stage-1 G in both modes from one deck | 3 runs, up to 12.2 min |
 | lut | command (kudrel.lut) | the tables for reading (make lut), stage gains; no row uses it | not run in CI |
 
-The whole CI run took 104 min: crossed.toml about 4 min, kudrel.toml 88 min
-(11.0 hours of run time summed over its runs, the adc runs counted once
-though they run two threads), stage1.toml 13 min, pytest 7 s. Runs are
+The whole CI run took 103 min: crossed.toml 4.6 min, kudrel.toml 86 min
+(10.8 hours of run time summed over its runs, the adc runs counted once
+though they run two threads), stage1.toml 12 min, pytest 4 s. Runs are
 wall-clock, up to eight at a time on 8 cores, one ngspice thread each.
 
 ## Layout of the repository

@@ -33,9 +33,9 @@ Since this session, crossed.toml simulates stage 1's drawn core (Magic's
 netlist, parallel pieces merged), as kudrel.toml does. The amp_offset,
 gain_cm and replica_pm rows below come from `signoff sim
 signoff/crossed.toml amp_offset gain_cm replica_pm --at speed=1,0` on the
-working tree before the CI run that the README names (the output common
-mode's mend, doc/notes/core1-output-cm-nominal.md); that CI run repeats
-them.
+working tree of the output common mode's mend
+(doc/notes/core1-output-cm-nominal.md); the CI run of commit a6febcd gave
+the same figures.
 
 The benches run at the crossings are amp_offset (nominal sample: stage-1
 gain and output common mode), gain_cm (gain against the input common mode),

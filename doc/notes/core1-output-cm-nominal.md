@@ -108,8 +108,10 @@ change.
 
 ## Status
 
-The nominal row is met on the locked corners and at the crossings, in the
-runs above; the CI run that follows confirms it or not. The trim is for the
+The nominal row is met on the locked corners and at the crossings. The CI
+run of commit a6febcd gave the same figures: 496.28-501.59 mV, and
+496.27-504.01 mV at the crossings, with settle 2.934 mV, gain_spread
+1.8085-1.9218 and gain_mode_change -0.858 to +0.868 %. The trim is for the
 drawn core: the schematic, without the core's wiring, lifts less in the
 amplify phase and sits some 5 mV lower (hand reruns of the amp_offset deck
 with the schematic core in place of the extracted one). The replica_pm
