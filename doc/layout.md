@@ -19,6 +19,16 @@ neutralisation, loads and degeneration with their switches, and two rows of
 output sinks. The replica bias and its error amplifier lie below the sinks,
 their resistor strings stretched under the left column.
 
+Two MIM capacitors of the replica loop use the free space on the left. XCFF
+(24 um, from RRM to VR) lies over the resistor strings, centred where the
+replica string and the VCM string meet, so that both carry the same metal
+above them but for its two tabs, which cross the VCM string's two lowest
+stripes. XCCTRL (36 um, from VCTRL to VSS) lies between the strings and
+the left column, its bottom plate on the column's VSS strap and its top
+plate across to a sink channel's VCTRL track. Both came with the output
+common mode's mend (doc/notes/core1-output-cm-nominal.md); the core's
+outline did not change.
+
 Each row of devices has a channel of Metal3 tracks beside it, one track a
 net, reached by Metal2 drops from the pins. Metal4 lines between and beside
 the columns join the tracks of a net; between the columns each side has its
