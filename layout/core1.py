@@ -278,6 +278,15 @@ class Channel:
         self.sheet.via(pin.x, y, "Metal2", "Metal3")
         self.extend(net, pin.x)
 
+    def top_drop(self, net, x):
+        """A TopMetal1 line that ends over the net's track at x comes down
+        onto it through TopVia1 and a via stack."""
+        y = self.y[net]
+        self.sheet.square("TopVia1", x, y, 0.42)
+        self.sheet.square("Metal5", x, y, 0.62)
+        self.sheet.via(x, y, "Metal3", "Metal5")
+        self.extend(net, x)
+
     def draw(self):
         for net, (x0, x1) in self.span.items():
             y = self.y[net]
@@ -980,10 +989,7 @@ def draw_feedforward(sheet, c9, top):
     # top plate: TopMetal1 from the plate's middle, down at the right
     xt, yt = x0 + CFF_W - 2.0, c9.y["RRM"]
     sheet.box("TopMetal1", xt - 0.82, yt - 0.82, xt + 0.82, y0 + CFF_W / 2)
-    sheet.square("TopVia1", xt, yt, 0.42)
-    sheet.square("Metal5", xt, yt, 0.62)
-    sheet.via(xt, yt, "Metal3", "Metal5")
-    c9.extend("RRM", xt)
+    c9.top_drop("RRM", xt)
 
 
 CCTRL_W = 36.0    # XCCTRL, 1.97 pF
@@ -1007,10 +1013,7 @@ def draw_control_cap(sheet, sinks, vss, top, bottom):
     channel = min(inside, key=lambda c: abs(c.y["VCTRL"] - (y0 + CCTRL_W / 2)))
     xt, yt = x0 + CCTRL_W + 2.5, channel.y["VCTRL"]
     sheet.box("TopMetal1", x0 + CCTRL_W / 2, yt - 0.82, xt + 0.82, yt + 0.82)
-    sheet.square("TopVia1", xt, yt, 0.42)
-    sheet.square("Metal5", xt, yt, 0.62)
-    sheet.via(xt, yt, "Metal3", "Metal5")
-    channel.extend("VCTRL", xt)
+    channel.top_drop("VCTRL", xt)
 
 
 # ============================================================================
@@ -1085,10 +1088,7 @@ def draw_core():
         sheet.box("TopMetal1", x - 1.0, y - 0.82, x_drop + 0.82, y + 0.82)
         sheet.box("TopMetal1", x_drop - 0.82, min(y, y_drop) - 0.82,
                   x_drop + 0.82, max(y, y_drop) + 0.82)
-        sheet.square("TopVia1", x_drop, y_drop, 0.42)
-        sheet.square("Metal5", x_drop, y_drop, 0.62)
-        sheet.via(x_drop, y_drop, "Metal3", "Metal5")
-        c2.extend(net, x_drop)
+        c2.top_drop(net, x_drop)
     band = Channel(sheet, box[1] + BAND / 2 + PITCH / 2, ["VSS"])
     sheet.via(box[2] - BAND / 2, band.y["VSS"], "Metal3", "Metal5")
     band.extend("VSS", box[2] - BAND / 2)
