@@ -107,7 +107,9 @@ CWINN  inn   0 20f
 * point, not the balanced one it regenerates from (ss_cold, 10 MS/s, sample 11
 * stopped on 'timestep too small' 2.1 ns in); cycles 0 and 1 overwrite it
 .nodeset v(xc.l1)={vdd} v(xc.l2)=0
-.tran 0.2n {ncyc*T+T/2}
+* maximum step T/100: 0.2 ns at 10 MS/s cost 1.8 times the run time for the same
+* trip points within 0.02 mV (24 seeded samples of CI run a6febcd, both modes)
+.tran {T/100} {ncyc*T+T/2}
 
 .control
 run
