@@ -65,7 +65,9 @@ CLN    voutn 0 180f
 .control
 let per = perc
 let tstop = 10.85e-9 + 0.8*per + 0.1e-9
-let tmax = 50e-12
+* maximum step per/500: 50 ps at 10 MS/s took three times the run time and moved g
+* by 0.004 % and vocm by 0.012 mV (nine seeded samples of CI run a6febcd)
+let tmax = per/500
 tran 10p $&tstop 0 $&tmax
 let vd = v(voutp) - v(voutn)
 let vc = (v(voutp) + v(voutn))/2
