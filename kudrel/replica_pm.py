@@ -150,14 +150,10 @@ def margin(freq, loop):
 
 # ---------------------------------------------------------------- bench
 
-def deck(b, core, copy):
-    """The AC deck of one core with its loop opened, sampling phase held by bench sources."""
-    hi, load = f"{b.vdd:.6g}", LOADS_FF[core]
-    lines = [
-        f"* replica_pm: {core} replica loop opened in a bench copy, sampling phase held",
-        f'.include "{b.header}"',
-        f'.include "{b.netlist}"',
-        *copy,
+def held_sources(b):
+    """Supplies, references, inputs at VCM, and the phases held in the sampling phase."""
+    hi = f"{b.vdd:.6g}"
+    return [
         f"Vdd     vdd     0 {hi}",
         f"Vspeed  speed   0 {b.vdd * b.speed:.6g}",
         f"Iref    0       iref {decks.IREF}",
@@ -174,6 +170,18 @@ def deck(b, core, copy):
         f"Vab     ab  0 {hi}",
         "Vdp     dp  0 0",
         "Vdn     dn  0 0",
+    ]
+
+
+def deck(b, core, copy):
+    """The AC deck of one core with its loop opened, sampling phase held by bench sources."""
+    load = LOADS_FF[core]
+    lines = [
+        f"* replica_pm: {core} replica loop opened in a bench copy, sampling phase held",
+        f'.include "{b.header}"',
+        f'.include "{b.netlist}"',
+        *copy,
+        *held_sources(b),
         "Xbias vdd 0 iref speed vcm vbp vbn vtcm kudrel_bias",
         f"Xcore vdd 0 vinp vinn voutp voutn vrefp vrefn vcm s sb se seb a ab dp dn speed vbp vbn vtcm {core}{SUFFIX}",
         f"Cloadp voutp 0 {load}f",
@@ -192,28 +200,12 @@ def deck(b, core, copy):
 def bias_deck(b, copy):
     """The AC deck of the bias generator's VTCM loop, opened in a bench copy, with
     the five cores' top plates on VTCM (sampling phase held): its heaviest load."""
-    hi = f"{b.vdd:.6g}"
     lines = [
         "* replica_pm: kudrel_bias VTCM loop opened in a bench copy, five cores sampling",
         f'.include "{b.header}"',
         f'.include "{b.netlist}"',
         *copy,
-        f"Vdd     vdd     0 {hi}",
-        f"Vspeed  speed   0 {b.vdd * b.speed:.6g}",
-        f"Iref    0       iref {decks.IREF}",
-        *decks.sources(b),
-        f"Vinps   vinp_s  0 {b.vcm:.6g}",
-        f"Vinns   vinn_s  0 {b.vcm:.6g}",
-        f"Rinp    vinp_s  vinp {decks.R_INPUT}",
-        f"Rinn    vinn_s  vinn {decks.R_INPUT}",
-        f"Vs      s   0 {hi}",
-        "Vsb     sb  0 0",
-        f"Vse     se  0 {hi}",
-        "Vseb    seb 0 0",
-        "Va      a   0 0",
-        f"Vab     ab  0 {hi}",
-        "Vdp     dp  0 0",
-        "Vdn     dn  0 0",
+        *held_sources(b),
         f"Xbias vdd 0 iref speed vcm vbp vbn vtcm kudrel_bias{SUFFIX}",
     ]
     for i, core in enumerate(("kudrel_core1", "kudrel_core2", "kudrel_core3", "kudrel_core3", "kudrel_core3")):
