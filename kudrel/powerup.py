@@ -4,13 +4,12 @@
 """Post-processing of bench/powerup.sp: reads powerup.txt (each core's output
 common mode, P1E, P2E and VDD) from the run folder and prints cm_up_mv,
 move_us and cm_end_mv (see the deck's header)."""
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from .decks import setting
-from .spice import crossings
+from .spice import bench_main, crossings
 
 VDD_RISE = 20e-9          # VDD is up
 UP_READ = 1e-6            # the start-up read, after VDD is up
@@ -83,8 +82,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (PowerupError, OSError, ValueError, KeyError) as exc:
-        print(f"powerup: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "powerup")

@@ -7,13 +7,12 @@ phase starts where P2 last rises through half its final value; the final value
 is the residue where it first moves by less than SLOPE_LIMIT, looked for from
 the 10 ns read on. The drift after it is printed apart, with the part of it
 that follows the output common mode."""
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from .decks import setting
-from .spice import crossings
+from .spice import bench_main, crossings
 
 READ = 10e-9              # the settling read after the amplify phase starts
 QUARTER = 0.4             # the quarter-speed read, in periods
@@ -116,8 +115,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SettleError, OSError, ValueError, KeyError) as exc:
-        print(f"settle: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "settle")

@@ -71,7 +71,7 @@ def bench_main(main, name):
     exits non-zero with the reason, as signoff requires of a command bench."""
     try:
         sys.exit(main())
-    except (SimulationError, RuntimeError, ValueError, IndexError, KeyError) as exc:
+    except (RuntimeError, OSError, ValueError, IndexError, KeyError) as exc:
         print(f"{name} bench failed: {exc}", file=sys.stderr)
         sys.exit(1)
 
