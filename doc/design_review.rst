@@ -646,9 +646,18 @@ state), *sign-off* (a row or check is not shown, or a bench is weak) or
      - a check in the layout script that both strings carry the same cover
        or none (XCFF moved beside the strings), and the extracted
        netlist's coupling from VR to the RC nodes listed
-     - fixed in part: XCFF sits centred where the two strings meet, so that
-       its plate covers XRR2 to XRR4 and XRC4 to XRC2 alike; its two tabs
-       still cross the VCM string's two lowest stripes
+     - fixed in part, the rest left as drawn with figures: XCFF sits
+       centred where the two strings meet, so that its plate covers XRR2 to
+       XRR4 and XRC4 to XRC2 alike. Its two tabs (1.0 um of Metal5, 1.64 um
+       of TopMetal1) cross XRC2 and XRC1, at most 7.9 um of the VCM string's
+       348 um: a sheet shift of 1 % under metal would move VR by about
+       0.1 mV (estimate from the lengths). The merged extracted netlist of
+       commit 134ea2b couples VR to RCM by 17.9 fF, to RCA by 5.4 fF and to
+       RRA, RRM and VCM by 2.0 to 2.9 fF, beside XCFF's 0.88 pF from VR to
+       RRM. replica_pm opens the loop on that netlist, these couplings
+       included: 64.0 deg at the corners and 61.92 deg at the crossings
+       (CI run of commit a6febcd, whose drawing is the same). No
+       layout-script check of the cover was written
    * - D9
      - Opening every gate on RRM is right in principle, because every
        active path from the tap passes the gate of XMEA or XMSU, and the
