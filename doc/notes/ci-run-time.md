@@ -64,7 +64,7 @@ that CI run (eight runs at a time, the adc runs with two threads each).
      amp_offset per/500 (nine samples at 10 MS/s: g within 0.004 %, vocm
      within 0.012 mV; 4.5 s against 14 s in the CI run). In that CI run the
      10 MS/s runs of these benches took 1.72 (comp_offset), 0.62 and 1.04
-     (amp_offset, kudrel.toml and stage1.toml) and 0.27 CPU hours (flash);
+     (amp_offset, kudrel.toml and stage1.toml) and 0.26 CPU hours (flash);
      the change should save about 1.5 of them (estimate), which the final
      CI run shows.
    - Not adopted: a warm-up with the clock held (tt, 40 MS/s, 1 us with
