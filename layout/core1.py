@@ -1152,8 +1152,81 @@ def draw_core():
     return sheet, channels, spines
 
 
+# ============================================================================
+# Sizes against the schematic
+# ============================================================================
+# LVS passes a length within 1 %, and a 1 % slip in one string resistor moves
+# the output common mode by some 3 mV: every drawn size must equal the
+# schematic's exactly.
+SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "design", "kudrel_core1.spice")
+SIZE_TOLERANCE = 0.001       # um
+
+
+def schematic_sizes():
+    """{instance: (model, w, l, ng)} of the schematic, in um."""
+    sizes = {}
+    with open(SCHEMATIC) as text:
+        for line in text:
+            words = line.split("*")[0].split()
+            if not words or not words[0].upper().startswith("X"):
+                continue
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            model = [word for word in words[1:] if "=" not in word][-1]
+            value = {k: float(v.rstrip("u")) for k, v in params.items() if k in ("w", "l")}
+            sizes[words[0]] = (model, value["w"], value["l"], int(params.get("ng", 1)))
+    return sizes
+
+
+def drawn_sizes():
+    """{instance: (model, w, l, ng)} summed over the drawn parts of every table."""
+    drawn = {}
+
+    def add(name, model, w, l, ng=1):
+        old = drawn.get(name)
+        if old:
+            assert (old[0], old[2]) == (model, l), f"{name}: parts of unlike devices"
+            drawn[name] = (model, old[1] + w, l, old[3] + ng)
+        else:
+            drawn[name] = (model, w, l, ng)
+
+    mos = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+    for (pn, pw, *_), (nn, nw, *_) in LOGIC:
+        add(pn, mos["pmos"], pw, 0.13)
+        add(nn, mos["nmos"], nw, 0.13)
+    for nn, nw, pn, pw, *_ in SWITCHES:
+        add(nn, mos["nmos"], nw, 0.3)
+        add(pn, mos["pmos"], pw, 0.3)
+    for name, kind, w, l, *_ in TOP_PLATE:
+        add(name, mos[kind], w, l)
+    for table in (TAILS, SINKS, PAIR, NEUTRAL, LOAD_SWITCHES, [DEGEN_SWITCH],
+                  REPLICA_PMOS, REPLICA_NMOS):
+        for name, kind, w, l, ng, *_ in table:
+            add(name, mos[kind], w, l, ng)
+    for name, (model, w, l, *_) in RESISTORS.items():
+        add(name, model, w, l)
+    for name, model, l, *_ in REPLICA_STRINGS:
+        add(name, model, STRING_W, l)
+    for name in CAPS:
+        add(name, "cap_cmim", CAP_W, CAP_W)
+    add("XCFF", "cap_cmim", CFF_W, CFF_W)
+    add("XCCTRL", "cap_cmim", CCTRL_W, CCTRL_W)
+    return drawn
+
+
+def check_sizes():
+    """Stops the drawing where a drawn device differs from the schematic."""
+    want, have = schematic_sizes(), drawn_sizes()
+    assert set(want) == set(have), f"drawn and schematic devices differ: {sorted(set(want) ^ set(have))}"
+    for name, (model, w, l, ng) in want.items():
+        got = have[name]
+        assert got[0] == model and got[3] == ng, f"{name}: drawn {got}, schematic {want[name]}"
+        assert abs(got[1] - w) < SIZE_TOLERANCE and abs(got[2] - l) < SIZE_TOLERANCE, \
+            f"{name}: drawn w={got[1]} l={got[2]}, schematic w={w} l={l}"
+
+
 def main():
     path = sys.argv[1] if len(sys.argv) > 1 else "build/layout/kudrel_core1.gds"
+    check_sizes()
     sheet, _, _ = draw_core()
     box = sheet.top.bbox()
     sheet.top.transform(db.Trans(-box.left, -box.bottom))
