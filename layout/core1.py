@@ -1155,9 +1155,9 @@ def draw_core():
 # ============================================================================
 # Sizes against the schematic
 # ============================================================================
-# LVS passes a length within 1 %, and a 1 % slip in one string resistor moves
-# the output common mode by some 3 mV: every drawn size must equal the
-# schematic's exactly.
+# LVS passes a length within 1 %. A 1 % slip moves the output common mode by
+# up to 5 mV in a load resistor and about 1 mV in a string resistor
+# (estimates), so every drawn size must equal the schematic's exactly.
 SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "design", "kudrel_core1.spice")
 SIZE_TOLERANCE = 0.001       # um
 
