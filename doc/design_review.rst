@@ -434,7 +434,8 @@ in the last column were made afterwards.
        and 10 MS/s load changes were merged
      - sign-off
      - startup, mode_change_down, mode_change_up in CI
-     - open until the CI run of the merged design
+     - fixed: CI run of commit a6febcd, startup 7.46-13.11 mV (limit
+       20), mode change 1.45 us down and 0.80 us up (budget 2 us)
    * - C5
      - The comparator's cascodes may leave saturation at ff with resistors
        high and at quarter bias; the preamplifier then loses its shield
@@ -461,7 +462,9 @@ in the last column were made afterwards.
        had stopped on the solver before commit 4a1519b
      - sign-off
      - comp_offset, comp_threshold at 50 samples, three corners, two modes
-     - open until CI
+     - fixed: CI run of commit a6febcd, 300 samples, none stopped;
+       comp_offset 3 sigma -14.45 to 14.21 mV (limit 50), mean threshold
+       error -0.78 to -0.12 mV (budget 10)
    * - C9
      - The comparator's devices other than the cascodes carry no junction
        areas, against the check's rule
