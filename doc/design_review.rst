@@ -487,7 +487,10 @@ in the last column were made afterwards.
        flash) were not rerun with it
      - sign-off
      - CI run of the merged design; flash at the crossings
-     - open until CI
+     - fixed: CI run of commit a6febcd (adc, settle, powerup and flash
+       rows met at the locked corners; lut runs in no row) and flash at
+       the eight crossings in both modes on commit 7dfb656, all four codes
+       seen (doc/crossings.md)
 
 C1, C4 and C12 to C14 are notes: the filter is a sound element (about
 670 um^2, a pole near 7 ns at both biases, far inside the mode-change

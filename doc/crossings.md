@@ -25,9 +25,11 @@ All figures below come from one run of `signoff run signoff/crossed.toml` on
 commit f7f802f (the design of commit abe46a6, schematic, 2026-12-20),
 except the clkgen and comp rows, which come from the CI run of commit
 61d09ce with the clock generator's third fix (commit feb8816) and the
-cascoded comparator (commit 0a9b7d6). The flash row predates that
-comparator and was not rerun at the crossings. `make test` runs
-crossed.toml on every CI run.
+cascoded comparator (commit 0a9b7d6), and the flash row, which comes from
+`signoff sim signoff/crossed.toml flash --at speed=1,0` at all eight
+crossings on commit 7dfb656 with crossed.toml's flash bench (added for it;
+no row of crossed.toml runs it in CI). `make test` runs crossed.toml on
+every CI run.
 
 Since this session, crossed.toml simulates stage 1's drawn core (Magic's
 netlist, parallel pieces merged), as kudrel.toml does. The amp_offset,
@@ -110,3 +112,6 @@ the crossings. With that of commit feb8816,
 - The replica and VTCM loops keep at least 61.9 degrees, and the flash sees
   all four codes, at every crossing. The loops keep their rows in
   crossed.toml, whose margins are the thinnest there; the flash has none.
+  With the cascoded comparator the flash saw each code on 20 of the 80
+  staircase steps at every crossing in both modes, each threshold inside
+  the 10 mV step that holds its ideal value.
