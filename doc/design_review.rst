@@ -487,8 +487,10 @@ in the last column were made afterwards.
        flash) were not rerun with it
      - sign-off
      - CI run of the merged design; flash at the crossings
-     - fixed: CI run of commit a6febcd (adc, settle, powerup and flash
-       rows met at the locked corners; lut runs in no row) and flash at
+     - fixed: CI run of commit a6febcd (ramp, supply current, settle,
+       startup, mode change and flash_codes met at the locked corners; the
+       adc bench's gain_floor is missed for the gain's own cause; lut runs
+       in no row) and flash at
        the eight crossings in both modes on commit 7dfb656, all four codes
        seen (doc/crossings.md)
 
