@@ -17,10 +17,11 @@ kudrel comp bench: decision delay, input capacitance and current of a stage comp
 *   3..6  Vref/4 + 5 mV, - 5 mV, + 5 mV, - 5 mV (delays on 5 and 6)
 *   7, 8  full scale, +0.4 V and -0.4 V
 * Figures:
-*   tdec_ns     decision delay after P1E falls (50 %), 5 mV overdrive, worse sign
-*   outp_*      OUTP after a decision (pos, neg: 5 mV; fs_pos, fs_neg: full scale)
-*   cin_ff      capacitance into INP while tracking
-*   idd_ua      comparator supply current over cycles 3 to 8
+*   tdec_ns         decision delay after P1E falls (50 %), 5 mV overdrive, worse sign
+*   outp_*          OUTP after a decision (pos, neg: 5 mV; fs_pos, fs_neg: full scale)
+*   cin_ff          capacitance into INP while tracking
+*   idd_ua          comparator supply current over cycles 3 to 8
+*   casc_margin_mv  vds - vdss of cascodes XM3, XM4 late in the track of cycle 5, smaller
 * The threshold error is comp_offset's figure.
 .param speed=1
 .param T={speed > 0.5 ? 25n : 100n}
@@ -106,6 +107,7 @@ CWINP  inp_w 0 20f
 CWINN  inn   0 20f
 
 .save v(outp) v(outn) v(p1e) i(vmp) i(vdd)
+.save @n.xc.xm3.nsg13_lv_nmos[vsat] @n.xc.xm4.nsg13_lv_nmos[vsat]
 .tran 20p {9.5*T}
 
 * ---------------------------------------------------------------- figures
@@ -124,4 +126,10 @@ CWINN  inn   0 20f
 .meas tran cin_ff param='iinp/(0.05/T)*1e15'
 .meas tran iavg AVG i(vdd) FROM={3*T} TO={9*T}
 .meas tran idd_ua param='-iavg*1e6'
+
+* cascode saturation margin
+* PSP's vsat is vds - vdss, not a velocity: below zero the cascode is in triode
+.meas tran sat_m3 find @n.xc.xm3.nsg13_lv_nmos[vsat] at={5.9*T}
+.meas tran sat_m4 find @n.xc.xm4.nsg13_lv_nmos[vsat] at={5.9*T}
+.meas tran casc_margin_mv param='min(sat_m3, sat_m4)*1e3'
 .end
