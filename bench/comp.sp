@@ -128,7 +128,7 @@ CWINN  inn   0 20f
 .meas tran idd_ua param='-iavg*1e6'
 
 * cascode saturation margin
-* PSP's vsat is vds - vdss, not a velocity: below zero the cascode is in triode
+* PSP's vsat is vds - vdss and not a velocity. Below zero the cascode is in triode.
 .meas tran sat_m3 find @n.xc.xm3.nsg13_lv_nmos[vsat] at={5.9*T}
 .meas tran sat_m4 find @n.xc.xm4.nsg13_lv_nmos[vsat] at={5.9*T}
 .meas tran casc_margin_mv param='min(sat_m3, sat_m4)*1e3'
