@@ -8,7 +8,8 @@ kudrel comp_offset: stage comparator trip point against +Vref/4, one tracking tr
 * edges (at ss_cold, -2.75 mV with the generator against -8.71 mV with kit
 * inverters that matched it at tt), so no stand-in serves at every corner.
 * reltol is 1e-3 here: the trip points agree with 1e-4 within 0.001 mV
-* (tt and ss_cold, 40 MS/s) in 57 % of the run time.
+* (tt and ss_cold, 40 MS/s) in 57 % of the run time. At ss_cold, 10 MS/s one
+* of eleven samples decided one 0.5 mV search step apart.
 * Cycle k: x = VINP - VINN moves at k T + T/4 (mid reset), is tracked from
 * about k T + T/2 and decided when P1E falls, about (k + 1) T + 0.3 ns.
 * Cycles 0 and 1 are warm-up decisions (+0.3 V, -0.3 V); the search starts at

@@ -442,7 +442,14 @@ in the last column were made afterwards.
      - design
      - cascode drain-source voltage at the corners and crossings; comp and
        comp_offset at ff_lowv_hot_rcworst and ff_cold_rcworst
-     - open: comp ran at the eight crossings (0.176-0.539 ns), offset not
+     - open: the cascodes are in triode while tracking at 15 of 22 corner
+       and mode cases (vds - vdss down to -195 mV at ff_cold_rcworst,
+       10 MS/s; comp prints casc_margin_mv), and yet comp_delay holds
+       (at most 0.539 ns at 40 MS/s, corners and crossings) and the offset
+       at the two ff crossings is at most 11.3 mV at 3 sigma with means of
+       -0.37 to -0.72 mV (50 samples, both modes). No row moves. A cascode
+       gate that follows the load drop is proposed, not made
+       (doc/notes/comp-cascode-saturation.md)
    * - C6
      - The delay fix is a race with the P1 switches' kick and could fail at
        a crossing that was not run
@@ -481,7 +488,11 @@ in the last column were made afterwards.
        comp_offset)
      - design
      - the failing cases at 1e-4 on their old netlists
-     - open for comp_offset; the powerup case ran through (C2)
+     - fixed: on the old netlist (commit f7f802f) sample 11 at ss_cold,
+       10 MS/s stops at 1e-3 and runs through at 1e-4 (-6.752 mV); today's
+       deck, with its latch nodeset, runs it at both tolerances (-1.252 mV)
+       (doc/notes/comp-offset-solver-stop.md); the powerup case ran
+       through (C2)
    * - C11
      - The benches that hold the comparator (adc, lut, settle, powerup,
        flash) were not rerun with it
