@@ -65,7 +65,7 @@ CLN    voutn 0 180f
 .control
 let per = perc
 let tstop = 10.85e-9 + 0.8*per + 0.1e-9
-* maximum step per/500: 50 ps at 10 MS/s took three times the run time and moved g
+* maximum step per/500: 50 ps at 10 MS/s took 2.5 times the run time and moved g
 * by 0.004 % and vocm by 0.012 mV (nine seeded samples of CI run a6febcd)
 let tmax = per/500
 tran 10p $&tstop 0 $&tmax

@@ -92,7 +92,7 @@ BC2 c2 0 V = abs((v(f1)+v(f2)+v(f3))/{vdd} - 2) < 0.5 ? 1 : 0
 BC3 c3 0 V = abs((v(f1)+v(f2)+v(f3))/{vdd} - 3) < 0.5 ? 1 : 0
 
 .save v(f1) v(f2) v(f3) v(c0) v(c1) v(c2) v(c3)
-* maximum step T/100: 0.2 ns at 10 MS/s took 1.8 times the run time for the same
+* maximum step T/100: 0.2 ns at 10 MS/s took twice the run time for the same
 * codes and counts within 1e-4 of a conversion (CI run a6febcd against hand reruns)
 .tran {T/100} {(nst+2)*T+T/2+3n}
 

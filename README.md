@@ -30,22 +30,23 @@ simulates its extracted netlist. The blocks ran at the eight crossed corners
 
 ## Results
 
-From the CI run of commit a6febcd (`bash .ci/run` on a clean clone with an
-empty HOME, 2026-12-21, signoff 1.6c, 103 min on 8 cores, exit 0): each
+From the CI run of commit d25990c (`bash .ci/run` on a clean clone with an
+empty HOME, 2026-12-21, signoff 1.6c, 60 min on 8 cores, exit 0): each
 configuration's spec/table.md as signoff wrote it. Where a row's bench holds
 stage 1 (adc, settle, amp_offset, gain_cm, gain_modes, powerup, replica_pm),
 stage 1 ran from its extracted netlist and every other block from its
-schematic, which signoff's status calls "on the schematic". crossed.toml now
+schematic, which signoff's status calls "on the schematic". crossed.toml
 runs stage 1 from its extracted netlist too.
 
 The run ended **SIGNOFF OPEN** on kudrel.toml and crossed.toml (every row
 that failed is on signoff/pending) and **SIGNOFF PASS** on stage1.toml.
-Against the CI run of commit 61d09ce, this run has stage 1's output common
-mode inside 495-505 mV at the corners and the crossings: core 1's start-up
-follower on the replica tap, wider string switches, a trimmed replica tap,
-two MIM capacitors in the replica loop, 1 % less degeneration and the
-10 MS/s load at x3.81 (doc/notes/core1-output-cm-nominal.md). The notes in
-doc/notes/ give each change with its attempts.
+The design is that of the CI run of commit a6febcd, and the figures agree
+with that run's: those in mV within 0.01 mV, the gain's sigma/mean within
+3e-6, the rest to their last printed digit. Since then the comparator-offset,
+flash and amplifier-offset benches take a maximum time step that follows
+the clock period (doc/notes/ci-run-time.md), and the comparator bench also
+prints its cascodes' saturation margin (doc/notes/comp-cascode-saturation.md).
+The notes in doc/notes/ give each change with its attempts.
 
 ### kudrel.toml
 
@@ -59,7 +60,7 @@ doc/notes/ give each change with its attempts.
 | Model against the transistor ramp's corrected codes, rms, 40 MS/s | at most 0.7 |  | LSB |  |  |  | not measured |
 | Model against the transistor ramp's corrected codes, rms, 10 MS/s | at most 0.7 |  | LSB |  |  |  | not measured |
 | Stage-1 amplifier input-referred offset, 3 sigma about the mean, extracted, both modes | at least -15, at most 15 | 12.559 | mV | ff_hot speed=1, 3sigma of 50 samples | -10.777 | 12.559 | met on the schematic |
-| Comparator offset from its +Vref/4 threshold, 3 sigma about the mean, schematic, both modes | at least -50, at most 50 | -14.45 | mV | ff_hot speed=1, 3sigma of 50 samples | -14.45 | 14.206 | met on the schematic |
+| Comparator offset from its +Vref/4 threshold, 3 sigma about the mean, schematic, both modes | at least -50, at most 50 | -14.449 | mV | ff_hot speed=1, 3sigma of 50 samples | -14.449 | 14.205 | met on the schematic |
 | Stage-1 residue error 10 ns into the amplify phase, 40 MS/s, extracted | at most 3 | 2.9338 | mV | ss_cold speed=1 | 2.9338 | 2.9338 | met on the schematic |
 | Replica-bias loop phase margin, worst of the stage-1, stage-2 and stages-3-to-5 cores, both modes | at least 60 | 64 | deg | ss_cold speed=0 | 64 | 82.28 | met on the schematic |
 | Worst stage output common mode from VCM after VDD rises from 0 V with no initial state, magnitude, both modes | at most 20 | 13.108 | mV | ff_hot speed=0 | 7.4622 | 13.108 | met on the schematic |
@@ -77,12 +78,12 @@ doc/notes/ give each change with its attempts.
 | Highest stage gain of stages 1-3 over their decisions, from the adc bench's block runs (design review R2, R3) | at most 1.96 | 1.9352 |  | ff_hot speed=0 | 1.8715 | 1.9352 | met on the schematic |
 | Flash codes 0-3 all seen with its input swept over +/-Vref (design review R5) | at least 4 | 4 |  | tt speed=1 | 4 | 4 | met on the schematic |
 | Stage-1 output common mode at the end of the amplify phase, amp_offset bench, nominal (design review R1, R20) | at least 495, at most 505 | 496.28 | mV | ff_hot speed=0 | 496.28 | 501.59 | met on the schematic |
-| Stage-1 output common mode at the end of the amplify phase, sigma over seeded samples, 3 sigma at most 15 mV (design review R11, R20) | at most 5 | 6.6582 | mV | ss_cold speed=0, sigma of 50 samples | 3.5642 | 6.6582 | missed on the schematic |
+| Stage-1 output common mode at the end of the amplify phase, sigma over seeded samples, 3 sigma at most 15 mV (design review R11, R20) | at most 5 | 6.6581 | mV | ss_cold speed=0, sigma of 50 samples | 3.5642 | 6.6581 | missed on the schematic |
 | Stage gain's move with its input common mode, stage-1 core at vcm -/+ 15 mV, magnitude (design review R20; budget: output common mode) | at most 0.1 | 0.13872 | %/mV | ss_cold speed=1 | 0.028054 | 0.13872 | missed on the schematic |
 | Stage-1 gain over seeded samples, every sample (design review R10, R18; budget: stage gain G) | at least 1.8, at most 1.98 | 1.8085 |  | ss_cold speed=1 sample 22 | 1.8085 | 1.9218 | met on the schematic |
-| Stage-1 gain's sigma over its mean, seeded samples (design review R10, R18; budget: stage gain G) | at most 0.01 | 0.0087125 |  | ss_cold speed=1, sigma/mean of 50 samples | 0.004694 | 0.0087125 | met on the schematic |
+| Stage-1 gain's sigma over its mean, seeded samples (design review R10, R18; budget: stage gain G) | at most 0.01 | 0.0087125 |  | ss_cold speed=1, sigma/mean of 50 samples | 0.0046913 | 0.0087125 | met on the schematic |
 | Phase margin of the bias generator's VTCM loop with the five cores' top plates on VTCM (design review R27) | at least 60 | 67 | deg | ss_cold speed=1 | 67 | 82.31 | met on the schematic |
-| Comparator mean threshold error over seeded samples (design review R5) | at least -10, at most 10 | -0.78171 | mV | ss_cold speed=0, mean of 50 samples | -0.78171 | -0.1221 | met on the schematic |
+| Comparator mean threshold error over seeded samples (design review R5) | at least -10, at most 10 | -0.79116 | mV | ss_cold speed=0, mean of 50 samples | -0.79116 | -0.12218 | met on the schematic |
 | Comparator decision delay after the sampling instant, 5 mV overdrive (budget: decision delay) | at most 0.6 | 0.53508 | ns | ss_cold speed=1 | 0.53508 | 0.53508 | met on the schematic |
 | Non-overlap gap from P1 falling to P2 rising | at least 0.3, at most 0.8 | 0.72452 | ns | ss_cold | 0.3831 | 0.72452 | met on the schematic |
 | Non-overlap gap from P2 falling to P1 rising | at least 0.3, at most 0.8 | 0.37687 | ns | ff_hot | 0.37687 | 0.71083 | met on the schematic |
@@ -94,7 +95,7 @@ doc/notes/ give each change with its attempts.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Stage-1 amplifier input-referred offset, 3 sigma about the mean, extracted, both modes | at least -15, at most 15 | -8.5483 | mV | ss_cold speed=0, 3sigma of 50 samples | -8.5483 | 7.7135 | met |
+| Stage-1 amplifier input-referred offset, 3 sigma about the mean, extracted, both modes | at least -15, at most 15 | -8.5479 | mV | ss_cold speed=0, 3sigma of 50 samples | -8.5479 | 7.7132 | met |
 
 ### crossed.toml
 
@@ -107,7 +108,7 @@ doc/notes/ give each change with its attempts.
 | Comparator decision delay after the sampling instant, 5 mV overdrive, 40 MS/s (budget: decision delay) | at most 0.6 | 0.53876 | ns | ss_cold_rcbest speed=1 | 0.17614 | 0.53876 | met on the schematic |
 | Replica-bias loop phase margin, worst of cores 1, 2 and 3, both modes (budget: replica loop) | at least 60 | 61.92 | deg | ff_cold_rcworst speed=0 | 61.92 | 82.83 | met on the schematic |
 | Phase margin of the bias generator's VTCM loop with the five cores' top plates on VTCM (design review R27) | at least 60 | 63.58 | deg | ff_cold_rcworst speed=1 | 63.58 | 83.74 | met on the schematic |
-| Stage-1 output common mode at the end of the amplify phase, amp_offset block bench (design review R25) | at least 495, at most 505 | 504.01 | mV | ff_lowv_hot_rcworst speed=1 | 496.27 | 504.01 | met on the schematic |
+| Stage-1 output common mode at the end of the amplify phase, amp_offset block bench (design review R25) | at least 495, at most 505 | 504.01 | mV | ff_lowv_hot_rcworst speed=1 | 496.26 | 504.01 | met on the schematic |
 | Stage-1 gain's move with its input common mode, worst of the zero and outer codes (design review R20, R29) | at most 0.1 | 0.2026 | %/mV | ff_lowv_hot_rcworst speed=1 | 0.02763 | 0.2026 | missed on the schematic |
 
 Beside the tables, from the same run's logs: corrected ramp error 0.71-1.26
@@ -149,25 +150,28 @@ Tools the project needs:
 
 ## Benches
 
-| Bench | Kind | Prints | Runs and run time (CI run of a6febcd) |
+| Bench | Kind | Prints | Runs and run time (CI run of d25990c) |
 |---|---|---|---|
-| adc | command (kudrel.adc) | stage 1-3 block runs with forced decisions for the tables, and beside them the whole converter on the 96-conversion ramp from a power-up; the correction RTL in Icarus: raw and corrected codes, max_err_lsb, raw_err_lsb, idd_ma, stage gains | 6 runs, up to 45.5 min each, block runs and converter transient side by side |
-| settle | deck + kudrel.settle | stage-1 transfer points, G, output common mode, settling error 10 ns into the amplify phase, current; real clock generator and kudrel_stage2 load | 1 run, 24.5 min |
-| amp_offset | deck | stage-1 amplifier input-referred offset, G and output common mode (50 seeded samples) | 306 runs, under 0.4 min each; 16 at the crossings |
-| comp_offset | deck | comparator trip point minus +Vref/4, one tracking transient (50 seeded samples) | 300 runs, up to 0.9 min each |
-| comp | deck | decision delay at 5 mV overdrive, threshold error, input capacitance, current | 1 run, 1.0 min; 8 at the crossings, up to 0.9 min |
-| flash | deck | the flash over +/-Vref: codes seen, each threshold's error | 6 runs, up to 5.5 min |
-| clkgen | deck | non-overlap gaps, early leads, edges, skew, current | 3 runs, up to 1.0 min; 8 at the crossings, up to 0.9 min |
-| replica_pm | command (kudrel.replica_pm) | each core's replica loop and the bias generator's VTCM loop opened in a bench copy: phase margin, crossover, DC gain | 6 runs, under 0.3 min; 16 at the crossings |
-| gain_cm | deck | stage-1 G at vcm -/+ 15 mV, zero and outer codes | 6 runs, up to 1.3 min; 16 at the crossings, up to 1.3 min |
-| powerup | deck + kudrel.powerup | power-up from 0 V, SPEED down and up: common-mode error and settling times | 6 runs, up to 18.7 min |
-| gain_modes | deck | stage-1 G in both modes from one deck | 3 runs, up to 12.2 min |
+| adc | command (kudrel.adc) | stage 1-3 block runs with forced decisions for the tables, and beside them the whole converter on the 96-conversion ramp from a power-up; the correction RTL in Icarus: raw and corrected codes, max_err_lsb, raw_err_lsb, idd_ma, stage gains | 6 runs, up to 32.5 min each: converter transient 28-32 min, block runs 13-19 min beside it |
+| settle | deck + kudrel.settle | stage-1 transfer points, G, output common mode, settling error 10 ns into the amplify phase, current; real clock generator and kudrel_stage2 load | 1 run, 15.2 min |
+| amp_offset | deck | stage-1 amplifier input-referred offset, G and output common mode (50 seeded samples) | 306 runs, under 0.1 min each; 16 at the crossings; 300 in stage1.toml, up to 0.2 min |
+| comp_offset | deck | comparator trip point minus +Vref/4, one tracking transient (50 seeded samples) | 300 runs, up to 0.5 min each |
+| comp | deck | decision delay at 5 mV overdrive, input capacitance, current, the preamplifier cascodes' saturation margin | 1 run, 0.6 min; 8 at the crossings, up to 0.9 min |
+| flash | deck | the flash over +/-Vref: codes seen, each threshold's error | 6 runs, up to 1.6 min |
+| clkgen | deck | non-overlap gaps, early leads, edges, skew, current | 3 runs, up to 0.6 min; 8 at the crossings, up to 0.9 min |
+| replica_pm | command (kudrel.replica_pm) | each core's replica loop and the bias generator's VTCM loop opened in a bench copy: phase margin, crossover, DC gain | 6 runs, under 0.2 min; 16 at the crossings |
+| gain_cm | deck | stage-1 G at vcm -/+ 15 mV, zero and outer codes | 6 runs, up to 0.8 min; 16 at the crossings, up to 0.8 min |
+| powerup | deck + kudrel.powerup | power-up from 0 V, SPEED down and up: common-mode error and settling times | 6 runs, up to 12.4 min |
+| gain_modes | deck | stage-1 G in both modes from one deck | 3 runs, up to 8.0 min |
 | lut | command (kudrel.lut) | the tables for reading (make lut), stage gains; no row uses it | not run in CI |
 
-The whole CI run took 103 min: crossed.toml 4.6 min, kudrel.toml 86 min
-(10.8 hours of run time summed over its runs, the adc runs counted once
-though they run two threads), stage1.toml 12 min, pytest 4 s. Runs are
-wall-clock, up to eight at a time on 8 cores, one ngspice thread each.
+The whole CI run took 60 min: crossed.toml 3.4 min, kudrel.toml 51 min,
+stage1.toml 4.6 min, pytest 4 s. Summed over the runs it used about 9.0 CPU
+hours: the adc runs 4.6 (transients 3.0, block runs 1.6), comp_offset 1.2,
+powerup 0.9, the stage-1 amplifier offset samples 1.0 (0.4 in kudrel.toml,
+0.6 in stage1.toml), the rest 1.3. Run times are wall-clock, up to eight
+runs at a time on 8 cores, one ngspice thread each. The budget is 40 min
+and 5 CPU hours (ci_time on signoff/pending, doc/notes/ci-run-time.md).
 
 ## Layout of the repository
 

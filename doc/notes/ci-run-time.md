@@ -40,9 +40,10 @@ that CI run (eight runs at a time, the adc runs with two threads each).
   the rest. A 40 MS/s transient is 142 periods (42 of warm-up, 96 of ramp,
   4 to flush), about 30,400 time points and 45 min under CI's load; alone on
   the machine a period took 16.6 s.
-- The adc runs alone, block runs included, take about 6.5 CPU hours: more
-  than the whole budget. The specification's rows want the converter in
-  transistors at three corners in both modes.
+- The adc runs alone, block runs included, took about 6.5 CPU hours in the
+  CI run of commit a6febcd and 4.6 in that of commit d25990c, on a less
+  loaded machine: most of the whole budget or more. The specification's
+  rows want the converter in transistors at three corners in both modes.
 - comp_offset, flash and amp_offset held a fixed maximum step (0.2 ns,
   0.2 ns, 50 ps) that at 10 MS/s forced four times the points a period that
   40 MS/s needed.
@@ -83,6 +84,18 @@ that CI run (eight runs at a time, the adc runs with two threads each).
 
 ## Status
 
-Open: ci_time stays on signoff/pending. The six converter transients and
-their block runs take more than the 5 CPU hours by themselves. The final CI
-run's figures are in the README's bench table.
+The CI run of commit d25990c, with the adopted steps, took 60 min and about
+9.0 CPU hours (crossed.toml 3.4 min, kudrel.toml 51 min, stage1.toml
+4.6 min): the adc runs 4.6 CPU hours (transients up to 32.5 min), comp_offset
+1.2, the amplifier-offset samples 1.0, powerup 0.9, the rest 1.3. The
+machine was less loaded than in the run of commit a6febcd: benches that did
+not change ran in 0.6 to 0.7 of their earlier time (settle 15.2 min against
+24.5, powerup up to 12.4 min against 18.7, the 40 MS/s comparator-offset
+runs 15.4 s against 21.4 s on average). Against that, the 10 MS/s runs of
+the four changed benches fell to 0.26 to 0.34 of their earlier time
+(comp_offset 13.9 s against 41.2 s, amp_offset 4.2 s against 14.5 s,
+stage1.toml's 6.5 s against 25.0 s, flash 93 s against 317 s), so the
+steps saved about 1.3 CPU hours at this run's load.
+
+ci_time stays on signoff/pending. The six converter transients and their
+block runs take nearly the whole 5 CPU hours by themselves (4.6 here).
