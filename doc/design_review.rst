@@ -193,7 +193,10 @@ answers each.
      - the README's bench table (CI run)
      - open, listed: the CI run of commit 6fd5c18 took 108 min and about
        15 CPU hours; the drawn core and the 1 us warm-up made the converter's
-       transient the longest run (doc/notes/adc-second-cut-run-time.md)
+       transient the longest run (doc/notes/adc-second-cut-run-time.md).
+       With the maximum steps that follow the period, the CI run of commit
+       d25990c took 60 min and about 9.0 CPU hours, of which the converter's
+       runs took 4.6 (doc/notes/ci-run-time.md)
 
 5. Review of the plan for the second and third cuts (R17 to R21)
 =================================================================
@@ -718,7 +721,9 @@ state), *sign-off* (a row or check is not shown, or a bench is weak) or
      - a timed CI run, with the crossed figures rerun and marked extracted
        in the pending list and the crossings report
      - open: the crossed figures in the pending list and in doc/crossings.md
-       now come from the drawn core; the CI time stays listed (ci_time)
+       now come from the drawn core; the CI time stays listed (ci_time: 60
+       min and about 9.0 CPU hours in the CI run of commit d25990c, the
+       crossings 3.4 min of it)
    * - D12
      - At ff_hot, 10 MS/s, RRM (held at RCM, 0.350 V) and VCTRL (0.35 V)
        are equal, so XMSU sits at zero gate-source voltage rather than
