@@ -1164,16 +1164,23 @@ SIZE_TOLERANCE = 0.001       # um
 
 def schematic_sizes():
     """{instance: (model, w, l, ng)} of the schematic, in um."""
-    sizes = {}
+    sizes, lines = {}, []
     with open(SCHEMATIC) as text:
         for line in text:
-            words = line.split("*")[0].split()
-            if not words or not words[0].upper().startswith("X"):
-                continue
-            params = dict(word.split("=", 1) for word in words if "=" in word)
-            model = [word for word in words[1:] if "=" not in word][-1]
-            value = {k: float(v.rstrip("u")) for k, v in params.items() if k in ("w", "l")}
-            sizes[words[0]] = (model, value["w"], value["l"], int(params.get("ng", 1)))
+            line = line.split(";")[0].split("$")[0].rstrip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+    for line in lines:
+        words = line.split()
+        if not words[0].upper().startswith("X"):
+            continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        model = [word for word in words[1:] if "=" not in word][-1]
+        assert all(params[k].endswith("u") for k in ("w", "l")), f"{words[0]}: w and l in um"
+        value = {k: float(params[k][:-1]) for k in ("w", "l")}
+        sizes[words[0]] = (model, value["w"], value["l"], int(params.get("ng", 1)))
     return sizes
 
 
