@@ -81,3 +81,10 @@ to 1.901 over the 300 samples. The top plates carry 25.0 fF (TP) and 26.6 fF
 (TN) of wiring, which divides the sampled charge in the amplify phase and
 lowers G (doc/notes/core1-extracted-gain-and-common-mode.md). The CI run's
 figures are in the README.
+
+Before it draws, layout/core1.py compares every device of its tables with
+design/kudrel_core1.spice (w, l and fingers, summed over a device's drawn
+parts) and stops on any difference. LVS compares lengths only to within
+1 %, which would let a resistor slip by several mV of output common mode.
+tests/test_layout_sizes.py runs the comparison and a schematic copy with
+one string resistor 0.5 % long, which must stop it.
