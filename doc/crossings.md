@@ -39,13 +39,22 @@ working tree of the output common mode's mend
 (doc/notes/core1-output-cm-nominal.md); the CI run of commit a6febcd gave
 the same figures.
 
+The settle, powerup and comp_offset rows come from runs by hand on the
+design of commit d25990c, with crossed.toml's benches for them (no row of
+crossed.toml runs them in CI): `signoff sim signoff/crossed.toml settle
+--at speed=1` and `signoff sim signoff/crossed.toml powerup --at
+speed=1,0` at all eight crossings (crossed.toml of commit b87b6bb), and
+comp_offset with 50 seeded samples at the two ff crossings in both modes
+(doc/notes/comp-cascode-saturation.md).
+
 The benches run at the crossings are amp_offset (nominal sample: stage-1
 gain and output common mode), gain_cm (gain against the input common mode),
-clkgen, comp (decision delay), flash and replica_pm (the three cores' replica
-loops and the bias generator's VTCM loop). Not run at the crossings: the
-whole-converter adc bench, settle, comp_offset, powerup and the mismatch
-samples. The adc bench takes over 20 minutes a run, so crossed.toml is kept
-to block benches.
+clkgen, comp (decision delay), flash, replica_pm (the three cores' replica
+loops and the bias generator's VTCM loop), settle (40 MS/s), powerup, and
+comp_offset at the two ff crossings. Not run at the crossings: the
+whole-converter adc bench, gain_modes, and the mismatch samples other than
+comp_offset's. The adc bench takes about half an hour a run, so crossed.toml
+is kept to block benches.
 
 ## 3. Results
 
@@ -64,6 +73,11 @@ in both; the comparator delay is the 40 MS/s figure.
 | replica_pm | worst core's margin (deg) | at least 60 | 73.4 | 69.6 | 61.9 | 67.8 | 65.4 | 71.3 | 66.0 | 71.7 | met |
 | replica_pm | VTCM loop margin (deg) | at least 60 | 76.0 | 71.9 | 63.6 | 70.1 | 67.7 | 74.1 | 66.9 | 73.6 | met |
 | flash | codes seen | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | met |
+| settle | residue error 10 ns into the amplify phase, 40 MS/s (mV) | at most 3 | 2.873 | 5.637 | 3.902 | 0.956 | 1.570 | 4.124 | 1.508 | 4.037 | missed at 4 |
+| powerup | output common mode 1 us after power-up, worst core (mV) | at most 20 | 12.74 | 17.91 | 8.27 | 8.90 | 8.97 | 15.77 | 8.46 | 15.89 | met |
+| powerup | mode change, 40 to 10 MS/s (us) | at most 2 | 1.651 | 1.650 | 1.350 | 1.251 | 1.350 | 1.700 | 1.351 | 1.651 | met |
+| powerup | mode change, 10 to 40 MS/s (us) | at most 2 | 0.951 | 0.900 | 0.700 | 0.751 | 0.751 | 0.951 | 0.751 | 0.900 | met |
+| comp_offset | 3 sigma about the mean, 50 samples (mV) | at most 50 | | 11.28 | 10.54 | | | | | | met where run |
 
 With the clock generator of commit e354ca1, the CI run of commit 6fd5c18 gave
 gaps of 0.347 to 0.716 ns and comparator delays of 0.304 to 0.696 ns over
@@ -109,6 +123,20 @@ the crossings. With that of commit feb8816,
   0.538 ns there (`signoff sim signoff/crossed.toml comp --corner
   ss_cold_rcbest`) and 0.535 ns at ss_cold
   (doc/notes/comp-decision-delay-second-cut.md).
+- Stage 1 settles too slowly at the hot crossings and at ff, 1.32 V, 0 C
+  with worst passives: 3.90 to 5.64 mV against 3 mV, worst at
+  ff_lowv_hot_rcworst, and 3.72 mV at the locked ff_hot, where the settle
+  row (judged at the slow corner, as the specification sets it) does not
+  run. The error follows temperature and the passives, as the outputs' own
+  time constant would. Not mended; listed on signoff/pending (settle_hot,
+  doc/notes/core1-settling-at-hot-crossings.md).
+- Power-up and the mode changes hold at every crossing: the output common
+  mode 1 us after power-up is at most 17.9 mV (ff_lowv_hot_rcworst,
+  40 MS/s) against 20 mV, thin there, and the mode changes take at most
+  1.70 us (sf_hot, 40 to 10 MS/s) and 0.95 us the other way.
+- The comparator offset at the two ff crossings is at most 11.3 mV at
+  3 sigma, although the preamplifier's cascodes are in triode there
+  (doc/notes/comp-cascode-saturation.md).
 - The replica and VTCM loops keep at least 61.9 degrees, and the flash sees
   all four codes, at every crossing. The loops keep their rows in
   crossed.toml, whose margins are the thinnest there; the flash has none.
