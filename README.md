@@ -30,8 +30,8 @@ simulates its extracted netlist. The blocks ran at the eight crossed corners
 
 ## Results
 
-From the CI run of commit d25990c (`bash .ci/run` on a clean clone with an
-empty HOME, 2026-12-21, signoff 1.6c, 60 min on 8 cores, exit 0): each
+From the CI run of commit 2c396ce (`bash .ci/run` on a clean clone with an
+empty HOME, 2026-12-21, signoff 1.6c, 68 min on 8 cores, exit 0): each
 configuration's spec/table.md as signoff wrote it. Where a row's bench holds
 stage 1 (adc, settle, amp_offset, gain_cm, gain_modes, powerup, replica_pm),
 stage 1 ran from its extracted netlist and every other block from its
@@ -40,8 +40,8 @@ runs stage 1 from its extracted netlist too.
 
 The run ended **SIGNOFF OPEN** on kudrel.toml and crossed.toml (every row
 that failed is on signoff/pending) and **SIGNOFF PASS** on stage1.toml.
-The design is that of the CI run of commit a6febcd, and the figures agree
-with that run's: those in mV within 0.01 mV, the gain's sigma/mean within
+The design is that of the CI runs of commits a6febcd and d25990c, and the
+figures agree with the first's: those in mV within 0.01 mV, the gain's sigma/mean within
 3e-6, the rest to their last printed digit. Since then the comparator-offset,
 flash and amplifier-offset benches take a maximum time step that follows
 the clock period (doc/notes/ci-run-time.md), and the comparator bench also
