@@ -42,23 +42,9 @@ class LoopError(RuntimeError):
 
 # ---------------------------------------------------------------- netlist surgery
 
-def logical_lines(text):
-    """Lines with continuations joined and comments dropped."""
-    out = []
-    for raw in text.splitlines():
-        line = raw.split(";", 1)[0].split(" $ ", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and out:
-            out[-1] += " " + line.lstrip()[1:].strip()
-        else:
-            out.append(line.strip())
-    return out
-
-
 def subckt(text, name):
     """The logical lines of .subckt NAME through its .ends."""
-    lines = logical_lines(text)
+    lines = spice.logical_lines(text)
     start = [i for i, ln in enumerate(lines)
              if ln.lower().split()[:2] == [".subckt", name.lower()]]
     if len(start) != 1:

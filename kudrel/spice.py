@@ -17,6 +17,20 @@ class SimulationError(RuntimeError):
     """ngspice failed or printed an error: the run's results are void."""
 
 
+def logical_lines(text):
+    """Lines with continuations joined and comments dropped."""
+    out = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].split(" $ ", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and out:
+            out[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            out.append(line.strip())
+    return out
+
+
 def spiceinit(folder):
     """ngspice's start-up lines where signoff has not set them (SPICE_USERINIT_DIR):
     one thread, the kit's compiled device models, and the project root on the source path."""

@@ -4,13 +4,16 @@
 import os
 import sys
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KLAYOUT_PATH = os.environ.get("KLAYOUT_PATH", f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout")
 sys.path[:0] = [f"{KLAYOUT_PATH}/python",
-                f"{KLAYOUT_PATH}/python/pycell4klayout-api/source/python"]
+                f"{KLAYOUT_PATH}/python/pycell4klayout-api/source/python", ROOT]
 
 import klayout.db as db      # noqa: E402
 import sg13g2_pycell_lib     # noqa: E402,F401  registers SG13_dev
+
+from kudrel.spice import logical_lines  # noqa: E402
 
 
 # ============================================================================
@@ -1158,20 +1161,15 @@ def draw_core():
 # LVS passes a length within 1 %. A 1 % slip moves the output common mode by
 # up to 5 mV in a load resistor and about 1 mV in a string resistor
 # (estimates), so every drawn size must equal the schematic's exactly.
-SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "design", "kudrel_core1.spice")
+SCHEMATIC = os.path.join(ROOT, "design", "kudrel_core1.spice")
 SIZE_TOLERANCE = 0.001       # um
 
 
 def schematic_sizes():
     """{instance: (model, w, l, ng)} of the schematic, in um."""
-    sizes, lines = {}, []
+    sizes = {}
     with open(SCHEMATIC) as text:
-        for line in text:
-            line = line.split(";")[0].split("$")[0].rstrip()
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            elif line and not line.startswith("*"):
-                lines.append(line)
+        lines = logical_lines(text.read())
     for line in lines:
         words = line.split()
         if not words[0].upper().startswith("X"):
