@@ -1,29 +1,27 @@
 # -----------------------------------------------------------------------------
-# merge.py: extracted netlist with parallel MOS pieces merged
+# merge.py: identical extracted MOS pieces as one instance
 # -----------------------------------------------------------------------------
 """python3 layout/merge.py EXTRACTED MERGED
 
 Magic returns every drawn PCell of a device as its own instance (core 1's 80
-schematic devices come back as 307), and each costs a full PSP evaluation in
-the whole-converter transient. Pieces with the same model, gate, bulk,
-length and drain-source pair are one device: they are written as one
-instance with the widths, finger counts and junction areas and perimeters
-summed. Every other line, the capacitors included, is copied unchanged.
+schematic devices come back as 314), and each costs a full PSP evaluation in
+the whole-converter transient. Pieces that are the same in every respect
+(model, drain, gate, source and bulk in that order, and every parameter as
+written) are written once with the multiplier m, which the kit's MOS
+subcircuits hand to the model as its mult. A multi-finger device is not
+formed: PSP with ng = the number of pieces loads and gains differently from
+the pieces it stands for. Every other line, the capacitors included, is
+copied unchanged.
+
+Mismatch: a set shares one draw, whose Vth and mobility sigma the kit scales
+by 1/sqrt(m), as for m independent pieces; its width and length draws
+(4 nm and 2 nm, one sigma) are not scaled.
 """
 import re
 import sys
 from pathlib import Path
 
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos$", re.I)
-SUMMED = ("w", "ad", "as", "pd", "ps")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def value(text):
-    text = text.lower()
-    if text[-1] in SCALE:
-        return float(text[:-1]) * SCALE[text[-1]]
-    return float(text)
 
 
 def logical(text):
@@ -49,18 +47,21 @@ def split(line):
 
 
 def merge(text):
+    """(netlist, pieces, instances) with each set of identical pieces as one instance."""
     out, groups = [], {}
     for line in logical(text):
         mos = split(line)
         if mos is None:
             out.append(line)
             continue
-        _, (d, g, s, b), model, params = mos
-        key = (model.lower(), g, b, params.get("l"), frozenset((d, s)))
+        _, nodes, model, params = mos
+        same = {k.lower(): v.lower() for k, v in params.items() if k.lower() != "m"}
+        key = (model.lower(), tuple(nodes), tuple(sorted(same.items())))
         if key not in groups:
             groups[key] = []
             out.append(key)
         groups[key].append(mos)
+
     lines = []
     for item in out:
         if not isinstance(item, tuple):
@@ -68,13 +69,12 @@ def merge(text):
             continue
         pieces = groups[item]
         name, nodes, model, params = pieces[0]
-        merged = dict(params)
-        for p in SUMMED:
-            if all(p in q[3] for q in pieces):
-                merged[p] = f"{sum(value(q[3][p]) for q in pieces):.6g}"
-        merged["ng"] = str(sum(int(q[3].get("ng", "1")) for q in pieces))
-        text = " ".join(f"{k}={v}" for k, v in merged.items())
-        lines.append(f"{name} {' '.join(nodes)} {model} {text}")
+        m = sum(int(q[3].get("m", "1")) for q in pieces)
+        words = [name, *nodes, model]
+        words += [f"{k}={v}" for k, v in params.items() if k.lower() != "m"]
+        if m > 1:
+            words.append(f"m={m}")
+        lines.append(" ".join(words))
     return "\n".join(lines) + "\n", sum(len(v) for v in groups.values()), len(groups)
 
 
@@ -82,7 +82,7 @@ def main(source, target):
     text, before, after = merge(Path(source).read_text())
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     Path(target).write_text(text)
-    print(f"{target}: {before} MOS pieces merged into {after} devices")
+    print(f"{target}: {before} MOS pieces written as {after} instances")
 
 
 if __name__ == "__main__":

@@ -12,31 +12,62 @@ spec.loader.exec_module(merge)
 
 NETLIST = """.subckt pair A B G VSS
 X1 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=4u l=0.13u
-X2 B G A VSS sg13_lv_nmos ad=2p pd=4u as=2p ps=4u w=8u
-+ l=0.13u ng=2
-X3 A G B VSS sg13_lv_nmos w=4u l=0.5u
-X4 A G VSS VSS sg13_lv_nmos w=4u l=0.13u
+X2 A G B VSS sg13_lv_nmos ad=1p pd=2u
++ as=1p ps=2u w=4u l=0.13u
+X3 B G A VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=4u l=0.13u
+X4 A G B VSS sg13_lv_nmos ad=2p pd=2u as=1p ps=2u w=4u l=0.13u
+X5 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=4u l=0.5u
+X6 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=4u l=0.13u m=2
+X7 A G VSS VSS sg13_lv_nmos w=4u l=0.13u
 C1 A VSS 1.5f
 .ends
 """
 
 
-def test_pieces_with_the_same_terminals_and_length_become_one_device():
+def instances(text):
+    """{name: (nodes, model, params)} of the MOS lines of a netlist."""
+    found = {}
+    for line in merge.logical(text):
+        mos = merge.split(line)
+        if mos:
+            found[mos[0]] = (tuple(mos[1]), mos[2], mos[3])
+    return found
+
+
+def pieces(text):
+    """Sorted (nodes, model, params) of every piece, each instance counted m times."""
+    out = []
+    for nodes, model, params in instances(text).values():
+        rest = tuple(sorted((k, v) for k, v in params.items() if k != "m"))
+        out += [(nodes, model, rest)] * int(params.get("m", "1"))
+    return sorted(out)
+
+
+def test_identical_pieces_become_one_instance_with_a_multiplier():
     text, before, after = merge.merge(NETLIST)
-    lines = text.splitlines()
-    assert (before, after) == (4, 3)
-    first = [ln for ln in lines if ln.startswith("X1 ")][0]
-    params = dict(w.split("=") for w in first.split() if "=" in w)
-    assert float(params["w"]) == pytest.approx(12e-6)
-    assert float(params["ad"]) == pytest.approx(3e-12)
-    assert params["ng"] == "3"
-    assert not any(ln.startswith("X2 ") for ln in lines)
+    assert (before, after) == (7, 5)
+    found = instances(text)
+    assert found["X1"][2]["m"] == "4"
+    assert found["X1"][2]["w"] == "4u" and "ng" not in found["X1"][2]
+    assert not {"X2", "X6"} & set(found)
 
 
-def test_other_lengths_other_nets_and_capacitors_stay():
+def test_pieces_that_differ_in_anything_stay_apart():
+    text, _, _ = merge.merge(NETLIST)
+    found = instances(text)
+    assert found["X3"][0] == ("B", "G", "A", "VSS") and "m" not in found["X3"][2]
+    assert found["X4"][2]["ad"] == "2p"
+    assert found["X5"][2]["l"] == "0.5u"
+    assert "X7" in found
+
+
+def test_the_pieces_are_kept_exactly():
+    text, _, _ = merge.merge(NETLIST)
+    assert pieces(text) == pieces(NETLIST)
+
+
+def test_other_lines_stay():
     text, _, _ = merge.merge(NETLIST)
     lines = text.splitlines()
-    assert any(ln.startswith("X3 ") and "l=0.5u" in ln for ln in lines)
-    assert any(ln.startswith("X4 ") for ln in lines)
     assert "C1 A VSS 1.5f" in lines
     assert lines[0] == ".subckt pair A B G VSS" and lines[-1] == ".ends"
