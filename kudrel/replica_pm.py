@@ -1,33 +1,44 @@
 # -----------------------------------------------------------------------------
-# replica_pm.py: replica-bias loop phase margin of cores 1 to 3
+# replica_pm.py: replica-bias loop phase margin by double injection
 # -----------------------------------------------------------------------------
-"""Each core's replica loop, and the bias generator's VTCM loop, is opened in a bench copy of its .subckt: the gate
-of every device whose gate is the replica load's tap (RRM: the error
-amplifier's input and the start-up follower) moves to a new net, and an AC
-source between that net and the tap injects the test signal. The product
-netlist is never edited, and the devices are found by their gate net because
-an extracted netlist renumbers devices.
+"""Each core's replica loop, and the bias generator's VTCM loop, is opened in
+a bench copy of its .subckt. The gate of every device whose gate is the loop's
+tap moves to a new net, RRM_LOOP. In a core the tap is RRM, which drives the
+error amplifier's input and the start-up follower, and in kudrel_bias it is
+EAX, which drives the follower. The product netlist is never edited, and the
+devices are found by their gate net because an extracted netlist renumbers
+devices.
 
-Loop gain T = -v(tap) / v(gate), so a negative-feedback loop starts near 0
-degrees, and the phase margin is 180 degrees plus the phase of T where |T| = 1.
+The loop gain is measured at that break by Middlebrook's double injection, in
+two AC runs of one deck. In the first, a voltage source VLOOP from RRM_LOOP to
+the tap injects and Tv = -v(tap) / v(RRM_LOOP). In the second, VLOOP is held
+at 0 V and a current source ILOOP injects into the tap. A share k of its
+current flows through VLOOP into the gates, so the gates draw k and the tap's
+side 1 - k, and Ti = (1 - k) / k. Then
+
+    T = (Tv Ti - 1) / (Tv + Ti + 2)
+
+which holds however heavily the gates load the tap. A negative-feedback loop
+starts near 0 degrees, and the phase margin is 180 degrees plus the phase of T
+where |T| = 1.
 """
 import re
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 from . import decks, spice
 
-CORES = ("kudrel_core1", "kudrel_core2", "kudrel_core3")
-TAP = "RRM"
-BIAS_TAP = "EAX"    # kudrel_bias: the VTCM loop opened at the follower, where a gate
-                    # meets the error amplifier's high-impedance output
-OPENED = "RRM_LOOP"
-SUFFIX = "_open"
-# The injection is exact while the gate's impedance stays far above the tap's
-# (about 10 k at 10 MS/s); with the 16 um x 2 um error-amplifier pair that
-# holds to some 100 MHz, and above it |T| rises again as the source drives the
-# gate directly. The sweep stops there.
+CORES    = ("kudrel_core1", "kudrel_core2", "kudrel_core3")
+BIAS     = "kudrel_bias"
+TAP      = "RRM"
+BIAS_TAP = "EAX"        # kudrel_bias: the VTCM loop opened at the follower, where a gate
+                        # meets the error amplifier's high-impedance output
+OPENED   = "RRM_LOOP"
+VOLTAGE  = "Vloop"
+CURRENT  = "Iloop"
+SUFFIX   = "_open"
 START_HZ, STOP_HZ, PER_DECADE = 1e3, 1e8, 40
 
 # Stand-in loads while the core samples: the next stage is amplifying, so its
@@ -76,11 +87,14 @@ def mos_nodes(line):
 def open_loop(lines, tap=TAP, opened=OPENED, suffix=SUFFIX):
     """The .subckt lines renamed NAME+suffix, with the gate of every MOS whose
     gate is tap (parallel pieces too, in an extracted netlist) moved to net
-    opened and an AC source from opened to tap, so that no device driven from
-    the tap closes the loop. Returns (lines, device names)."""
+    opened, so that no device driven from the tap closes the loop, and the two
+    injections at the break: VOLTAGE from opened to tap, at AC 1, and CURRENT
+    into tap, at AC 0. Returns (lines, device names)."""
     header = lines[0].split()
-    if any(w.lower() == opened.lower() for ln in lines for w in ln.split()):
-        raise LoopError(f"{header[1]}: net {opened} exists already")
+    words = [w.lower() for ln in lines for w in ln.split()]
+    for taken in (opened, VOLTAGE, CURRENT):
+        if taken.lower() in words:
+            raise LoopError(f"{header[1]}: {taken} exists already")
     found = []
     body = []
     for line in lines[1:-1]:
@@ -95,8 +109,20 @@ def open_loop(lines, tap=TAP, opened=OPENED, suffix=SUFFIX):
     header[1] += suffix
     ends = lines[-1].split()
     ends = [ends[0]] + ([ends[1] + suffix] if len(ends) > 1 else [])
-    source = f"Vloop {opened} {tap} dc 0 ac 1"
-    return [" ".join(header)] + body + [source, " ".join(ends)], "+".join(found)
+    sources = [f"{VOLTAGE} {opened} {tap} dc 0 ac 1",
+               f"{CURRENT} 0 {tap} dc 0 ac 0"]
+    return [" ".join(header)] + body + sources + [" ".join(ends)], "+".join(found)
+
+
+def double_injection(voltage_gain, gate_share):
+    """T from Tv and the share k of the injected current that the gates draw.
+
+    Middlebrook's T = (Tv Ti - 1) / (Tv + Ti + 2) with Ti = (1 - k) / k is
+    multiplied out by k here, so that gates that draw no current give T = Tv
+    instead of a division by zero."""
+    tv = np.asarray(voltage_gain, complex)
+    k = np.asarray(gate_share, complex)
+    return (tv - (1 + tv) * k) / (1 + (1 + tv) * k)
 
 
 # ---------------------------------------------------------------- phase margin
@@ -159,6 +185,28 @@ def held_sources(b):
     ]
 
 
+def control(instance, tap):
+    """The two AC runs of the double injection, Tv into voltage.txt and k into current.txt."""
+    voltage = f"v.{instance}.{VOLTAGE.lower()}"
+    current = f"i.{instance}.{CURRENT.lower()}"
+    sweep = f"ac dec {PER_DECADE} {START_HZ:g} {STOP_HZ:g}"
+    return [
+        ".control",
+        "op",
+        sweep,
+        f"let tv = -v({instance}.{tap.lower()})/v({instance}.{OPENED.lower()})",
+        "wrdata voltage.txt tv",
+        f"alter {voltage} acmag=0",
+        f"alter {current} acmag=1",
+        sweep,
+        # ngspice counts VLOOP's current from RRM_LOOP to the tap, so the gates draw its negative
+        f"let share = -i({voltage})",
+        "wrdata current.txt share",
+        ".endc",
+        ".end",
+    ]
+
+
 def deck(b, core, copy):
     """The AC deck of one core with its loop opened, sampling phase held by bench sources."""
     load = LOADS_FF[core]
@@ -172,13 +220,7 @@ def deck(b, core, copy):
         f"Xcore vdd 0 vinp vinn voutp voutn vrefp vrefn vcm s sb se seb a ab dp dn speed vbp vbn vtcm {core}{SUFFIX}",
         f"Cloadp voutp 0 {load}f",
         f"Cloadn voutn 0 {load}f",
-        ".control",
-        "op",
-        f"ac dec {PER_DECADE} {START_HZ:g} {STOP_HZ:g}",
-        f"let loop = -v(xcore.{TAP.lower()})/v(xcore.{OPENED.lower()})",
-        "wrdata loop.txt loop",
-        ".endc",
-        ".end",
+        *control("xcore", TAP),
     ]
     return "\n".join(lines) + "\n"
 
@@ -192,37 +234,69 @@ def bias_deck(b, copy):
         f'.include "{b.netlist}"',
         *copy,
         *held_sources(b),
-        f"Xbias vdd 0 iref speed vcm vbp vbn vtcm kudrel_bias{SUFFIX}",
+        f"Xbias vdd 0 iref speed vcm vbp vbn vtcm {BIAS}{SUFFIX}",
     ]
     for i, core in enumerate(("kudrel_core1", "kudrel_core2", "kudrel_core3", "kudrel_core3", "kudrel_core3")):
         lines += [f"Xc{i + 1} vdd 0 vinp vinn op{i} on{i} vrefp vrefn vcm s sb se seb a ab dp dn "
                   f"speed vbp vbn vtcm {core}",
                   f"Clp{i} op{i} 0 {LOADS_FF[core]}f",
                   f"Cln{i} on{i} 0 {LOADS_FF[core]}f"]
-    lines += [
-        ".control",
-        "op",
-        f"ac dec {PER_DECADE} {START_HZ:g} {STOP_HZ:g}",
-        f"let loop = -v(xbias.{BIAS_TAP.lower()})/v(xbias.{OPENED.lower()})",
-        "wrdata loop.txt loop",
-        ".endc",
-        ".end",
-    ]
+    lines += control("xbias", BIAS_TAP)
     return "\n".join(lines) + "\n"
 
 
-def read_loop(path):
+def read_sweep(path):
+    """(freq, values) of one complex vector that wrdata wrote."""
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] < 3:
         raise LoopError(f"{path}: expected frequency, real and imaginary columns")
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def measure(b, core, text, folder):
-    """(pm_deg, crossover_hz, dc_db, device) of one core's loop, from netlist text."""
-    copy, device = open_loop(subckt(text, core))
-    spice.run(deck(b, core, copy), "loop", folder)
-    return margin(*read_loop(Path(folder) / "loop.txt")) + (device,)
+def read_runs(folder):
+    """(freq, Tv, k) of the two runs in folder."""
+    freq, tv = read_sweep(Path(folder) / "voltage.txt")
+    freq_current, share = read_sweep(Path(folder) / "current.txt")
+    if freq.shape != freq_current.shape or not np.allclose(freq, freq_current, rtol=1e-9):
+        raise LoopError(f"{folder}: the voltage and current runs do not share their frequencies")
+    return freq, tv, share
+
+
+class Loop(NamedTuple):
+    pm_deg: float
+    crossover_hz: float
+    dc_db: float
+    device: str
+    voltage_pm_deg: float | None   # from Tv alone, None where Tv has no margin
+
+
+def measure(b, cell, text, folder):
+    """The loop of one core, or of kudrel_bias's VTCM loop, from netlist text."""
+    if cell == BIAS:
+        copy, device = open_loop(subckt(text, cell), tap=BIAS_TAP)
+        deck_text = bias_deck(b, copy)
+    else:
+        copy, device = open_loop(subckt(text, cell))
+        deck_text = deck(b, cell, copy)
+    spice.run(deck_text, "loop", folder)
+    freq, tv, share = read_runs(folder)
+    pm, fc, dc = margin(freq, double_injection(tv, share))
+    try:
+        voltage_pm = margin(freq, tv)[0]
+    except LoopError:
+        voltage_pm = None
+    return Loop(pm, fc, dc, device, voltage_pm)
+
+
+def report(cell, short, loop, what):
+    print(f"# {cell}: {what} opened at the gate of {loop.device}")
+    if loop.voltage_pm_deg is None:
+        print(f"# {cell}: the voltage injection alone finds no margin")
+    else:
+        print(f"# {cell}: the voltage injection alone reads {loop.voltage_pm_deg:.2f} deg")
+    print(f"{short}_t0_db = {loop.dc_db:.2f}")
+    print(f"{short}_ugf_mhz = {loop.crossover_hz / 1e6:.4g}")
+    print(f"{short}_pm_deg = {loop.pm_deg:.2f}")
 
 
 def main():
@@ -231,23 +305,12 @@ def main():
     text = Path(b.netlist).read_text()
     worst = None
     for core in CORES:
-        pm, fc, dc, device = measure(b, core, text, workdir / core)
-        short = core.replace("kudrel_", "")
-        print(f"# {core}: loop opened at the gate of {device}")
-        print(f"{short}_t0_db = {dc:.2f}")
-        print(f"{short}_ugf_mhz = {fc / 1e6:.4g}")
-        print(f"{short}_pm_deg = {pm:.2f}")
-        worst = pm if worst is None else min(worst, pm)
+        loop = measure(b, core, text, workdir / core)
+        report(core, core.replace("kudrel_", ""), loop, "loop")
+        worst = loop.pm_deg if worst is None else min(worst, loop.pm_deg)
     print(f"pm_deg = {worst:.2f}")
 
-    copy, device = open_loop(subckt(text, "kudrel_bias"), tap=BIAS_TAP)
-    folder = workdir / "kudrel_bias"
-    spice.run(bias_deck(b, copy), "loop", folder)
-    pm, fc, dc = margin(*read_loop(folder / "loop.txt"))
-    print(f"# kudrel_bias: VTCM loop opened at the gate of {device}")
-    print(f"vtcm_t0_db = {dc:.2f}")
-    print(f"vtcm_ugf_mhz = {fc / 1e6:.4g}")
-    print(f"vtcm_pm_deg = {pm:.2f}")
+    report(BIAS, "vtcm", measure(b, BIAS, text, workdir / BIAS), "VTCM loop")
     return 0
 
 

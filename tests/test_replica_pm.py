@@ -6,10 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kudrel import decks, replica_pm
+from kudrel import decks, replica_pm, spice
 
 CASE = Path(__file__).parent / "cases" / "replica_loop.spice"
 A0, P1, P2 = 100, 10e3, 1e6
+R_TAP, C_TAP, C_GATE = 1e3, 159.15e-12, 39.79e-12
 
 
 def two_pole(freq, a0=A0):
@@ -17,13 +18,26 @@ def two_pole(freq, a0=A0):
     return a0 / ((1 + s / P1) * (1 + s / P2))
 
 
-def exact(a0=A0):
-    """Crossover and margin of two_pole, by bisection on |T| = 1."""
+def loaded(freq, a0=A0, gates=1):
+    """T of the case with gates stand-in devices on RRM, each with C_GATE."""
+    s = 2j * np.pi * np.asarray(freq)
+    return a0 / ((1 + s / (2 * np.pi * P1)) * (1 + s * R_TAP * (C_TAP + gates * C_GATE)))
+
+
+def voltage_only(freq, a0=A0, gates=1):
+    """Tv of the case: the tap's 1 kohm || C_TAP also drives the gates' C_GATE from the source."""
+    s = 2j * np.pi * np.asarray(freq)
+    forward = a0 / (1 + s / (2 * np.pi * P1))
+    return (forward + s * R_TAP * gates * C_GATE) / (1 + s * R_TAP * C_TAP)
+
+
+def exact(a0=A0, loop=two_pole, **kw):
+    """Margin and crossover of a loop whose |T| falls through 1 once, by bisection."""
     lo, hi = 1.0, 1e9
     for _ in range(200):
         mid = np.sqrt(lo * hi)
-        lo, hi = (mid, hi) if abs(two_pole(mid, a0)) > 1 else (lo, mid)
-    return 180 - np.degrees(np.arctan(lo / P1) + np.arctan(lo / P2)), lo
+        lo, hi = (mid, hi) if abs(loop(mid, a0, **kw)) > 1 else (lo, mid)
+    return 180 + np.degrees(np.angle(loop(lo, a0, **kw))), lo
 
 
 # ---------------------------------------------------------------- margin
@@ -72,6 +86,29 @@ def test_positive_feedback_has_no_margin():
     assert fc == pytest.approx(exact()[1], rel=0.05)
 
 
+# ---------------------------------------------------------------- double injection
+
+def test_double_injection_gives_the_loaded_loop():
+    freq = np.logspace(3, 9, 61)
+    s = 2j * np.pi * freq
+    forward = 300 / ((1 + s / 2e4) * (1 + s / 6e6))     # the driver's open-circuit gain, H
+    z_tap = 10e3 / (1 + s * 10e3 * 2e-13)
+    z_gate = 1 / (s * 3e-13) + 200
+    tv = forward + z_tap / z_gate
+    # 1 A into the tap: nodal solution with the driver's -H v behind z_tap
+    v = 1 / (1 / z_gate + (1 + forward) / z_tap)
+    share = v / z_gate
+    want = forward * z_gate / (z_gate + z_tap)
+    assert np.allclose(replica_pm.double_injection(tv, share), want, rtol=1e-12)
+    ti = (1 - share) / share
+    assert np.allclose(replica_pm.double_injection(tv, share), (tv * ti - 1) / (tv + ti + 2), rtol=1e-12)
+
+
+def test_gates_that_draw_nothing_leave_tv():
+    tv = two_pole(np.logspace(3, 9, 61))
+    assert np.array_equal(replica_pm.double_injection(tv, np.zeros_like(tv)), tv)
+
+
 # ---------------------------------------------------------------- surgery
 
 def test_opened_copy_moves_only_the_gate_on_rrm():
@@ -81,7 +118,32 @@ def test_opened_copy_moves_only_the_gate_on_rrm():
     assert "XMEA EAD RRM_LOOP VSS VSS sg13_lv_pmos w=4u l=1u" in lines
     assert "XSW1 RRM SPEED RRA VSS sg13_lv_pmos w=4u l=0.13u" in [" ".join(ln.split()) for ln in lines]
     assert "Vloop RRM_LOOP RRM dc 0 ac 1" in lines
+    assert "Iloop 0 RRM dc 0 ac 0" in lines
     assert lines[-1] == ".ends kudrel_core1_open"
+
+
+@pytest.mark.parametrize("name", ["RRM_LOOP", "Vloop", "ILOOP"])
+def test_a_core_that_holds_a_name_of_the_break_fails(name):
+    text = CASE.read_text().replace("Rra   RRA VSS 1meg", f"Rra   RRA VSS 1meg\nC{name}x {name} VSS 1f"
+                                    if name == "RRM_LOOP" else f"Rra   RRA VSS 1meg\n{name} RRA VSS 0")
+    with pytest.raises(replica_pm.LoopError, match="exists already"):
+        replica_pm.open_loop(replica_pm.subckt(text, "kudrel_core1"))
+
+
+def test_both_runs_of_the_bias_deck_address_its_break():
+    lines, _ = replica_pm.open_loop(["  .subckt kudrel_bias VDD VSS VTCM",
+                                     "XMEO VDD EAX VTCM VSS sg13_lv_nmos w=16u l=0.5u ng=2",
+                                     ".ends kudrel_bias"], tap="EAX")
+    b = decks.Bench(header="h", netlist="n", speed=1, vdd=1.2, vcm=0.5, vref=0.4)
+    deck = replica_pm.bias_deck(b, lines).splitlines()
+    assert "Iloop 0 EAX dc 0 ac 0" in deck
+    assert "let tv = -v(xbias.eax)/v(xbias.rrm_loop)" in deck
+    runs = [i for i, ln in enumerate(deck) if ln.startswith("ac dec")]
+    assert len(runs) == 2
+    between = deck[runs[0]:runs[1]]
+    assert "alter v.xbias.vloop acmag=0" in between
+    assert "alter i.xbias.iloop acmag=1" in between
+    assert deck[runs[1] + 1:runs[1] + 3] == ["let share = -i(v.xbias.vloop)", "wrdata current.txt share"]
 
 
 def test_a_flat_extracted_core_is_opened_by_its_gate_net():
@@ -132,34 +194,80 @@ def test_a_missing_core_fails():
 
 # ---------------------------------------------------------------- bench
 
-def test_bench_measures_the_known_loop(tmp_path):
+def bench(tmp_path, netlist=CASE):
     header = tmp_path / "header.spice"
     header.write_text("* no kit: the case's stand-ins are ideal\n")
-    b = decks.Bench(header=str(header), netlist=str(CASE), speed=1, vdd=1.2, vcm=0.5, vref=0.4)
-    pm, fc, dc, device = replica_pm.measure(b, "kudrel_core1", CASE.read_text(), tmp_path)
-    want_pm, want_fc = exact()
-    assert device == "XMEA"
-    assert pm == pytest.approx(want_pm, abs=0.5)
-    assert fc == pytest.approx(want_fc, rel=0.02)
-    assert dc == pytest.approx(20 * np.log10(abs(two_pole(1e3))), abs=0.1)
+    return decks.Bench(header=str(header), netlist=str(netlist), speed=1, vdd=1.2, vcm=0.5, vref=0.4)
+
+
+def test_bench_measures_the_loaded_loop(tmp_path):
+    loop = replica_pm.measure(bench(tmp_path), "kudrel_core1", CASE.read_text(), tmp_path)
+    want_pm, want_fc = exact(loop=loaded)
+    assert loop.device == "XMEA"
+    assert loop.pm_deg == pytest.approx(want_pm, abs=0.5)
+    assert loop.crossover_hz == pytest.approx(want_fc, rel=0.02)
+    assert loop.dc_db == pytest.approx(20 * np.log10(abs(loaded(1e3))), abs=0.1)
+
+
+def misses(freq, loop, want_pm):
+    """Whether a loop gain's margin is 5 degrees or more off want_pm, or has none."""
+    try:
+        return abs(replica_pm.margin(freq, loop)[0] - want_pm) > 5
+    except replica_pm.LoopError:
+        return True
+
+
+def test_the_voltage_injection_alone_reads_high_on_the_case(tmp_path):
+    loop = replica_pm.measure(bench(tmp_path), "kudrel_core1", CASE.read_text(), tmp_path)
+    assert loop.voltage_pm_deg == pytest.approx(exact(loop=voltage_only)[0], abs=0.5)
+    assert loop.voltage_pm_deg > exact(loop=loaded)[0] + 6
+
+
+def test_a_swapped_share_or_injection_misses_the_case(tmp_path):
+    want_pm = exact(loop=loaded)[0]
+    replica_pm.measure(bench(tmp_path), "kudrel_core1", CASE.read_text(), tmp_path / "right")
+    freq, tv, share = replica_pm.read_runs(tmp_path / "right")
+    assert misses(freq, replica_pm.double_injection(tv, -share), want_pm)
+
+    copy, _ = replica_pm.open_loop(replica_pm.subckt(CASE.read_text(), "kudrel_core1"))
+    swapped = [ln.replace("Iloop 0 RRM", "Iloop 0 RRM_LOOP") for ln in copy]
+    assert swapped != copy
+    spice.run(replica_pm.deck(bench(tmp_path), "kudrel_core1", swapped), "loop", tmp_path / "swapped")
+    freq, tv, share = replica_pm.read_runs(tmp_path / "swapped")
+    assert misses(freq, replica_pm.double_injection(tv, share), want_pm)
 
 
 def test_bench_opens_both_paths_of_a_loop_with_two(tmp_path):
-    # a second 1 mS device on RRM doubles the loop gain; with one of the two
-    # left closed, the measured gain would come out near 1 instead of 200
+    # a second 1 mS device on RRM doubles the loop gain and the gate load; with
+    # one of the two left closed, the measured gain would come out near 1 instead of 200
     text = CASE.read_text().replace(
         "+ w=4u l=1u\n", "+ w=4u l=1u\nXMSU EAD RRM VSS VSS sg13_lv_pmos w=4u l=1u\n", 1)
     case = tmp_path / "two_paths.spice"
     case.write_text(text)
-    header = tmp_path / "header.spice"
-    header.write_text("* no kit: the case's stand-ins are ideal\n")
-    b = decks.Bench(header=str(header), netlist=str(case), speed=1, vdd=1.2, vcm=0.5, vref=0.4)
-    pm, fc, dc, device = replica_pm.measure(b, "kudrel_core1", text, tmp_path)
-    want_pm, want_fc = exact(2 * A0)
-    assert device == "XMEA+XMSU"
-    assert pm == pytest.approx(want_pm, abs=0.5)
-    assert fc == pytest.approx(want_fc, rel=0.02)
-    assert dc == pytest.approx(20 * np.log10(abs(two_pole(1e3, 2 * A0))), abs=0.1)
+    loop = replica_pm.measure(bench(tmp_path, case), "kudrel_core1", text, tmp_path)
+    want_pm, want_fc = exact(2 * A0, loop=loaded, gates=2)
+    assert loop.device == "XMEA+XMSU"
+    assert loop.pm_deg == pytest.approx(want_pm, abs=0.5)
+    assert loop.crossover_hz == pytest.approx(want_fc, rel=0.02)
+    assert loop.dc_db == pytest.approx(20 * np.log10(abs(loaded(1e3, 2 * A0, gates=2))), abs=0.1)
+
+
+def test_runs_that_are_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(OSError):
+        replica_pm.read_runs(tmp_path)
+    row = " 1.0e3 1.0 0.0\n 2.0e3 0.5 -0.1\n"
+    (tmp_path / "voltage.txt").write_text(row)
+    with pytest.raises(OSError):
+        replica_pm.read_runs(tmp_path)
+    (tmp_path / "current.txt").write_text(" 1.0e3 0.1\n 2.0e3 0.2\n")
+    with pytest.raises(replica_pm.LoopError, match="real and imaginary"):
+        replica_pm.read_runs(tmp_path)
+    (tmp_path / "current.txt").write_text(" 1.0e3 0.1 0.0\n 3.0e3 0.2 0.0\n")
+    with pytest.raises(replica_pm.LoopError, match="share their frequencies"):
+        replica_pm.read_runs(tmp_path)
+    (tmp_path / "current.txt").write_text(" 1.0e3 0.1 0.0\n 2.0e3 nan\n")
+    with pytest.raises(ValueError):
+        replica_pm.read_runs(tmp_path)
 
 
 def test_bench_needs_its_settings(monkeypatch):

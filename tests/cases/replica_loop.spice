@@ -3,11 +3,15 @@
 * -----------------------------------------------------------------------------
 * Stand-ins with ideal elements, for the replica_pm bench's surgery and margin.
 * The device on RRM is a 1 mS transconductor into 100 kohm || 159.15 pF, then a
-* buffer and 1 kohm || 159.15 pF back to RRM:
-*   T(s) = 100 / ((1 + s / 2 pi 10 kHz) (1 + s / 2 pi 1 MHz))
+* buffer and 1 kohm || 159.15 pF back to RRM. Its gate carries 39.79 pF, which
+* on RRM moves the tap's pole from 1 MHz to 800 kHz:
+*   T(s) = 100 / ((1 + s / 2 pi 10 kHz) (1 + s / 2 pi 800 kHz))
+* margin 48.17 deg at 736 kHz. A voltage injection alone sees the tap's
+* 1 kohm || 159.15 pF drive the gate directly and reads 55.5 deg.
 
 .subckt sg13_lv_pmos d g s b w=1u l=1u
-Gm d s g s 1m
+Gm    d s g s 1m
+Cgate g b   39.79p
 .ends sg13_lv_pmos
 
 .subckt kudrel_bias VDD VSS IREF SPEED VCM VBP VBN VTCM
