@@ -159,7 +159,7 @@ Tools the project needs:
 | comp | deck | decision delay at 5 mV overdrive, input capacitance, current, the preamplifier cascodes' saturation margin | 1 run, 0.6 min; 8 at the crossings, up to 0.9 min |
 | flash | deck | the flash over +/-Vref: codes seen, each threshold's error | 6 runs, up to 1.6 min |
 | clkgen | deck | non-overlap gaps, early leads, edges, skew, current | 3 runs, up to 0.6 min; 8 at the crossings, up to 0.9 min |
-| replica_pm | command (kudrel.replica_pm) | each core's replica loop and the bias generator's VTCM loop opened in a bench copy: phase margin, crossover, DC gain | 6 runs, under 0.2 min; 16 at the crossings |
+| replica_pm | command (kudrel.replica_pm) | each core's replica loop and the bias generator's VTCM loop opened in a bench copy and measured by double injection: phase margin, crossover, DC gain | 6 runs, under 0.2 min; 16 at the crossings |
 | gain_cm | deck | stage-1 G at vcm -/+ 15 mV, zero and outer codes | 6 runs, up to 0.8 min; 16 at the crossings, up to 0.8 min |
 | powerup | deck + kudrel.powerup | power-up from 0 V, SPEED down and up: common-mode error and settling times | 6 runs, up to 12.4 min |
 | gain_modes | deck | stage-1 G in both modes from one deck | 3 runs, up to 8.0 min |
