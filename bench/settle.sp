@@ -25,13 +25,14 @@ settle: kudrel stage-1 core on its stage-2 load, decisions forced, clock held in
 *   idd_ua      supply current of core1 and the bias over n = 4..10
 *   idd2_ua     supply current of the stage-2 load, for reference
 * Settling: the transient above holds the bench clock from 1 ns into the
-* amplify phase of n = 12 (x = -0.4 V) for nhold periods, every phase and
-* decision then staying as it is. A second, shorter one converts x = +0.3 V
-* (d = +1) after the warm-up and holds the next conversion, x = +0.4 V (d = +1),
-* the same history as n = 11. Both write the residue and the output common
-* mode (settle_m400.txt, settle_p400.txt) for kudrel.settle, which prints
-* err_mv (the residue 10 ns after the amplify phase starts against its final
-* value) and the drift after the final value.
+* amplify phase of n = 12 (x = -0.4 V, d = -1, right after x = +0.4 V,
+* d = +1) for nhold periods, every phase and decision then staying as it is.
+* A second, shorter one converts x = -0.4 V (d = -1) after the warm-up and
+* holds the next conversion, x = +0.4 V (d = +1), so each full-scale step
+* starts from the opposite full-scale DAC state. Both write the residue and
+* the output common mode (settle_m400.txt, settle_p400.txt) for
+* kudrel.settle, which prints err_mv (the residue 10 ns after the amplify
+* phase starts against its final value) and the drift after the final value.
 .param speed=1
 .param thold=1 dpf=0 dnf=1 late=0
 .param per={25n + (1-speed)*75n}
@@ -78,9 +79,10 @@ VX     xs 0 pwl(0 0 {t0+1*per+2n} 0 {t0+1*per+2n+tr} 0.1 {t0+2*per+2n} 0.1 {t0+2
 + {t0+7*per+2n} -0.1 {t0+7*per+2n+tr} 0 {t0+8*per+2n} 0 {t0+8*per+2n+tr} 0.1
 + {t0+9*per+2n} 0.1 {t0+9*per+2n+tr} 0.2 {t0+10*per+2n} 0.2 {t0+10*per+2n+tr} 0.3
 + {t0+11*per+2n} 0.3 {t0+11*per+2n+tr} 0.4 {t0+12*per+2n} 0.4 {t0+12*per+2n+tr} -0.4)
-* the shorter held run (late = 1): +0.3 V, then +0.4 V, both with d = +1
-VXB    xsb 0 pwl(0 0 {t0+1*per+2n} 0 {t0+1*per+2n+tr} 0.3 {t0+2*per+2n} 0.3 {t0+2*per+2n+tr} 0.4)
-VDPB   dpbr 0 pwl(0 0 {t0+1*per+2n} 0 {t0+1*per+2n+tr} {vdd})
+* the shorter held run (late = 1): -0.4 V with d = -1, then +0.4 V with d = +1
+VXB    xsb 0 pwl(0 0 {t0+1*per+2n} 0 {t0+1*per+2n+tr} -0.4 {t0+2*per+2n} -0.4 {t0+2*per+2n+tr} 0.4)
+VDPB   dpbr 0 pwl(0 0 {t0+2*per+2n} 0 {t0+2*per+2n+tr} {vdd})
+VDNB   dnbr 0 pwl(0 0 {t0+1*per+2n} 0 {t0+1*per+2n+tr} {vdd} {t0+2*per+2n} {vdd} {t0+2*per+2n+tr} 0)
 * a selector node, not the parameter: ngspice misread {late} and {1-late}
 * written into these B sources (a mixed product came out as 1)
 VLATE  late 0 {late}
@@ -94,7 +96,7 @@ VDN    dnr 0 pwl(0 0 {t0+4*per+2n} 0 {t0+4*per+2n+tr} {vdd} {t0+6*per+2n} {vdd} 
 + {t0+12*per+2n} 0 {t0+12*per+2n+tr} {vdd})
 * the decisions stay at the held conversion's (dpf, dnf)
 BDP    dp 0 V = time < {thold} ? v(dpr)*(1 - v(late)) + v(dpbr)*v(late) : {dpf*vdd}
-BDN    dn 0 V = time < {thold} ? v(dnr)*(1 - v(late)) : {dnf*vdd}
+BDN    dn 0 V = time < {thold} ? v(dnr)*(1 - v(late)) + v(dnbr)*v(late) : {dnf*vdd}
 
 * ---------------------------------------------------------------- circuit
 XB     vdd1 0 iref spd vcmi vbp vbn vtcm kudrel_bias
@@ -208,7 +210,7 @@ print tr_m400_mv tr_m300_mv tr_m200_mv tr_m100_mv tr_000_mv
 print tr_p100_mv tr_p200_mv tr_p300_mv tr_p400_mv
 print g vocm_mv vocm_rst_mv idd_ua idd2_ua
 
-* ---- +0.3 V, then +0.4 V held from its amplify phase
+* ---- -0.4 V, then +0.4 V held from its amplify phase
 let th = tab + 1e-9
 alterparam thold = $&th
 alterparam dpf = 1
