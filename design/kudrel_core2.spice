@@ -128,6 +128,10 @@ XRC4  RCB   VSS    VSS  rppd w=1u l=358.97u
 XSWC1 RCA   SPEED  RCM  VSS sg13_lv_nmos w=4u l=0.13u
 XSWC2 RCA   SPEEDB RCM  VDD sg13_lv_pmos w=8u l=0.13u
 XSWC3 RCB   SPEED  VSS  VSS sg13_lv_nmos w=4u l=0.13u
+* across the upper string: at 10 MS/s the error amplifier's gate made the
+* tap lag VR by 7 deg at crossover, and with 0.87 pF it leads by 6. A larger
+* cap loads VR more than it lifts the margin
+XCFF  RRM   VR         cap_cmim w=24u l=24u
 * RRM up: less current in XMEA, VCTRL up, the sinks pull VR down
 XMET  EAT   VBP    VDD  VDD sg13_lv_pmos w=10u l=2u
 XMEA  EAD   RRM    EAT  EAT sg13_lv_pmos w=16u  l=2u ng=2
