@@ -91,17 +91,19 @@ XM2   VOUTN TN     SN   SN  sg13_lv_pmos w=40u l=0.15u ng=8
 * off devices of the pair's size cross-coupled: cancel the pair's Cgd
 XMNP  VOUTN TP     VOUTN VDD sg13_lv_pmos w=40u l=0.15u ng=8
 XMNN  VOUTP TN     VOUTP VDD sg13_lv_pmos w=40u l=0.15u ng=8
-* degeneration 1.58 k per side; x4 at SPEED=0, switch at the AC ground
-XRS1  SP    RSM1   VSS  rppd w=1u l=5.88u
-XRS2  RSM2  SN     VSS  rppd w=1u l=5.88u
-XRSX  RSM1  RSM2   VSS  rppd w=1u l=36.73u
+* degeneration 1.06 k per side; x5.9 at SPEED=0, trimmed against the loads'
+* x5.07 for G at 10 MS/s; switch at the AC ground
+XRS1  SP    RSM1   VSS  rppd w=1u l=4.06u
+XRS2  RSM2  SN     VSS  rppd w=1u l=4.06u
+XRSX  RSM1  RSM2   VSS  rppd w=1u l=39.54u
 XSWS  RSM1  SPEEDB RSM2 VDD sg13_lv_pmos w=20u l=0.13u ng=4
-* loads 5.95 k; x3.81 at SPEED=0
-XRLP1 VOUTP GLP    VSS  rppd w=2u l=45.80u
-XRLP2 GLP   VSS    VSS  rppd w=2u l=128.56u
+* loads 4.47 k, low against the outputs' 470 fF at ss_cold, so that the
+* residue settles; 22.7 k at SPEED=0
+XRLP1 VOUTP GLP    VSS  rppd w=2u l=34.36u
+XRLP2 GLP   VSS    VSS  rppd w=2u l=140.00u
 XSWLP GLP   SPEED  VSS  VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XRLN1 VOUTN GLN    VSS  rppd w=2u l=45.80u
-XRLN2 GLN   VSS    VSS  rppd w=2u l=128.56u
+XRLN1 VOUTN GLN    VSS  rppd w=2u l=34.36u
+XRLN2 GLN   VSS    VSS  rppd w=2u l=140.00u
 XSWLN GLN   SPEED  VSS  VSS sg13_lv_nmos w=20u l=0.13u ng=4
 * sinks take the current that the loads do not
 XMS1  VOUTP VCTRL  VSS  VSS sg13_lv_nmos w=112u l=8u ng=16
@@ -114,12 +116,12 @@ XMS2  VOUTN VCTRL  VSS  VSS sg13_lv_nmos w=112u l=8u ng=16
 XMTR  SR    VBP    VDD  VDD sg13_lv_pmos w=160u l=2u ng=16
 XMPR  VR    VTCM   SR   SR  sg13_lv_pmos w=10u l=0.15u ng=2
 XMSR  VR    VCTRL  VSS  VSS sg13_lv_nmos w=28u l=8u ng=4
-* tap 2.1 % above the VCM string's, totals kept: VR sits under VCM by the
-* drawn core's lift of its output common mode in the amplify phase
-XRR1  VR    RRA    VSS  rppd w=1u l=26.13u
-XRR2  RRA   RRM    VSS  rppd w=1u l=72.98u
-XRR3  RRM   RRB    VSS  rppd w=1u l=65.78u
-XRR4  RRB   VSS    VSS  rppd w=1u l=183.16u
+* 4 R_L in both modes, tapped 2.1 % above the VCM string's: VR sits under
+* VCM by the drawn core's lift of its output common mode in the amplify phase
+XRR1  VR    RRA    VSS  rppd w=1u l=19.60u
+XRR2  RRA   RRM    VSS  rppd w=1u l=79.52u
+XRR3  RRM   RRB    VSS  rppd w=1u l=49.34u
+XRR4  RRB   VSS    VSS  rppd w=1u l=199.60u
 * switches wide: at 40 MS/s the string then draws a quarter of a load's
 * current, and the output common mode holds at ss_cold
 XSWR1 RRA   SPEED  RRM  VSS sg13_lv_nmos w=16u l=0.13u ng=4

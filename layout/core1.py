@@ -591,13 +591,13 @@ NEUTRAL = [
 # a device's pieces alternate ends, its first piece's top on `top`
 RESISTORS = {
     # name    pcell   w    l       pieces  top      far end
-    "XRLP1": ("rppd", 2.0, 45.80,  2,      "VOUTP", "GLP"),
-    "XRLP2": ("rppd", 2.0, 128.56, 4,      "GLP",   "VSS"),
-    "XRLN1": ("rppd", 2.0, 45.80,  2,      "VOUTN", "GLN"),
-    "XRLN2": ("rppd", 2.0, 128.56, 4,      "GLN",   "VSS"),
-    "XRS1":  ("rppd", 1.0, 5.88,   1,      "SP",    "RSM1"),
-    "XRSX":  ("rppd", 1.0, 36.73,  1,      "RSM2",  "RSM1"),
-    "XRS2":  ("rppd", 1.0, 5.88,   1,      "SN",    "RSM2"),
+    "XRLP1": ("rppd", 2.0, 34.36,  2,      "VOUTP", "GLP"),
+    "XRLP2": ("rppd", 2.0, 140.00, 4,      "GLP",   "VSS"),
+    "XRLN1": ("rppd", 2.0, 34.36,  2,      "VOUTN", "GLN"),
+    "XRLN2": ("rppd", 2.0, 140.00, 4,      "GLN",   "VSS"),
+    "XRS1":  ("rppd", 1.0, 4.06,   1,      "SP",    "RSM1"),
+    "XRSX":  ("rppd", 1.0, 39.54,  1,      "RSM2",  "RSM1"),
+    "XRS2":  ("rppd", 1.0, 4.06,   1,      "SN",    "RSM2"),
 }
 # left to right, every device centred on the axis; dummies as long as the
 # longest load piece
@@ -852,10 +852,10 @@ REPLICA_NMOS = [
 # drawn in series pieces
 REPLICA_STRINGS = [
     # name    pcell   l        pieces  from    to
-    ("XRR1",  "rppd", 26.13,   1,      "VR",   "RRA"),
-    ("XRR2",  "rppd", 72.98,   2,      "RRA",  "RRM"),
-    ("XRR3",  "rppd", 65.78,   2,      "RRM",  "RRB"),
-    ("XRR4",  "rppd", 183.16,  4,      "RRB",  "VSS"),
+    ("XRR1",  "rppd", 19.60,   1,      "VR",   "RRA"),
+    ("XRR2",  "rppd", 79.52,   2,      "RRA",  "RRM"),
+    ("XRR3",  "rppd", 49.34,   2,      "RRM",  "RRB"),
+    ("XRR4",  "rppd", 199.60,  5,      "RRB",  "VSS"),
     ("XRC4",  "rppd", 179.44,  4,      "VSS",  "RCB"),
     ("XRC3",  "rppd", 64.44,   2,      "RCB",  "RCM"),
     ("XRC2",  "rppd", 76.70,   2,      "RCM",  "RCA"),

@@ -60,8 +60,9 @@ tracks at the edges of the sink channels changed neither.
 
 ## Status
 
-The third attempt is kept (commit ffeacfb). DRC and LVS pass
-(`signoff run signoff/stage1.toml --only drc,lvs`). The settle row is met,
-with 0.05 mV to spare. Longer fingers in the sinks would shorten their
-drain bars, but an odd finger count adds drain area and an even one breaks
-the four-row common centroid, so they were not tried.
+The third attempt was kept (commit ffeacfb), DRC and LVS clean. Its 2.95
+mV came from the netlist with each device's pieces merged into one
+multi-finger device, which settles faster than the drawn pieces. On
+Magic's netlist the same core gave 4.60 mV, and the row was mended in the
+circuit afterwards ("core1: settling misses on Magic's netlist of the drawn
+core").
