@@ -140,10 +140,13 @@ XCFF  RRM   VR         cap_cmim w=24u l=24u
 * 2 pF on VCTRL, the loop's dominant pole, beside the sinks' 12 pF: the
 * drawn strings' wiring left the margin under 60 deg at ff_cold_rcworst
 XCCTRL VCTRL VSS       cap_cmim w=36u l=36u
-* RRM up: less current in XMEA, VCTRL up, the sinks pull VR down
+* RRM up: less current in XMEA, VCTRL up, the sinks pull VR down. The
+* pair is narrow: its gate loads the tap, and at 16 um the loop kept 58.5
+* deg at ss_cold, 10 MS/s. A longer pair or less current would slow
+* VCTRL at power-up as well
 XMET  EAT   VBP    VDD  VDD sg13_lv_pmos w=20u l=2u ng=2
-XMEA  EAD   RRM    EAT  EAT sg13_lv_pmos w=16u  l=2u ng=2
-XMEB  VCTRL RCM    EAT  EAT sg13_lv_pmos w=16u  l=2u ng=2
+XMEA  EAD   RRM    EAT  EAT sg13_lv_pmos w=8u   l=2u ng=2
+XMEB  VCTRL RCM    EAT  EAT sg13_lv_pmos w=8u   l=2u ng=2
 XMEC  EAD   EAD    VSS  VSS sg13_lv_nmos w=2u   l=4u
 XMED  VCTRL EAD    VSS  VSS sg13_lv_nmos w=2u   l=4u
 * start-up: while VR sits far above VCM the follower lifts VCTRL. Its gate

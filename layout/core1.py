@@ -833,8 +833,8 @@ REPLICA_PMOS = [
     ("XSWR2", "pmos", 8.0,   0.13, 1,  45.6,  "VDD", "RRA",   "SPEEDB", "RRM"),
     ("XSWC2", "pmos", 8.0,   0.13, 1,  47.6,  "VDD", "RCA",   "SPEEDB", "RCM"),
     ("XMPR",  "pmos", 10.0,  0.15, 2,  51.8,  "SR",  "VR",    "VTCM",   "SR"),
-    ("XMEA",  "pmos", 16.0,  2.0,  2,  58.0,  "EAT", "EAD",   "RRM",    "EAT"),
-    ("XMEB",  "pmos", 16.0,  2.0,  2,  64.3,  "EAT", "VCTRL", "RCM",    "EAT"),
+    ("XMEA",  "pmos", 8.0,   2.0,  2,  58.0,  "EAT", "EAD",   "RRM",    "EAT"),
+    ("XMEB",  "pmos", 8.0,   2.0,  2,  64.3,  "EAT", "VCTRL", "RCM",    "EAT"),
 ]
 REPLICA_NMOS = [
     # name    pcell   w     l     ng  x      d        g        s

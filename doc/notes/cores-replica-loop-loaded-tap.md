@@ -34,8 +34,37 @@ voltage run and a current run in one deck, which holds at any gate load. Core
 
 Margins in degrees, the voltage injection alone in brackets.
 
-The circuits are unchanged, and the replica_pm row misses at ss_cold, 10 MS/s.
-The margins in "cores: common-mode loop margin of the small cores at 10 MS/s"
-and in the replica_pm rows of "kudrel: the blocks at the crossed corners"
-came from the voltage injection alone. The VTCM loop moves by 0.3 to 0.4
-degrees, as the follower's gate hardly loads EAX's 3 pF.
+Those figures are from the design before the loops were mended, with core 1
+from the earlier extracted view (pieces merged into multi-finger devices).
+
+## Fix in the circuits
+
+Cores 2 and 3 got a feedforward MIM and core 2 a larger VCTRL cap
+("cores: replica loop margin of cores 2 and 3 at 10 MS/s"). Core 1 already
+had both, and its error amplifier's pair loads the tap most. Runs on the
+drawn core after its load change (`signoff sim signoff/kudrel.toml
+replica_pm`, and crossed.toml for the crossings, 10 MS/s):
+
+| Core 1 change | ss_cold | tt | ff_hot | worst crossing | Kept |
+|---|---|---|---|---|---|
+| none | 58.54 | 61.88 | 67.70 | 55.63 (ff_cold_rcworst) | |
+| XMET at half current (10 um) | 68.67 | 71.19 | 75.50 | 66.19 | no |
+| pair 16 um x 4 um | 54.87 | 58.36 | 64.67 | 51.53 | no |
+| pair 16 um x 6 um | 50.45 | 54.12 | 60.97 | 46.83 | no |
+| pair 8 um x 2 um | 67.45 | 69.93 | 74.03 | 65.36 | yes |
+| pair 4 um x 2 um | 73.90 | 75.66 | 78.57 | 72.50 | no |
+
+Half the error amplifier's current slows VCTRL at power-up as much as it
+slows the loop: core 1's output common mode was still 128.84 mV from VCM
+1 us after VDD was up at ss_cold, 40 MS/s, against the start-up row's
+20 mV. A longer pair lowers the crossover but adds gate capacitance on the
+tap, which costs more phase. The pair at half its width keeps the current
+and halves the tap's load, at the cost of sqrt(2) in the pair's offset
+(4 um would double it). With it core 1's output common mode was 8.73 mV
+from VCM 1 us after power-up at ss_cold, 40 MS/s (8.72 mV at 10 MS/s), and
+output_cm_sigma at ss_cold, 10 MS/s, 50 samples, was 7.33 mV against
+7.35 mV with the wider pair at half current.
+
+After the fix every loop keeps at least 64.41 degrees at the locked corners
+(core 2 at ss_cold, 10 MS/s) and 61.72 at the crossings (core 2 at
+ff_cold_rcworst, 10 MS/s). The VTCM loop keeps 66.63 and 63.22.

@@ -44,7 +44,7 @@ crossed over lower, at 2.45 MHz, and kept a little more margin.
 Margins in degrees after the fix, from `signoff sim signoff/kudrel.toml
 replica_pm --corner C --at speed=S` and `signoff sim signoff/crossed.toml
 replica_pm --at speed=S`, with the figures before the fix in brackets. Core 1
-is the extracted view and is unchanged.
+is the earlier extracted view, before its own change.
 
 | Corner, mode | core 1 | core 2 | core 3 |
 |---|---|---|---|
@@ -71,8 +71,8 @@ is the extracted view and is unchanged.
 | fs_cold, 40 MS/s | 76.52 | 78.23 (76.04) | 78.12 (77.23) |
 | fs_hot, 40 MS/s | 80.24 | 81.88 (80.35) | 81.86 (81.28) |
 
-The replica_pm row still misses through core 1 (57.51 at ss_cold, 10 MS/s,
-and 54.56 at ff_cold_rcworst, 10 MS/s).
+Core 1's figures are those before its own change, which followed
+("cores: replica loop margin read high at a loaded tap").
 
 Where the margin is near 100 degrees (ff_hot, ff_lowv_hot_rcworst, fs_hot,
 10 MS/s), the loop's DC gain is only 5 to 11 dB. The start-up follower
