@@ -772,3 +772,32 @@ rather than slowing it. The new tap ratios, 0.7127 at 10 MS/s and 0.7132 at
 string still changes by the loads' factor of 3.787 between modes. Supply
 current, settling and the amplifier's gain devices are untouched, so the
 current, settle and gain rows move only through the output common mode (D3).
+
+10. Extracted view and loop measurement
+=======================================
+
+Two faults found after the second cut hid misses behind the benches; each
+row gives the case, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Test or run
+     - Status
+   * - E1
+     - Merged view settled faster than Magic's netlist; settle missed at
+       ss_cold (4.60, 5.09 mV)
+     - sign-off
+     - settle, settle_rise at ss_cold; view equal to Magic's netlist
+     - fixed: view with multipliers, loads 4.47 k, degeneration 1.06 k;
+       gain_mode_change listed
+   * - E2
+     - Single injection read replica margins 7-10 deg high; cores 1, 2
+       under 60 deg at ss_cold, 10 MS/s
+     - sign-off
+     - replica_pm by double injection, loaded-tap known answer
+     - fixed: feedforward MIMs, core 2 VCTRL cap, core 1 pair 8 um

@@ -19,7 +19,8 @@ def test_every_drawn_size_is_the_schematics():
 
 def test_a_string_resistor_half_a_percent_long_stops_the_drawing(tmp_path, monkeypatch):
     schematic = (ROOT / "design" / "kudrel_core1.spice").read_text()
-    slipped = re.sub(r"^(XRR4 .* l=)183\.16u", r"\g<1>184.08u", schematic, flags=re.M)
+    length = float(re.search(r"^XRR4 .* l=([0-9.]+)u", schematic, flags=re.M).group(1))
+    slipped = re.sub(r"^(XRR4 .* l=)[0-9.]+u", rf"\g<1>{length * 1.005:.2f}u", schematic, flags=re.M)
     assert slipped != schematic
     copy = tmp_path / "kudrel_core1.spice"
     copy.write_text(slipped)

@@ -129,8 +129,8 @@ settling and current, both modes), `make lut` (the inverse tables of stages 1
 to 3 at tt in both modes, written to build/lut/), `make mc` (50 fixed-seed
 mismatch samples of the stage-1 amplifier and comparator offsets, both modes),
 `make gds` (stage 1's core drawn into build/layout/), `make extract` (its
-extracted netlist with each device's pieces merged, which the converter's
-benches simulate), `make layout` (the drawn core's sign-off, stage1.toml) and
+extracted netlist with identical pieces written once with a multiplier,
+which the converter's benches simulate), `make layout` (the drawn core's sign-off, stage1.toml) and
 `make layout-png` (the picture in doc/). Every simulation goes through
 `signoff sim`, one bench at a time; results and logs land in build/.
 
@@ -183,5 +183,5 @@ and 5 CPU hours (ci_time on signoff/pending, doc/notes/ci-run-time.md).
 | kudrel/ | Python: ngspice runs and raw files, the adc and lut command benches, tables, codes, the bit-exact correction reference |
 | tests/ | pytest on signals whose answers are known, and the RTL against the reference |
 | signoff/ | kudrel.toml (cells, benches, the project's rows), stage1.toml (the drawn core), crossed.toml (the crossed corners), the locked limits, pending |
-| layout/ | core1.py (stage 1's core drawn with klayout.db), merge.py (its extracted netlist with each device's pieces merged), png.py |
+| layout/ | core1.py (stage 1's core drawn with klayout.db), merge.py (its extracted netlist with identical pieces written once with a multiplier), png.py |
 | doc/ | design_review.rst (the review table), crossings.md, layout.md, ports.md, notes/ (each design failure met: cause and fix) |

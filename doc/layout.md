@@ -5,12 +5,13 @@ SG13_dev PCells, placed one at a time; every wire is an explicit shape drawn
 from the net names in the script's device tables. `make gds` writes
 build/layout/kudrel_core1.gds, `make layout` draws it and runs
 `signoff run signoff/stage1.toml`, and `make layout-png` renders Figure 1.
-`make extract` writes Magic's netlist of the core with each device's parallel
-pieces merged (layout/merge.py), which the converter's benches simulate.
+`make extract` writes Magic's netlist of the core with each set of identical
+pieces written once with a multiplier (layout/merge.py), which the
+converter's benches simulate and which gives Magic's figures.
 
 ## 1. Floorplan
 
-The core is 156.5 um wide and 230.7 um tall, with the VDD rail along its top
+The core is 156.5 um wide and 233.2 um tall, with the VDD rail along its top
 edge and the VSS rail along its bottom edge. The left column holds, from the
 top, the sampling capacitors, the input and DAC switches directly below them,
 and the mode logic with the DAC drivers. The residue amplifier hangs from the
@@ -41,7 +42,7 @@ capacitor array on TopMetal1 and come down only onto the pair's channel.
 
 ![kudrel_core1 layout](kudrel_core1-layout.png)
 
-Figure 1: kudrel_core1 from layout/core1.py at commit ffeacfb, rendered by
+Figure 1: kudrel_core1 from layout/core1.py at commit 115ad38, rendered by
 `make layout-png` (wells, active, poly, resistors, Metal1 to TopMetal1).
 
 ## 2. Matching
