@@ -31,21 +31,26 @@ crossings on commit 7dfb656 with crossed.toml's flash bench (added for it;
 no row of crossed.toml runs it in CI). `make test` runs crossed.toml on
 every CI run.
 
-Since this session, crossed.toml simulates stage 1's drawn core (Magic's
-netlist, parallel pieces merged), as kudrel.toml does. The amp_offset,
-gain_cm and replica_pm rows below come from `signoff sim
-signoff/crossed.toml amp_offset gain_cm replica_pm --at speed=1,0` on the
-working tree of the output common mode's mend
-(doc/notes/core1-output-cm-nominal.md); the CI run of commit a6febcd gave
+crossed.toml simulates stage 1's drawn core from Magic's netlist, with
+identical pieces written once with a multiplier, as kudrel.toml does. The
+amp_offset and gain_cm rows below come from `signoff sim
+signoff/crossed.toml amp_offset gain_cm --at speed=1,0` on the working tree
+of the output common mode's mend (doc/notes/core1-output-cm-nominal.md),
+an earlier design of core 1 on the earlier extracted view, whose pieces
+were merged into multi-finger devices; the CI run of commit a6febcd gave
 the same figures.
 
-The settle, powerup and comp_offset rows come from runs by hand on the
-design of commit d25990c, with crossed.toml's benches for them (no row of
-crossed.toml runs them in CI): `signoff sim signoff/crossed.toml settle
---at speed=1` and `signoff sim signoff/crossed.toml powerup --at
-speed=1,0` at all eight crossings (crossed.toml of commit b87b6bb), and
-comp_offset with 50 seeded samples at the two ff crossings in both modes
-(doc/notes/comp-cascode-saturation.md).
+The replica_pm and settle rows come from runs by hand on the design of
+commit 115ad38: `signoff sim signoff/crossed.toml replica_pm --at
+speed=0` and `--at speed=1`, which measures each loop by double injection
+at its break, and `signoff sim signoff/crossed.toml settle --at speed=1`.
+
+The powerup and comp_offset rows come from runs by hand on the design of
+commit d25990c, with crossed.toml's benches for them (no row of
+crossed.toml runs them in CI): `signoff sim signoff/crossed.toml powerup
+--at speed=1,0` at all eight crossings (crossed.toml of commit b87b6bb),
+and comp_offset with 50 seeded samples at the two ff crossings in both
+modes (doc/notes/comp-cascode-saturation.md).
 
 The benches run at the crossings are amp_offset (nominal sample: stage-1
 gain and output common mode), gain_cm (gain against the input common mode),
@@ -70,10 +75,10 @@ in both; the comparator delay is the 40 MS/s figure.
 | clkgen | gap P1-P2 (ns) | 0.3-0.8 | 0.732 | 0.519 | 0.369 | 0.709 | 0.588 | 0.605 | 0.597 | 0.620 | met |
 | clkgen | gap P2-P1 (ns) | 0.3-0.8 | 0.718 | 0.510 | 0.363 | 0.695 | 0.578 | 0.595 | 0.586 | 0.609 | met |
 | comp | decision delay (ns) | at most 0.6 | 0.492 | 0.280 | 0.176 | 0.539 | 0.382 | 0.352 | 0.420 | 0.389 | met |
-| replica_pm | worst core's margin (deg) | at least 60 | 73.4 | 69.6 | 61.9 | 67.8 | 65.4 | 71.3 | 66.0 | 71.7 | met |
-| replica_pm | VTCM loop margin (deg) | at least 60 | 76.0 | 71.9 | 63.6 | 70.1 | 67.7 | 74.1 | 66.9 | 73.6 | met |
+| replica_pm | worst core's margin (deg) | at least 60 | 74.97 | 72.02 | 61.72 | 67.24 | 65.18 | 73.76 | 66.12 | 74.17 | met |
+| replica_pm | VTCM loop margin (deg) | at least 60 | 75.57 | 71.51 | 63.22 | 69.64 | 67.32 | 73.69 | 66.53 | 73.12 | met |
 | flash | codes seen | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | met |
-| settle | residue error 10 ns into the amplify phase, 40 MS/s (mV) | at most 3 | 2.873 | 5.637 | 3.902 | 0.956 | 1.570 | 4.124 | 1.508 | 4.037 | missed at 4 |
+| settle | residue error 10 ns into the amplify phase, 40 MS/s (mV) | at most 3 | 1.485 | 3.701 | 2.501 | 0.492 | 0.769 | 2.610 | 0.774 | 2.571 | missed at 1 |
 | powerup | output common mode 1 us after power-up, worst core (mV) | at most 20 | 12.74 | 17.91 | 8.27 | 8.90 | 8.97 | 15.77 | 8.46 | 15.89 | met |
 | powerup | mode change, 40 to 10 MS/s (us) | at most 2 | 1.651 | 1.650 | 1.350 | 1.251 | 1.350 | 1.700 | 1.351 | 1.651 | met |
 | powerup | mode change, 10 to 40 MS/s (us) | at most 2 | 0.951 | 0.900 | 0.700 | 0.751 | 0.751 | 0.951 | 0.751 | 0.900 | met |
@@ -114,22 +119,25 @@ the crossings. With that of commit feb8816,
   replica string set the 40 MS/s value, highest at the hot crossings. The
   drawn core's top-plate wiring takes some 5 % off G, which widens the
   gain rows' misses at the slow crossings (1.752 at ss_cold_rcbest).
-- The replica loop's margin on the drawn core fell to 59.8 degrees at
-  ff_cold_rcworst, 10 MS/s, before a 1.97 pF capacitor on VCTRL lowered
-  the loop's dominant pole (61.9 degrees).
+- Measured by double injection, the replica loops of cores 1, 2 and 3 had
+  less than 60 degrees at ff_cold_rcworst, 10 MS/s, and core 1's at
+  fs_cold, 10 MS/s, too. A feedforward MIM in cores 2 and 3, a larger
+  VCTRL cap in core 2 and a narrower error-amplifier pair in core 1 give
+  every loop at least 61.72 degrees at every crossing (core 2 at
+  ff_cold_rcworst, 10 MS/s; doc/notes/cores-replica-loop-small-cores.md,
+  doc/notes/cores-replica-loop-loaded-tap.md).
 - The comparator's delay at ss, 1.08 V, 0 C with passives best was
   0.709 ns, as at ss_cold (0.752 ns), for the same cause. Cascodes on the
   preamplifier pair and 60 fF on its outputs (commit 0a9b7d6) bring it to
   0.538 ns there (`signoff sim signoff/crossed.toml comp --corner
   ss_cold_rcbest`) and 0.535 ns at ss_cold
   (doc/notes/comp-decision-delay-second-cut.md).
-- Stage 1 settles too slowly at the hot crossings and at ff, 1.32 V, 0 C
-  with worst passives: 3.90 to 5.64 mV against 3 mV, worst at
-  ff_lowv_hot_rcworst, and 3.72 mV at the locked ff_hot, where the settle
+- Stage 1 settles within 3 mV at seven crossings and misses at
+  ff_lowv_hot_rcworst, with 3.70 mV. The locked ff_hot, where the settle
   row (judged at the slow corner, as the specification sets it) does not
-  run. The error follows temperature and the passives, as the outputs' own
-  time constant would. Not mended; listed on signoff/pending (settle_hot,
-  doc/notes/core1-settling-at-hot-crossings.md).
+  run, gives 2.35 mV. The error follows temperature and the passives, as
+  the outputs' own time constant would. Listed on signoff/pending
+  (settle_hot, doc/notes/core1-settling-at-hot-crossings.md).
 - Power-up and the mode changes hold at every crossing: the output common
   mode 1 us after power-up is at most 17.9 mV (ff_lowv_hot_rcworst,
   40 MS/s) against 20 mV, thin there, and the mode changes take at most
@@ -137,8 +145,8 @@ the crossings. With that of commit feb8816,
 - The comparator offset at the two ff crossings is at most 11.3 mV at
   3 sigma, although the preamplifier's cascodes are in triode there
   (doc/notes/comp-cascode-saturation.md).
-- The replica and VTCM loops keep at least 61.9 degrees, and the flash sees
-  all four codes, at every crossing. The loops keep their rows in
+- The replica and VTCM loops keep at least 61.72 degrees, and the flash
+  sees all four codes, at every crossing. The loops keep their rows in
   crossed.toml, whose margins are the thinnest there; the flash has none.
   With the cascoded comparator the flash saw each code on 20 of the 80
   staircase steps at every crossing in both modes, each threshold inside
