@@ -33,12 +33,8 @@ every CI run.
 
 crossed.toml simulates stage 1's drawn core from Magic's netlist, with
 identical pieces written once with a multiplier, as kudrel.toml does. The
-amp_offset and gain_cm rows below come from `signoff sim
-signoff/crossed.toml amp_offset gain_cm --at speed=1,0` on the working tree
-of the output common mode's mend (doc/notes/core1-output-cm-nominal.md),
-an earlier design of core 1 on the earlier extracted view, whose pieces
-were merged into multi-finger devices; the CI run of commit a6febcd gave
-the same figures.
+amp_offset and gain_cm rows below come from the CI run of commit 8f164b4
+(the design of commit 115ad38).
 
 The replica_pm and settle rows come from runs by hand on the design of
 commit 115ad38: `signoff sim signoff/crossed.toml replica_pm --at
@@ -68,10 +64,10 @@ in both; the comparator delay is the 40 MS/s figure.
 
 | Bench | Figure | Limit | ss_hot rcbest | ff_lowv_hot rcworst | ff_cold rcworst | ss_cold rcbest | sf_cold | sf_hot | fs_cold | fs_hot | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| amp_offset | G, 40 MS/s | 1.88-1.96 | 1.822 | 2.066 | 1.960 | 1.752 | 1.860 | 1.934 | 1.853 | 1.958 | missed at 5 |
-| amp_offset | G, 10 MS/s | 1.88-1.96 | 1.942 | 2.006 | 1.829 | 1.849 | 1.865 | 1.965 | 1.871 | 1.985 | missed at 7 |
-| amp_offset | output common mode (mV) | 495-505 | 501.5 | 504.0 | 498.2 | 497.4 | 497.8 | 502.5 | 499.2 | 503.6 | met |
-| gain_cm | G's move with input common mode (%/mV) | at most 0.1 | 0.174 | 0.203 | 0.036 | 0.117 | 0.128 | 0.180 | 0.137 | 0.198 | missed at 7 |
+| amp_offset | G, 40 MS/s | 1.88-1.96 | 1.758 | 2.033 | 2.023 | 1.718 | 1.855 | 1.897 | 1.835 | 1.899 | missed at 6 |
+| amp_offset | G, 10 MS/s | 1.88-1.96 | 1.945 | 2.012 | 1.831 | 1.848 | 1.866 | 1.969 | 1.873 | 1.990 | missed at 7 |
+| amp_offset | output common mode (mV) | 495-505 | 498.2 | 495.4 | 497.7 | 496.2 | 496.8 | 497.5 | 498.2 | 497.7 | met |
+| gain_cm | G's move with input common mode (%/mV) | at most 0.1 | 0.141 | 0.167 | 0.031 | 0.097 | 0.104 | 0.148 | 0.111 | 0.162 | missed at 6 |
 | clkgen | gap P1-P2 (ns) | 0.3-0.8 | 0.732 | 0.519 | 0.369 | 0.709 | 0.588 | 0.605 | 0.597 | 0.620 | met |
 | clkgen | gap P2-P1 (ns) | 0.3-0.8 | 0.718 | 0.510 | 0.363 | 0.695 | 0.578 | 0.595 | 0.586 | 0.609 | met |
 | comp | decision delay (ns) | at most 0.6 | 0.492 | 0.280 | 0.176 | 0.539 | 0.382 | 0.352 | 0.420 | 0.389 | met |
@@ -101,12 +97,12 @@ the crossings. With that of commit feb8816,
   and leaves the comparator's phases where they were
   (doc/notes/clkgen-gap-fast-cold.md). The rows clock_gap12 and clock_gap21
   of crossed.toml stay, as the gap's guard at the fast end.
-- The stage-1 gain spreads from 1.80 to 2.14 over the crossings, against
-  1.86-1.96 at the locked corners. It rises with temperature and at low
+- The stage-1 gain spreads from 1.72 to 2.03 over the crossings, against
+  1.81-1.92 over the 50 samples of each locked corner. It rises with temperature and at low
   supply on fast devices: the pair's gm and its drain conductance at the
   tail's headroom set G beside the resistor ratio (design review R23, R24),
   and the VTCM loop, which flattens G over the locked corners, does not
-  reach the crossings of fast devices with 85 C. G above 2 at four
+  reach the crossings of fast devices with 85 C. G above 2 at two
   crossings takes the residue past +/-Vref at the ends of the full-scale
   range, where the next stages saturate, so the R10 fix does not hold
   there. The rows gain_floor and
@@ -115,10 +111,9 @@ the crossings. With that of commit feb8816,
 - The gain's move with the input common mode follows the same headroom at
   1.08 V and 85 C. Listed on signoff/pending.
 - On the drawn core the output common mode met 495-505 mV at every
-  crossing after its mend (496.3-504.0 mV); the mode switches of the
-  replica string set the 40 MS/s value, highest at the hot crossings. The
+  crossing (495.4-501.8 mV), thinnest at ff_lowv_hot_rcworst, 10 MS/s. The
   drawn core's top-plate wiring takes some 5 % off G, which widens the
-  gain rows' misses at the slow crossings (1.752 at ss_cold_rcbest).
+  gain rows' misses at the slow crossings (1.718 at ss_cold_rcbest).
 - Measured by double injection, the replica loops of cores 1, 2 and 3 had
   less than 60 degrees at ff_cold_rcworst, 10 MS/s, and core 1's at
   fs_cold, 10 MS/s, too. A feedforward MIM in cores 2 and 3, a larger

@@ -61,27 +61,27 @@ The matched devices are placed as the following table gives.
 
 ## 3. Sign-off
 
-`signoff run signoff/stage1.toml` (signoff 1.6c) on commit f7f802f (the
-drawing of commit 636442e) ended SIGNOFF PASS with the results below, in
-12 min 40 s on the shared 8 cores. The offset row is judged on the extracted
+`signoff run signoff/stage1.toml` (signoff 1.6c) in the CI run of commit
+8f164b4 (the drawing of commit 115ad38) ended SIGNOFF PASS with the results
+below, in about 3 min on 8 cores. The offset row is judged on Magic's
 netlist of the core, with the bias generator's schematic included by
 bench/amp_offset.sp.
 
 | Check | Result |
 |---|---|
-| DRC, kit KLayout deck (main and extra rules) | no violation, 34 s |
-| LVS, Magic and netgen | match, 4 s |
-| PEX, capacitance only | 2154 fF of wiring capacitance over all nets, 4 s |
-| Area | 35147 um^2 |
-| Amplifier offset, 3 sigma of 50 samples, worst of tt, ss_cold, ff_hot in both modes | 7.39 mV at ss_cold, 10 MS/s (limit 15 mV), 752 s |
-| Planted layout fault (two bottom plates swapped) | caught by LVS, 7 s |
+| DRC, kit KLayout deck | no violation, 8 s |
+| LVS, Magic and netgen | match, 2 s |
+| PEX, capacitance only | 2132 fF of wiring capacitance over all nets, 2 s |
+| Area | 36494 um^2 |
+| Amplifier offset, 3 sigma of 50 samples, worst of tt, ss_cold, ff_hot in both modes | 8.54 mV at ss_cold, 10 MS/s (limit 15 mV), 169 s |
+| Planted layout fault (two bottom plates swapped) | caught by LVS, 3 s |
 
-The same run's gain figure g of the offset bench, extracted, has a mean over
-the 50 samples of 1.878 at tt, 40 MS/s and 1.834 at 10 MS/s, and spans 1.794
-to 1.901 over the 300 samples. The top plates carry 25.0 fF (TP) and 26.6 fF
+The same run's gain figure g of the offset bench has a mean over the 50
+samples of 1.897 at tt, 40 MS/s and 1.870 at 10 MS/s, and spans 1.801 to
+1.919 over the 300 samples. The top plates carry 23.9 fF (TP) and 24.3 fF
 (TN) of wiring, which divides the sampled charge in the amplify phase and
-lowers G (doc/notes/core1-extracted-gain-and-common-mode.md). The CI run's
-figures are in the README.
+lowers G (doc/notes/core1-extracted-gain-and-common-mode.md). The
+converter's figures are in the README.
 
 Before it draws, layout/core1.py compares every device of its tables with
 design/kudrel_core1.spice (w, l and fingers, summed over a device's drawn

@@ -80,6 +80,7 @@ holds at tt. gain_modes on the two designs, both on the extracted view:
 | before the fix | -0.81 % | +0.92 % | +0.74 % |
 | 10 MS/s loads and degeneration scaled with the 40 MS/s ones (XRSX 29.02 um) | -1.52 % | +0.97 % | -1.09 % |
 | 10 MS/s totals as before, XRSX 39.74 um | -1.87 % | +0.49 % | -0.52 % |
+| 10 MS/s totals as before, XRSX 39.54 um (kept; CI run of commit 8f164b4) | -1.53 % | +0.84 % | -0.18 % |
 
 Runs with the 10 MS/s load and degeneration moved apart (loads x0.75 or
 x1.0, degeneration x0.80 to x1.0 of their 10 MS/s totals) fit a linear
@@ -90,3 +91,11 @@ three corners within 2 points: the difference comes from G at 40 MS/s,
 which at ss_cold sits 2.6 % under tt while at 10 MS/s it sits 0.3 %
 under (the tails' headroom at 1.08 V, design review R24). XRSX is set so
 that ss_cold and ff_hot keep their margin and tt misses.
+
+## Status
+
+Met: in the CI run of commit 8f164b4 the settle row gave 1.67 mV at
+ss_cold (1.48 mV at x = -0.4 V), and every row that held before held
+again, but gain_mode_change at tt, which is listed on signoff/pending.
+output_cm_sigma, already missed, moved from 6.73 to 7.33 mV at ss_cold,
+10 MS/s (the earlier design on the same view against the CI run).
