@@ -97,8 +97,8 @@ XRS1  SP    RSM1   VSS  rppd w=1u l=4.06u
 XRS2  RSM2  SN     VSS  rppd w=1u l=4.06u
 XRSX  RSM1  RSM2   VSS  rppd w=1u l=39.54u
 XSWS  RSM1  SPEEDB RSM2 VDD sg13_lv_pmos w=20u l=0.13u ng=4
-* loads 4.47 k, low against the outputs' 470 fF at ss_cold, so that the
-* residue settles; 22.7 k at SPEED=0
+* loads 4.47 k, low against the outputs' capacitance at ss_cold, so that
+* the residue settles; 22.7 k at SPEED=0
 XRLP1 VOUTP GLP    VSS  rppd w=2u l=34.36u
 XRLP2 GLP   VSS    VSS  rppd w=2u l=140.00u
 XSWLP GLP   SPEED  VSS  VSS sg13_lv_nmos w=20u l=0.13u ng=4
@@ -141,8 +141,8 @@ XCFF  RRM   VR         cap_cmim w=24u l=24u
 * drawn strings' wiring left the margin under 60 deg at ff_cold_rcworst
 XCCTRL VCTRL VSS       cap_cmim w=36u l=36u
 * RRM up: less current in XMEA, VCTRL up, the sinks pull VR down. The
-* pair is narrow: its gate loads the tap, and at 16 um the loop kept 58.5
-* deg at ss_cold, 10 MS/s. A longer pair or less current would slow
+* pair is narrow because its gate loads the tap: at 16 um the loop lost
+* its margin at ss_cold, 10 MS/s. A longer pair or less current would slow
 * VCTRL at power-up as well
 XMET  EAT   VBP    VDD  VDD sg13_lv_pmos w=20u l=2u ng=2
 XMEA  EAD   RRM    EAT  EAT sg13_lv_pmos w=8u   l=2u ng=2
