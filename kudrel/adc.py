@@ -1,6 +1,9 @@
 """The adc bench: tables from this corner's block runs, the whole converter on
 the specification's ramp in transistors, the correction RTL in Icarus on its
-decisions, and the figures max_err_lsb, raw_err_lsb and idd_ma.
+decisions, the real-number model on the same ramp with the same tables and
+curves, and the figures max_err_lsb, raw_err_lsb, model_rms_lsb and idd_ma.
+The model runs without noise here, since the transistors' devices are silent
+in a transient.
 
 Run by signoff as a command bench (python3 -m kudrel.adc) in $SIGNOFF_DIR, with
 the corner's header and netlist from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
@@ -13,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import codes, correct, decks, rtl, spice, tables
+from . import codes, correct, decks, model, rtl, spice, tables
 
 FLUSH = 4      # conversions after the ramp, so that the last sample's flash bits are captured
 STAGES = (1, 2, 3)
@@ -23,12 +26,13 @@ def falls(wave, node, level):
     return spice.crossings(wave["time"], wave[node], level, rising=False)
 
 
-def block_curves(b, workdir, notes=None):
+def block_curves(b, workdir, notes=None, sine=None):
     """({(stage, d): (x, y)}, {name: mV}) from the stage blocks with forced decisions:
     the curves in volts, and the common modes that blocks 1 and 2 delivered after
-    the warm-up and that blocks 2 and 3 were then driven at."""
+    the warm-up and that blocks 2 and 3 were then driven at. With a sine, the
+    run also holds stage 1 tracking it (decks.stage_deck)."""
     points = decks.sweep(b.vref)
-    spice.run_with_fallback(lambda method: decks.stage_deck(b, points, b.warmup, "stages.raw", method),
+    spice.run_with_fallback(lambda method: decks.stage_deck(b, points, b.warmup, "stages.raw", method, sine),
                             "stages", workdir, [] if notes is None else notes)
     wave = spice.read_raw(Path(workdir) / "stages.raw")
     t = wave["time"]
@@ -135,6 +139,9 @@ def main():
     ovr = [out[n + b.warmup + rtl.LATENCY][1] for n in range(len(vin))]
     raw = codes.raw_dout(samples)
     err = codes.best_fit_error(vin, np.array(dout) / codes.DOUT_PER_LSB)
+    modelled, _, _ = model.run(model.Parameters(curves=curves, vref=b.vref), vin, np.zeros_like(vin),
+                               image, b.speed, workdir / "model")
+    model_err = (np.array(modelled) - np.array(dout)) / codes.DOUT_PER_LSB
     raw_err = codes.best_fit_error(vin, np.array(raw) / codes.DOUT_PER_LSB)
 
     t = wave["time"]
@@ -148,10 +155,10 @@ def main():
     print(f"# run times, one thread each, side by side: block runs {t_blocks:.0f} s, whole-converter transient {t_adc:.0f} s")
     for note in notes:
         print(f"# {note}")
-    print("# sample  vin_mv  d1 d2 d3 d4 d5 f  raw_dout raw_code  dout code ovr  err_lsb")
-    for n, (v, (d, f), r, o, c, e) in enumerate(zip(vin, samples, raw, dout, ovr, err)):
+    print("# sample  vin_mv  d1 d2 d3 d4 d5 f  raw_dout raw_code  dout code ovr  err_lsb  model_dout")
+    for n, (v, (d, f), r, o, c, e, m) in enumerate(zip(vin, samples, raw, dout, ovr, err, modelled)):
         print(f"  {n:3d} {v * 1e3:8.2f}  " + " ".join(f"{x:2d}" for x in d) + f" {f}  "
-              f"{r:6d} {correct.code7(r):6d}  {o:6d} {correct.code7(o):4d} {c:3d}  {e:7.3f}")
+              f"{r:6d} {correct.code7(r):6d}  {o:6d} {correct.code7(o):4d} {c:3d}  {e:7.3f}  {m:6d}")
     for (k, d), (x, y) in sorted(curves.items()):
         print(f"# stage {k} d={d:+d}: gain {tables.gain(x, y, b.vref):.4f}")
     gains = {k: [tables.gain(*curves[(k, d)], b.vref) for d in (-1, 0, 1)] for k in STAGES}
@@ -161,6 +168,10 @@ def main():
         print(f"{name} = {value:.2f}")
     print(f"max_err_lsb = {np.max(np.abs(err)):.4f}")
     print(f"raw_err_lsb = {np.max(np.abs(raw_err)):.4f}")
+    print("# model: stage curves of this run's block simulations (stages 4 and 5 take stage 3's),")
+    print("# nominal thresholds, no noise; model_rms_lsb is its corrected code against the transistors'")
+    print(f"model_rms_lsb = {float(np.sqrt(np.mean(model_err ** 2))):.4f}")
+    print(f"model_max_lsb = {float(np.max(np.abs(model_err))):.4f}")
     print(f"idd_ma = {idd * 1e3:.4f}")
     print(f"flash_codes = {len(flash)}")
     print(f"both_decisions = {bad}")

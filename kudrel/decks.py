@@ -174,7 +174,7 @@ def block_start(b, k, i):
     return b.edge(i) + b.period / 4 + (0 if k % 2 else b.period / 2)
 
 
-def stage_deck(b, points, warmup, raw, method="gear"):
+def stage_deck(b, points, warmup, raw, method="gear", sine=None):
     """Stages 1, 2 and 3 as blocks with forced decisions, each on its real next-stage load.
 
     Block k's input comes from an ideal source through R_INPUT, its decisions
@@ -183,6 +183,10 @@ def stage_deck(b, points, warmup, raw, method="gear"):
     The run stops after it, blocks 2 and 3 take the output common mode that
     blocks 1 and 2 deliver at that moment as their input common mode, and it
     resumes.
+
+    With sine = (amplitude, hz, phase) a fourth block, a second stage 1 on its
+    own stage-2 load, tracks that differential sine from the start, its
+    decisions forced to those of an ideal stage at each sampling instant.
     """
     T = b.period
     pts = [(0, 0.0)] * warmup + list(points)
@@ -221,6 +225,9 @@ def stage_deck(b, points, warmup, raw, method="gear"):
         lines += wire_loads([(source[0], f"b{k}inp"), (source[1], f"b{k}inn"),
                              (f"O{k}P", f"b{k}op"), (f"O{k}N", f"b{k}on")])
     saved = "clk p1e p2e " + " ".join(f"b{k}op b{k}on b{k}inp b{k}inn" for k in (1, 2, 3))
+    if sine is not None:
+        lines += sine_block(b, n, sine)
+        saved += " sop son"
     half = b.vdd / 2
     lines += [
         ".control",
@@ -243,6 +250,41 @@ def stage_deck(b, points, warmup, raw, method="gear"):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def sine_value(sine, t):
+    """The differential sine (amplitude, hz, phase) at times t."""
+    amplitude, hz, phase = sine
+    return amplitude * np.sin(2 * np.pi * hz * np.asarray(t) + phase)
+
+
+def sine_decisions(b, n, sine):
+    """An ideal stage's decisions on the sine at CLK falling of conversions 0..n-1."""
+    x = sine_value(sine, [b.edge(i) + b.period / 2 for i in range(n)])
+    return np.where(x > b.vref / 4, 1, np.where(x < -b.vref / 4, -1, 0))
+
+
+def sine_block(b, n, sine):
+    """Stage 1 tracking the sine through R_INPUT, decisions forced to an ideal
+    stage's at each sampling instant (CLK falling), on its own stage-2 load."""
+    amplitude, hz, phase = sine
+    starts = [0.0] + [block_start(b, 1, i) for i in range(1, n)]
+    d = sine_decisions(b, n, sine)
+    deg = np.degrees(phase)
+    lines = [
+        "* stage 1 tracking the sine, decisions forced",
+        f"Vscm scm 0 {b.vcm:.6g}",
+        f"Vsp sinp_s scm sin(0 {amplitude / 2:.6g} {hz:.9g} 0 0 {deg:.6g})",
+        f"Vsn scm sinn_s sin(0 {amplitude / 2:.6g} {hz:.9g} 0 0 {deg:.6g})",
+        f"Rsp sinp_s sinp {R_INPUT}",
+        f"Rsn sinn_s sinn {R_INPUT}",
+        f"Vsdp sdp 0 {pwl(starts, [b.vdd * (v > 0) for v in d])}",
+        f"Vsdn sdn 0 {pwl(starts, [b.vdd * (v < 0) for v in d])}",
+        "Xs vdd 0 sinp sinn sop son vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b sdp sdn speed vbp vbn vtcm kudrel_core1",
+        "Xls vdd 0 sop son lsop lson vrefp vrefn vcm p2 p2b p2e p2eb p1 p1b speed vbp vbn vtcm "
+        "t045 t055 lsdp lsdn kudrel_stage2",
+    ]
+    return lines + wire_loads([("VINP", "sinp"), ("VINN", "sinn"), ("O1P", "sop"), ("O1N", "son")])
 
 
 def cm_stop(b, warmup):
