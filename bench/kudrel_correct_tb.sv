@@ -8,11 +8,12 @@
 // +out=FILE      one line per rising edge of the run: index, DOUT, OVR, DVALID
 `timescale 1ns/1ps
 module kudrel_correct_tb;
-  logic CLK = 1'b0, RST_N = 1'b0, SPEED = 1'b1, TBL_WE = 1'b0;
+  logic CLK = 1'b0, RST_N = 1'b1, SPEED = 1'b1, TBL_WE = 1'b0;
   logic [9:0] TBL_ADDR = '0;
   logic [11:0] TBL_DATA = '0;
   logic [1:0] D1 = '0, D2 = '0, D3 = '0, D4 = '0, D5 = '0;
   logic [2:0] F = '0;
+  logic [11:0] TBL_Q;
   logic [9:0] DOUT;
   logic OVR, DVALID;
 
@@ -35,6 +36,10 @@ module kudrel_correct_tb;
     if (!$value$plusargs("out=%s", out)) $fatal(1, "no +out");
     if (!$value$plusargs("speed=%d", speed)) $fatal(1, "no +speed");
     SPEED = speed[0];
+
+    // The table words are clocked through gates that stay shut in reset, so
+    // only an edge on RST_N clears them.
+    #1 RST_N = 1'b0;
     repeat (2) begin half_cycle(1); half_cycle(0); end
     RST_N = 1'b1;
     fd = $fopen(tables, "r");

@@ -79,6 +79,18 @@ class Tables:
         elif dec <= 2 and j < NBREAK:
             self.t[(bank, stage, dec - 1)][j] = data
 
+    def read(self, addr):
+        """The read port: the word at addr as 12 bits unsigned (TBL_Q), 0 where no word is.
+        The RTL registers it: TBL_Q holds the word at the TBL_ADDR of the last CLK rising edge."""
+        bank, stage, dec, j = addr >> 9 & 1, addr >> 7 & 3, addr >> 5 & 3, addr & 31
+        if stage == 0:
+            word = self.g[bank] if dec == 0 and j == 0 else 0
+        elif dec <= 2 and j < NBREAK:
+            word = self.t[(bank, stage, dec - 1)][j]
+        else:
+            word = 0
+        return word & ((1 << WORD_BITS) - 1)
+
 
 def address(bank, stage, d, j):
     """TBL_ADDR of a word: stage 1..3 (0 = weight), d -1..1, j 0..16."""

@@ -1,14 +1,35 @@
 """Runs the correction RTL in Icarus on decision edges and a table image."""
+import os
 import subprocess
 from pathlib import Path
 
 from . import tables
 from .spice import ROOT
 
-SOURCES = ["rtl/kudrel_pkg.sv", "rtl/kudrel_align.sv", "rtl/kudrel_interp.sv",
-           "rtl/kudrel_tables.sv", "rtl/kudrel_correct.sv", "bench/kudrel_correct_tb.sv"]
+RTL = ["rtl/kudrel_pkg.sv", "rtl/kudrel_align.sv", "rtl/kudrel_interp.sv",
+       "rtl/kudrel_tables.sv", "rtl/kudrel_correct.sv"]
+SOURCES = RTL + ["bench/kudrel_correct_tb.sv"]
 LATENCY = 9   # rising edges from the one that starts a sample's stage-1 tracking to its DOUT
 ORDER = ("D1P", "D1N", "D2P", "D2N", "D3P", "D3N", "D4P", "D4N", "D5P", "D5N", "F1", "F2", "F3")
+
+
+def cell_models():
+    """The kit's Verilog models of the standard cells (the clock gates of the table words)."""
+    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    models = [folder / "sg13g2_stdcell.v", folder / "sg13g2_udp.v"]
+    for model in models:
+        if not model.is_file():
+            raise FileNotFoundError(f"no standard-cell model {model}")
+    return [str(m) for m in models]
+
+
+def compile_bench(sources, vvp):
+    """iverilog on the project's sources and the kit's cell models; raises on a failed compile."""
+    Path(vvp).unlink(missing_ok=True)
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [str(ROOT / s) for s in sources]
+                            + cell_models(), capture_output=True, text=True)
+    if result.returncode != 0 or not Path(vvp).is_file():
+        raise RuntimeError(f"iverilog failed: {result.stdout}{result.stderr}")
 
 
 def edges_from_samples(samples):
@@ -46,8 +67,7 @@ def run(edges, table_words, speed, workdir):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     vvp = workdir / "kudrel_correct.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [str(ROOT / s) for s in SOURCES],
-                   check=True, capture_output=True, text=True)
+    compile_bench(SOURCES, vvp)
     (workdir / "tables.hex").write_text(tables.image_text(table_words))
     (workdir / "edges.txt").write_text("".join(f"{k} {b}\n" for k, b in edges))
     result = subprocess.run(["vvp", "-n", str(vvp), f"+tables={workdir / 'tables.hex'}",

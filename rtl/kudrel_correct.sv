@@ -1,10 +1,12 @@
-// kudrel_correct: the correction top. Aligns the 13 decision bits of each
-// sample, rebuilds x4 from the nominal-weight back end (stages 4, 5 and the
-// flash), then inverts stages 3, 2 and 1 through their tables, one pipeline
-// register each, and rounds x1 to DOUT (10-bit two's complement, LSB/4,
-// saturating) with OVR when |x1| > Vref. SPEED selects the table bank.
-// Latency: a sample whose stage 1 tracks from CLK rising edge n appears on
-// DOUT after rising edge n + 9 (KUDREL_LATENCY in kudrel/correct.py).
+// -----------------------------------------------------------------------------
+// kudrel_correct.sv: correction top, tables to DOUT
+// -----------------------------------------------------------------------------
+// Aligns the 13 decision bits of each sample, rebuilds x4 from the
+// nominal-weight back end (stages 4, 5 and the flash), then inverts stages 3,
+// 2 and 1 through their tables, one pipeline register each, and rounds x1 to
+// DOUT (10-bit two's complement, LSB/4, saturating) with OVR when |x1| > Vref.
+// SPEED selects the table bank. A sample whose stage 1 tracks from CLK rising
+// edge n appears on DOUT after rising edge n + 9 (LATENCY in kudrel.rtl).
 module kudrel_correct
   import kudrel_pkg::*;
 (
@@ -16,6 +18,7 @@ module kudrel_correct
   input  logic [9:0]        TBL_ADDR,
   input  logic [WORD_W-1:0] TBL_DATA,
   input  logic              TBL_WE,
+  output logic [WORD_W-1:0] TBL_Q,
   output logic [DOUT_W-1:0] DOUT,
   output logic              OVR,
   output logic              DVALID
@@ -35,18 +38,20 @@ module kudrel_correct
   logic [1:0] p3_d1, p3_d2, p3_d3, p2_d1, p2_d2, p1_d1;
   logic signed [X_W-1:0] x4_q, x3, x3_q, x2, x2_q, x1, x1_q;
 
-  kudrel_tables u_tables (.CLK, .RST_N, .TBL_ADDR, .TBL_DATA, .TBL_WE, .bank(SPEED),
+  kudrel_tables u_tables (.CLK, .RST_N, .TBL_ADDR, .TBL_DATA, .TBL_WE, .TBL_Q, .bank(SPEED),
                           .dec3(dec_idx(p3_d3)), .dec2(dec_idx(p2_d2)), .dec1(dec_idx(p1_d1)),
                           .j3, .j2, .j1, .t3_0, .t3_1, .t2_0, .t2_1, .t1_0, .t1_1, .g);
 
   // Back end: y5 = (2f - 3) 256 U; x5 = y5 g + d5 Vref/2; x4 = x5 g + d4 Vref/2.
+  // y5 is one of +/-256 and +/-768, so y5 g is g or 3 g, signed and shifted,
+  // which saves a multiplier.
   logic [1:0] fcode;
-  logic signed [X_W-1:0] y5, x5, x4;
-  logic signed [47:0] p5, p4;
+  logic signed [X_W-1:0] x5, x4;
+  logic signed [47:0] m5, p5, p4;
   always_comb begin
     fcode = 2'(a_f[0]) + 2'(a_f[1]) + 2'(a_f[2]);
-    y5 = X_W'((2 * int'(fcode) - 3) * 256);
-    p5 = 48'(y5) * 48'(g) + (48'sd1 <<< (G_SH - 1));
+    m5 = (fcode == 2'd0 || fcode == 2'd3) ? 48'(g) + (48'(g) <<< 1) : 48'(g);
+    p5 = ((fcode[1] ? m5 : -m5) <<< 8) + (48'sd1 <<< (G_SH - 1));
     x5 = sat_x((p5 >>> G_SH) + 48'(dval(a_d5)) * HALF_VREF);
     p4 = 48'(x5) * 48'(g) + (48'sd1 <<< (G_SH - 1));
     x4 = sat_x((p4 >>> G_SH) + 48'(dval(a_d4)) * HALF_VREF);

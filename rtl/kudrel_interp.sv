@@ -18,11 +18,17 @@ module kudrel_interp
 
   logic signed [15:0] r;       // y - y_j, U
   logic signed [12:0] dt;      // t1 - t0
-  logic signed [47:0] prod;
+  logic signed [47:0] step, triple, prod;
   always_comb begin
     r    = 16'(y) - 16'(Y0 + DY * int'(j));
     dt   = 13'(t1) - 13'(t0);
-    prod = 48'(dt) * 48'(r) * 48'(RECIP) + (48'sd1 <<< (RECIP_SH - 1));
+    step = 48'(dt) * 48'(r);
+
+    // RECIP = 13107 = 3 x 0x1111 as three adders; a constant multiplier
+    // maps to one adder per set bit, eight here.
+    triple = step + (step <<< 1);
+    triple = triple + (triple <<< 4);
+    prod   = triple + (triple <<< 8) + (48'sd1 <<< (RECIP_SH - 1));
     x    = sat_x(48'(t0) + (prod >>> RECIP_SH));
   end
 endmodule

@@ -143,3 +143,18 @@ def test_table_port_ignores_unused_addresses_and_sets_the_weight():
     assert t.t == before
     t.write(correct.address(1, 0, -1, 0), 1000)
     assert t.g == {0: 1024, 1: 1000}
+
+
+def test_read_port_returns_each_word_the_weight_and_zero_elsewhere():
+    t = correct.Tables()
+    assert t.read(correct.address(1, 0, -1, 0)) == 1024
+    assert t.read(correct.address(0, 2, 1, 16)) == correct.ideal_table(1)[16] & 0xfff
+    t.write(correct.address(0, 3, 0, 5), -3)
+    t.write(correct.address(1, 0, -1, 0), 999)
+    assert t.read(correct.address(0, 3, 0, 5)) == 0xffd
+    assert t.read(correct.address(1, 3, 0, 5)) == correct.ideal_table(0)[5] & 0xfff
+    assert t.read(correct.address(1, 0, -1, 0)) == 999
+    # no word: the dec field 3, j beyond 16, and the weight row's other addresses
+    assert t.read(correct.address(0, 1, 2, 0) | 3 << 5) == 0
+    assert t.read(correct.address(0, 1, 0, 17)) == 0
+    assert t.read(correct.address(1, 0, -1, 1)) == 0
