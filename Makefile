@@ -7,7 +7,7 @@ SIM      := signoff sim $(CONFIG)
 PYTHON   ?= python3
 DEPS     := build/.deps
 
-.PHONY: all adc stage lut mc test pytest signoff deps clean
+.PHONY: all adc stage lut mc logic test pytest signoff deps clean
 
 all: adc
 
@@ -37,6 +37,12 @@ lut: $(DEPS) extract
 # comparator offset, 50 samples, both modes
 mc: $(DEPS) extract
 	$(SIM) amp_offset comp_offset --corner tt --samples 50 --at speed=1,0
+
+# the correction RTL in Icarus: recorded and random decisions against the
+# reference, unknown outputs from reset on, and the table pattern through TBL_Q
+logic: $(DEPS)
+	$(SIM) logic --corner tt
+	grep -h -E "^(#|mismatches|unknown_bits|table_errors)" build/signoff/kudrel.sim.logic/spec/logic/tt*/command.log
 
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q -rP tests

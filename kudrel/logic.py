@@ -213,7 +213,7 @@ def main():
     vvp = workdir / "kudrel_logic.vvp"
     rtl.compile_bench(rtl.RTL + [BENCH], vvp)
     total = dict.fromkeys(FIGURES, 0)
-    for name, speed, lines in runs():
+    for name, speed, lines in runs(CASE):
         counts = run(vvp, lines, speed, workdir, name)
         print(f"# {name}: speed {speed}, {counts['writes']} writes, {counts['checked']} words checked, "
               f"{counts['reads']} words read back; " + ", ".join(f"{k} {counts[k]}" for k in FIGURES))

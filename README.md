@@ -129,7 +129,8 @@ On a fresh machine with the tools below, two commands do everything:
 
 Other targets: `make stage` (stage-1 residue transfer, G, output common mode,
 settling and current, both modes), `make lut` (the inverse tables of stages 1
-to 3 at tt in both modes, written to build/lut/), `make mc` (50 fixed-seed
+to 3 at tt in both modes, written to build/lut/), `make logic` (the
+correction RTL's self-checking bench in Icarus and its three counts), `make mc` (50 fixed-seed
 mismatch samples of the stage-1 amplifier and comparator offsets, both modes),
 `make gds` (stage 1's core drawn into build/layout/), `make extract` (its
 extracted netlist with identical pieces written once with a multiplier,
@@ -166,6 +167,7 @@ Tools the project needs:
 | gain_cm | deck | stage-1 G at vcm -/+ 15 mV, zero and outer codes | 6 runs, up to 0.7 min; 16 at the crossings, up to 0.9 min |
 | powerup | deck + kudrel.powerup | power-up from 0 V, SPEED down and up: common-mode error and settling times | 6 runs, up to 7.9 min |
 | gain_modes | deck | stage-1 G in both modes from one deck | 3 runs, up to 5.6 min |
+| logic | command (kudrel.logic) | the correction RTL in its self-checking Icarus bench on a transistor run's decisions (tests/cases) and on seeded random decisions and tables, from a reset: mismatches, unknown_bits, table_errors | not in that CI run; 1 run, 3 s (signoff sim signoff/kudrel.toml logic --corner tt on commit 338cd53) |
 | lut | command (kudrel.lut) | the tables for reading (make lut), stage gains; no row uses it | not run in CI |
 
 The whole CI run took 41 min: crossed.toml 3 min, kudrel.toml 35 min,
@@ -183,8 +185,8 @@ on a machine that ran nothing else. The budget is 40 min and 5 CPU hours
 |---|---|
 | design/ | one `.subckt` a file: leaves kudrel_core1/2/3, kudrel_comp, kudrel_ladder, kudrel_clkgen, kudrel_bias; parents kudrel_stage1/2/3, kudrel_flash, kudrel_adc. Ports and phases: doc/ports.md |
 | rtl/ | kudrel_pkg, kudrel_align, kudrel_tables, kudrel_interp, kudrel_correct (synthesisable SystemVerilog) |
-| bench/ | ngspice decks and the Icarus bench of the correction |
-| kudrel/ | Python: ngspice runs and raw files, the adc and lut command benches, tables, codes, the bit-exact correction reference |
+| bench/ | ngspice decks and the Icarus benches of the correction (the adc bench's, and the logic bench's self-checking one) |
+| kudrel/ | Python: ngspice runs and raw files, the adc, lut and logic command benches, tables, codes, the bit-exact correction reference |
 | tests/ | pytest on signals whose answers are known, and the RTL against the reference |
 | signoff/ | kudrel.toml (cells, benches, the project's rows), stage1.toml (the drawn core), crossed.toml (the crossed corners), the locked limits, pending |
 | layout/ | core1.py (stage 1's core drawn with klayout.db), merge.py (its extracted netlist with identical pieces written once with a multiplier), png.py |

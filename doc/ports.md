@@ -62,3 +62,30 @@ and the flash S = P2, A = P1.
 | kudrel_stage3 | kudrel_core3 + 2 kudrel_comp (stages 3, 4 and 5) |
 | kudrel_flash | 3 kudrel_comp: F1 at -Vref/2 (TP/TN = T040/T060), F2 at 0 (T050/T050), F3 at +Vref/2 (T060/T040); f = F1 + F2 + F3 = 0..3 |
 | kudrel_adc | VDD VSS CLK SPEED VINP VINN VREFP VREFN VCM IREF D1P D1N D2P D2N D3P D3N D4P D4N D5P D5N F1 F2 F3 |
+
+## Correction logic (kudrel_correct)
+
+The correction logic is synchronous to CLK, with RST_N an asynchronous
+active-low reset. Its ports are listed below in their fixed order.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| CLK | in | the converter's clock; odd-stage bits are captured on its rising edge, even-stage and flash bits on its falling edge |
+| RST_N | in | asserted low: tables to the ideal inverse (G = 2), w = 2, outputs zero |
+| SPEED | in | table bank, static while converting |
+| D1..D5[1:0] | in | {P, N} of each stage |
+| F[2:0] | in | flash thermometer {F3, F2, F1} |
+| TBL_ADDR[9:0] | in | {bank, stage[1:0], dec[1:0], j[4:0]}; stage 0, dec 0, j 0 is the weight word |
+| TBL_DATA[11:0] | in | word to write, two's complement |
+| TBL_WE | in | writes TBL_DATA at TBL_ADDR on the CLK rising edge |
+| TBL_Q[11:0] | out | the word at TBL_ADDR |
+| DOUT[9:0] | out | corrected sample, two's complement, LSB/4 |
+| OVR | out | \|x1\| > Vref |
+| DVALID | out | DOUT holds a sample |
+
+TBL_Q is registered. After a CLK rising edge it holds the word that stood at
+that edge's TBL_ADDR before the edge's own write, and zero at an address that
+holds no word. Each word is stored behind its own clock gate (sg13g2_lgcp_1),
+as the word XOR its reset value, so TBL_ADDR and TBL_WE must settle while CLK
+is low. A simulation must give RST_N a falling edge, because the gated words
+see no clock edge during reset.
