@@ -11,7 +11,7 @@
 // transistor run's edge list.
 `timescale 1ns/1ps
 module kudrel_model_tb;
-  logic CLK = 1'b0, RST_N = 1'b0, SPEED = 1'b1, TBL_WE = 1'b0, RUN = 1'b0;
+  logic CLK = 1'b0, RST_N = 1'b1, SPEED = 1'b1, TBL_WE = 1'b0, RUN = 1'b0;
   logic [9:0] TBL_ADDR = '0;
   logic [11:0] TBL_DATA = '0;
   logic [11:0] TBL_Q;
@@ -48,7 +48,8 @@ module kudrel_model_tb;
     fo = $fopen(out, "w");
     if (fe == 0 || fo == 0) $fatal(1, "cannot write %s or %s", edges, out);
 
-    // reset, then the tables
+    // reset, then the tables; the gated table words clear on RST_N's edge
+    #1 RST_N = 1'b0;
     repeat (2) cycle();
     RST_N = 1'b1;
     fd = $fopen(tables, "r");

@@ -15,10 +15,8 @@ from pathlib import Path
 import numpy as np
 
 from . import rtl, tables
-from .spice import ROOT
 
-SOURCES = [s for s in rtl.SOURCES if not s.startswith("bench/")] + \
-    ["model/kudrel_model.sv", "bench/kudrel_model_tb.sv"]
+SOURCES = rtl.RTL + ["model/kudrel_model.sv", "bench/kudrel_model_tb.sv"]
 STAGES = 5
 MAXPTS = 64
 
@@ -90,8 +88,7 @@ def run(p, vin, slope, image, speed, workdir):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     vvp = workdir / "kudrel_model.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [str(ROOT / s) for s in SOURCES],
-                   check=True, capture_output=True, text=True)
+    rtl.compile_bench(SOURCES, vvp)
     (workdir / "model.txt").write_text(parameter_text(p))
     (workdir / "stimulus.txt").write_text("".join(f"{v:.9g} {s:.9g}\n" for v, s in zip(vin, slope)))
     (workdir / "tables.hex").write_text(tables.image_text(image))
