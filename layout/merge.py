@@ -15,13 +15,26 @@ copied unchanged.
 
 Mismatch: a set shares one draw, whose Vth and mobility sigma the kit scales
 by 1/sqrt(m), as for m independent pieces; its width and length draws
-(4 nm and 2 nm, one sigma) are not scaled.
+(4 nm and 2 nm, one sigma) are not scaled. Pieces shorter than SHORT are
+therefore written one by one: a 2 nm length draw shared by eight 0.15 um
+pieces gave 2.10 % of drain-current sigma against 1.56 % for eight pieces
+with their own draws (60 seeded operating points at tt).
 """
 import re
 import sys
 from pathlib import Path
 
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos$", re.I)
+SHORT = 0.5e-6      # m, length below which the length draw is kept per piece
+SCALE = {"u": 1e-6, "n": 1e-9, "p": 1e-12}
+
+
+def metres(text):
+    """A length as the netlist writes it (0.15u, 150n, 1.5e-07) in metres."""
+    text = text.lower().rstrip("m")
+    if text[-1:] in SCALE:
+        return float(text[:-1]) * SCALE[text[-1]]
+    return float(text)
 
 
 def logical(text):
@@ -47,7 +60,8 @@ def split(line):
 
 
 def merge(text):
-    """(netlist, pieces, instances) with each set of identical pieces as one instance."""
+    """(netlist, pieces, instances) with each set of identical pieces as one
+    instance, short pieces apart."""
     out, groups = [], {}
     for line in logical(text):
         mos = split(line)
@@ -68,6 +82,9 @@ def merge(text):
             lines.append(item)
             continue
         pieces = groups[item]
+        if metres(pieces[0][3].get("l", "0")) < SHORT:
+            lines += [" ".join([q[0], *q[1], q[2]] + [f"{k}={v}" for k, v in q[3].items()]) for q in pieces]
+            continue
         name, nodes, model, params = pieces[0]
         m = sum(int(q[3].get("m", "1")) for q in pieces)
         words = [name, *nodes, model]
@@ -75,7 +92,8 @@ def merge(text):
         if m > 1:
             words.append(f"m={m}")
         lines.append(" ".join(words))
-    return "\n".join(lines) + "\n", sum(len(v) for v in groups.values()), len(groups)
+    written = sum(1 for line in lines if split(line))
+    return "\n".join(lines) + "\n", sum(len(v) for v in groups.values()), written
 
 
 def main(source, target):

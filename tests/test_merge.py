@@ -11,14 +11,16 @@ merge = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(merge)
 
 NETLIST = """.subckt pair A B G VSS
-X1 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=4u l=0.13u
+X1 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=4u l=1u
 X2 A G B VSS sg13_lv_nmos ad=1p pd=2u
-+ as=1p ps=2u w=4u l=0.13u
-X3 B G A VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=4u l=0.13u
-X4 A G B VSS sg13_lv_nmos ad=2p pd=2u as=1p ps=2u w=4u l=0.13u
-X5 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=4u l=0.5u
-X6 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=4u l=0.13u m=2
-X7 A G VSS VSS sg13_lv_nmos w=4u l=0.13u
++ as=1p ps=2u w=4u l=1u
+X3 B G A VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=4u l=1u
+X4 A G B VSS sg13_lv_nmos ad=2p pd=2u as=1p ps=2u w=4u l=1u
+X5 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=4u l=2u
+X6 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=4u l=1u m=2
+X7 A G VSS VSS sg13_lv_nmos w=4u l=1u
+X8 A G VSS B sg13_lv_pmos w=4u l=0.15u
+X9 A G VSS B sg13_lv_pmos w=4u l=0.15u
 C1 A VSS 1.5f
 .ends
 """
@@ -45,7 +47,7 @@ def pieces(text):
 
 def test_identical_pieces_become_one_instance_with_a_multiplier():
     text, before, after = merge.merge(NETLIST)
-    assert (before, after) == (7, 5)
+    assert (before, after) == (9, 7)
     found = instances(text)
     assert found["X1"][2]["m"] == "4"
     assert found["X1"][2]["w"] == "4u" and "ng" not in found["X1"][2]
@@ -57,8 +59,22 @@ def test_pieces_that_differ_in_anything_stay_apart():
     found = instances(text)
     assert found["X3"][0] == ("B", "G", "A", "VSS") and "m" not in found["X3"][2]
     assert found["X4"][2]["ad"] == "2p"
-    assert found["X5"][2]["l"] == "0.5u"
+    assert found["X5"][2]["l"] == "2u"
     assert "X7" in found
+
+
+def test_short_pieces_keep_their_own_mismatch_draws():
+    # X8 and X9 are the same 0.15 um piece: the kit draws their length once
+    # per instance, so they are not merged
+    text, _, _ = merge.merge(NETLIST)
+    found = instances(text)
+    assert "m" not in found["X8"][2] and "m" not in found["X9"][2]
+
+
+def test_lengths_in_each_notation():
+    assert merge.metres("0.15u") == pytest.approx(0.15e-6)
+    assert merge.metres("150n") == pytest.approx(0.15e-6)
+    assert merge.metres("1.5e-07") == pytest.approx(0.15e-6)
 
 
 def test_the_pieces_are_kept_exactly():
