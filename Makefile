@@ -86,8 +86,9 @@ CORE1_SIM    := build/layout/kudrel_core1.merged.spice
 gds:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/core1.py $(CORE1_GDS)
 
-# Magic's netlist of the drawn core with identical pieces written once with a
-# multiplier, which the converter's benches simulate (kudrel.toml, extracted)
+# Magic's netlist of the drawn core with identical pieces of 0.5 um or longer
+# written once with a multiplier, which the converter's benches simulate
+# (kudrel.toml, extracted)
 extract: gds
 	signoff extract signoff/stage1.toml kudrel_core1
 	$(PYTHON) layout/merge.py build/extracted/kudrel_core1.spice $(CORE1_SIM)

@@ -6,8 +6,10 @@ from the net names in the script's device tables. `make gds` writes
 build/layout/kudrel_core1.gds, `make layout` draws it and runs
 `signoff run signoff/stage1.toml`, and `make layout-png` renders Figure 1.
 `make extract` writes Magic's netlist of the core with each set of identical
-pieces written once with a multiplier (layout/merge.py), which the
-converter's benches simulate and which gives Magic's figures.
+pieces of 0.5 um or longer written once with a multiplier (layout/merge.py),
+which the converter's benches simulate and which gives Magic's figures.
+Shorter pieces stay apart, because the kit draws a device's length mismatch
+once per instance (doc/notes/core1-merged-view-length-mismatch.md).
 
 ## 1. Floorplan
 
