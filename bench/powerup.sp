@@ -9,20 +9,23 @@ powerup: kudrel converter from VDD = 0 V in the row's mode, then SPEED moved to 
 * on a chip whose receiver is up; VINP = VINN = vcm through 50 ohm.
 * SPEED is held in the row's mode (speed) with the clock at that mode's rate
 * (40 MHz at speed=1, 10 MHz at speed=0) until tmove = 1.2 us. Then SPEED moves
-* to the other mode and the run goes on for 1.8 us with a 10 MHz clock, which
+* to the other mode and the run goes on for 4 us with a 10 MHz clock, which
 * both modes convert at: a 40 MHz clock after SPEED rises would cost four
 * times the run time of that window for a figure that the bias and the
-* replica loops set.
+* replica loops set. The maximum time step is 5 ns, so that the quiet half
+* periods of the 10 MHz window take few points.
 * At every end of an amplify phase (P2E falling for stages 1, 3, 5, P1E falling
 * for stages 2, 4) the deck writes each core's output common mode
 * (powerup.txt), and kudrel.powerup prints:
 *   cm_up_mv     the largest |output common mode - vcm| over the five cores,
 *                at the first end of an amplify phase 1 us after VDD is up
 *   move_us      time from tmove until every core's common mode stays within
-*                5 mV of its value at the end of the run
-*   cm_end_mv    the largest |output common mode - vcm| at the end of the run
+*                5 mV of its final value, the mean of the run's last 1 us
+*   drift_mv     the largest spread of a core's reads in that last 1 us; the
+*                bench fails above 1 mV, where the final value has not settled
+*   cm_end_mv    the largest |final value - vcm|
 .param speed=1
-.param tmove=1.2u tend=3.0u tedge=50p
+.param tmove=1.2u tend=5.2u tedge=50p
 .param per0={speed > 0.5 ? 25n : 100n}
 .param per1=100n
 .csparam tendc={tend}
@@ -65,7 +68,7 @@ XADC   vdd 0 clk speed vinp vinn vrefp vrefn vcm iref
 .control
 save xadc.o1p xadc.o1n xadc.o2p xadc.o2n xadc.o3p xadc.o3n xadc.o4p xadc.o4n
 + xadc.o5p xadc.o5n xadc.p1e xadc.p2e vdd
-tran 1n $&tendc uic
+tran 1n $&tendc 0 5n uic
 let cm1 = (v(xadc.o1p) + v(xadc.o1n)) / 2
 let cm2 = (v(xadc.o2p) + v(xadc.o2n)) / 2
 let cm3 = (v(xadc.o3p) + v(xadc.o3n)) / 2
