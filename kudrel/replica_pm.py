@@ -9,6 +9,12 @@ EAX, which drives the follower. The product netlist is never edited, and the
 devices are found by their gate net because an extracted netlist renumbers
 devices.
 
+A start-up device that feeds VCTRL from the replica (its gate on VR or on
+the tap) stays in the copy, since in operation it closes a second path
+around the tap that the loop gain must include. Its VCTRL terminal moves to
+a new net, VCTRL_SU, and a 0 V source VSU from there to VCTRL reads its
+current at the operating point.
+
 The loop gain is measured at that break by Middlebrook's double injection, in
 two AC runs of one deck. In the first, a voltage source VLOOP from RRM_LOOP to
 the tap injects and Tv = -v(tap) / v(RRM_LOOP). In the second, VLOOP is held
@@ -38,6 +44,10 @@ BIAS_TAP = "EAX"        # kudrel_bias: the VTCM loop opened at the follower, whe
 OPENED   = "RRM_LOOP"
 VOLTAGE  = "Vloop"
 CURRENT  = "Iloop"
+CONTROL  = "VCTRL"
+REPLICA  = "VR"
+PROBED   = "VCTRL_SU"
+PROBE    = "Vsu"
 SUFFIX   = "_open"
 START_HZ, STOP_HZ, PER_DECADE = 1e3, 1e8, 40
 
@@ -114,6 +124,31 @@ def open_loop(lines, tap=TAP, opened=OPENED, suffix=SUFFIX):
     return [" ".join(header)] + body + sources + [" ".join(ends)], "+".join(found)
 
 
+def probe_start_up(lines, tap=TAP, control=CONTROL):
+    """The opened .subckt lines with every MOS that has a channel terminal on
+    control and its gate on VR, the tap or the opened net moved onto PROBED at
+    that terminal, and the 0 V source PROBE from PROBED to control. Returns
+    (lines, device names), unchanged lines and "" where there is none."""
+    words = [w.lower() for ln in lines for w in ln.split()]
+    if PROBED.lower() in words or PROBE.lower() in words:
+        raise LoopError(f"{lines[0].split()[1]}: {PROBED} or {PROBE} exists already")
+    gates = {REPLICA.lower(), tap.lower(), OPENED.lower()}
+    found = []
+    body = []
+    for line in lines[1:-1]:
+        mos = mos_nodes(line)
+        if mos and mos[1][1].lower() in gates and control.lower() in (mos[1][0].lower(), mos[1][2].lower()):
+            name, nodes, rest = mos
+            found.append(name)
+            nodes = [PROBED if i in (0, 2) and n.lower() == control.lower() else n
+                     for i, n in enumerate(nodes)]
+            line = " ".join([name] + nodes + rest)
+        body.append(line)
+    if not found:
+        return lines, ""
+    return [lines[0]] + body + [f"{PROBE} {PROBED} {control} dc 0", lines[-1]], "+".join(found)
+
+
 def double_injection(voltage_gain, gate_share):
     """T from Tv and the share k of the injected current that the gates draw.
 
@@ -185,14 +220,18 @@ def held_sources(b):
     ]
 
 
-def control(instance, tap):
-    """The two AC runs of the double injection, Tv into voltage.txt and k into current.txt."""
+def control(instance, tap, probe=False):
+    """The two AC runs of the double injection, Tv into voltage.txt and k into
+    current.txt; with probe, the start-up devices' current at the operating
+    point into the log."""
     voltage = f"v.{instance}.{VOLTAGE.lower()}"
     current = f"i.{instance}.{CURRENT.lower()}"
     sweep = f"ac dec {PER_DECADE} {START_HZ:g} {STOP_HZ:g}"
     return [
         ".control",
         "op",
+        *([f"let start_up_current = i(v.{instance}.{PROBE.lower()})",
+           "print start_up_current"] if probe else []),
         sweep,
         f"let tv = -v({instance}.{tap.lower()})/v({instance}.{OPENED.lower()})",
         "wrdata voltage.txt tv",
@@ -207,7 +246,7 @@ def control(instance, tap):
     ]
 
 
-def deck(b, core, copy):
+def deck(b, core, copy, probe=False):
     """The AC deck of one core with its loop opened, sampling phase held by bench sources."""
     load = LOADS_FF[core]
     lines = [
@@ -220,7 +259,7 @@ def deck(b, core, copy):
         f"Xcore vdd 0 vinp vinn voutp voutn vrefp vrefn vcm s sb se seb a ab dp dn speed vbp vbn vtcm {core}{SUFFIX}",
         f"Cloadp voutp 0 {load}f",
         f"Cloadn voutn 0 {load}f",
-        *control("xcore", TAP),
+        *control("xcore", TAP, probe),
     ]
     return "\n".join(lines) + "\n"
 
@@ -262,12 +301,25 @@ def read_runs(folder):
     return freq, tv, share
 
 
+START_UP = re.compile(r"^start_up_current\s*=\s*(\S+)", re.M)
+
+
+def start_up_current(log):
+    """The start-up devices' current into VCTRL at the operating point, from the run's log."""
+    found = START_UP.findall(log)
+    if len(found) != 1:
+        raise LoopError(f"{len(found)} start-up current prints in the log, expected 1")
+    return float(found[0])
+
+
 class Loop(NamedTuple):
     pm_deg: float
     crossover_hz: float
     dc_db: float
     device: str
     voltage_pm_deg: float | None   # from Tv alone, None where Tv has no margin
+    start_up: str = ""             # devices that feed VCTRL from the replica
+    start_up_a: float | None = None
 
 
 def measure(b, cell, text, folder):
@@ -275,17 +327,20 @@ def measure(b, cell, text, folder):
     if cell == BIAS:
         copy, device = open_loop(subckt(text, cell), tap=BIAS_TAP)
         deck_text = bias_deck(b, copy)
+        start_up = ""
     else:
         copy, device = open_loop(subckt(text, cell))
-        deck_text = deck(b, cell, copy)
-    spice.run(deck_text, "loop", folder)
+        copy, start_up = probe_start_up(copy)
+        deck_text = deck(b, cell, copy, probe=bool(start_up))
+    log = spice.run(deck_text, "loop", folder)
     freq, tv, share = read_runs(folder)
     pm, fc, dc = margin(freq, double_injection(tv, share))
     try:
         voltage_pm = margin(freq, tv)[0]
     except LoopError:
         voltage_pm = None
-    return Loop(pm, fc, dc, device, voltage_pm)
+    return Loop(pm, fc, dc, device, voltage_pm, start_up,
+                start_up_current(log) if start_up else None)
 
 
 def report(cell, short, loop, what):
@@ -294,6 +349,9 @@ def report(cell, short, loop, what):
         print(f"# {cell}: the voltage injection alone finds no margin")
     else:
         print(f"# {cell}: the voltage injection alone reads {loop.voltage_pm_deg:.2f} deg")
+    if loop.start_up:
+        print(f"# {cell}: start-up current into VCTRL through {loop.start_up}")
+        print(f"{short}_isu_na = {loop.start_up_a * 1e9:.4g}")
     print(f"{short}_t0_db = {loop.dc_db:.2f}")
     print(f"{short}_ugf_mhz = {loop.crossover_hz / 1e6:.4g}")
     print(f"{short}_pm_deg = {loop.pm_deg:.2f}")
@@ -303,12 +361,15 @@ def main():
     b = decks.bench_from_env()
     workdir = Path(decks.setting("SIGNOFF_DIR"))
     text = Path(b.netlist).read_text()
-    worst = None
+    loops = []
     for core in CORES:
         loop = measure(b, core, text, workdir / core)
         report(core, core.replace("kudrel_", ""), loop, "loop")
-        worst = loop.pm_deg if worst is None else min(worst, loop.pm_deg)
-    print(f"pm_deg = {worst:.2f}")
+        if not loop.start_up:
+            raise LoopError(f"{core}: no start-up device on {CONTROL} with its gate on {REPLICA} or {TAP}")
+        loops.append(loop)
+    print(f"pm_deg = {min(loop.pm_deg for loop in loops):.2f}")
+    print(f"t0_db = {min(loop.dc_db for loop in loops):.2f}")
 
     report(BIAS, "vtcm", measure(b, BIAS, text, workdir / BIAS), "VTCM loop")
     return 0
