@@ -140,7 +140,21 @@ XMEC  EAD   EAD    VSS  VSS sg13_lv_nmos w=2u   l=4u
 XMED  VCTRL EAD    VSS  VSS sg13_lv_nmos w=2u   l=4u
 * loop compensation: the sinks' gates alone are too light here
 XCVC  VCTRL VSS        cap_cmim w=84u l=84u
-* start-up: while VR sits far above VCM the follower lifts VCTRL; in
-* operation its gate is below its source and it is off
-XMSU  VDD   VR     VCTRL VSS sg13_lv_nmos w=2u l=0.5u
+
+* ---------------------------------------------------------------- start-up
+* While VR sits far above VCM the follower XMSU lifts VCTRL, as far as
+* VR less a threshold. A follower alone also conducts in operation where
+* VCTRL sits low (10 MS/s, hot) and closes a second loop beside the error
+* amplifier, so XSUS cuts its drain once the loop is up. XSUD mirrors a
+* quarter of XMEC: it has current, and SUY is low, only once RRM has come
+* down to RCM and XMEA conducts
+XSUD  SUY   EAD    VSS  VSS sg13_lv_nmos w=0.5u l=4u
+* pull-up at one fifth of XSUD's current in operation, both modes from VBP
+XSUP  SUY   VBP    VDD  VDD sg13_lv_pmos w=0.5u l=4u
+XSUN  SUZ   SUY    VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
+XSUV  SUZ   SUY    VDD  VDD sg13_lv_pmos w=1u   l=0.13u
+* switch: fully on at start-up, gate at VDD in operation. L = 0.3 um:
+* at 0.13 um it leaked 10 nA into VCTRL at ff_hot, 10 MS/s
+XSUS  SUD   SUZ    VDD  VDD sg13_lv_pmos w=2u   l=0.3u
+XMSU  SUD   VR     VCTRL VSS sg13_lv_nmos w=2u l=0.5u
 .ends kudrel_core3
