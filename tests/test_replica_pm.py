@@ -284,3 +284,64 @@ def test_bench_needs_its_settings(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VCM", "0.5")
     with pytest.raises(ValueError):
         decks.bench_from_env()
+
+
+# ---------------------------------------------------------------- second path
+
+SECOND = Path(__file__).parent / "cases" / "replica_loop_second_path.spice"
+GM_EA, R_EA, GM_SU = 1e-3, 100e3, 90e-6
+F_TAP = 1 / (2 * np.pi * R_TAP * (C_TAP + C_GATE))
+
+
+def second_path(freq, gm_su=GM_SU):
+    """T of the second-path case: the start-up path's gm_su beside VCTRL's 1/R_EA."""
+    s = 2j * np.pi * np.asarray(freq)
+    g = 1 / R_EA + gm_su
+    return GM_EA / (g + s * C_TAP) / (1 + s / (2 * np.pi * F_TAP))
+
+
+def test_the_probe_moves_only_the_start_up_terminal_on_vctrl():
+    lines, _ = replica_pm.open_loop(replica_pm.subckt(SECOND.read_text(), "kudrel_core1"))
+    lines, device = replica_pm.probe_start_up(lines)
+    assert device == "XMSU"
+    assert "XMSU VCTRL_SU VR VSS VSS sg13_lv_nmos w=9u l=1u" in lines
+    assert "XMEA VCTRL RRM_LOOP VSS VSS sg13_lv_pmos w=4u l=1u" in lines
+    assert "Vsu VCTRL_SU VCTRL dc 0" in lines
+    assert replica_pm.probe_start_up(["x", "XMEA EAD RRM_LOOP VSS VSS sg13_lv_nmos w=4u", ".ends"])[1] == ""
+
+
+def test_the_drawn_follower_is_probed_in_both_pieces():
+    text = """.subckt kudrel_core1 VDD VSS RRM VCTRL
+X17 vctrl rrm VDD VSS sg13_lv_nmos w=4u l=0.5u
+X67 VDD rrm vctrl VSS sg13_lv_nmos w=4u l=0.5u
+X111 VSS vctrl vr VSS sg13_lv_nmos w=7u l=8u
+.ends
+"""
+    lines, _ = replica_pm.open_loop(replica_pm.subckt(text, "kudrel_core1"))
+    lines, device = replica_pm.probe_start_up(lines)
+    assert device == "X17+X67"
+    assert "X17 VCTRL_SU RRM_LOOP VDD VSS sg13_lv_nmos w=4u l=0.5u" in lines
+    assert "X67 VDD RRM_LOOP VCTRL_SU VSS sg13_lv_nmos w=4u l=0.5u" in lines
+    assert "X111 VSS vctrl vr VSS sg13_lv_nmos w=7u l=8u" in lines
+
+
+def test_bench_reads_the_loop_with_its_second_path(tmp_path):
+    loop = replica_pm.measure(bench(tmp_path, SECOND), "kudrel_core1", SECOND.read_text(), tmp_path)
+    want_pm, want_fc = exact(loop=lambda f, a0: second_path(f))
+    assert 20 * np.log10(abs(second_path(0.0))) == pytest.approx(20.0, abs=1e-9)
+    # a reading off by a factor of 2 (6 dB) or one that missed the second path (40 dB) fails
+    assert loop.dc_db == pytest.approx(20 * np.log10(abs(second_path(1e3))), abs=0.1)
+    assert loop.pm_deg == pytest.approx(want_pm, abs=0.5)
+    assert loop.crossover_hz == pytest.approx(want_fc, rel=0.02)
+    assert loop.start_up == "XMSU"
+    # VR = 0.5 V x 10 uS / 1.1 mS at the operating point, and XMSU draws 90 uS of it
+    assert loop.start_up_a == pytest.approx(-GM_SU * 0.5 / (R_EA * (1 / R_EA + GM_EA + GM_SU)), rel=1e-3)
+
+
+def test_bench_reads_half_the_second_path(tmp_path):
+    text = SECOND.read_text().replace("sg13_lv_nmos w=9u", "sg13_lv_nmos w=4u")
+    case = tmp_path / "half.spice"
+    case.write_text(text)
+    loop = replica_pm.measure(bench(tmp_path, case), "kudrel_core1", text, tmp_path)
+    assert loop.dc_db == pytest.approx(20 * np.log10(abs(second_path(1e3, 40e-6))), abs=0.1)
+    assert loop.dc_db > 20 + 5
