@@ -9,11 +9,12 @@ EAX, which drives the follower. The product netlist is never edited, and the
 devices are found by their gate net because an extracted netlist renumbers
 devices.
 
-A start-up device that feeds VCTRL from the replica (its gate on VR or on
-the tap) stays in the copy, since in operation it closes a second path
-around the tap that the loop gain must include. Its VCTRL terminal moves to
-a new net, VCTRL_SU, and a 0 V source VSU from there to VCTRL reads its
-current at the operating point.
+A start-up NMOS on VCTRL with its gate on VR stays closed in the copy:
+where it conducts in operation it closes a second path around the tap,
+which the loop gain must include. One with its gate on the tap is opened
+with the error amplifier. Either way its VCTRL terminal moves to a new net,
+VCTRL_SU, and a 0 V source VSU from there to VCTRL reads its current at the
+operating point.
 
 The loop gain is measured at that break by Middlebrook's double injection, in
 two AC runs of one deck. In the first, a voltage source VLOOP from RRM_LOOP to
@@ -125,7 +126,7 @@ def open_loop(lines, tap=TAP, opened=OPENED, suffix=SUFFIX):
 
 
 def probe_start_up(lines, tap=TAP, control=CONTROL):
-    """The opened .subckt lines with every MOS that has a channel terminal on
+    """The opened .subckt lines with every NMOS that has a channel terminal on
     control and its gate on VR, the tap or the opened net moved onto PROBED at
     that terminal, and the 0 V source PROBE from PROBED to control. Returns
     (lines, device names), unchanged lines and "" where there is none."""
@@ -137,7 +138,8 @@ def probe_start_up(lines, tap=TAP, control=CONTROL):
     body = []
     for line in lines[1:-1]:
         mos = mos_nodes(line)
-        if mos and mos[1][1].lower() in gates and control.lower() in (mos[1][0].lower(), mos[1][2].lower()):
+        if (mos and re.search(r"nmos", " ".join(mos[2]), re.I) and mos[1][1].lower() in gates
+                and control.lower() in (mos[1][0].lower(), mos[1][2].lower())):
             name, nodes, rest = mos
             found.append(name)
             nodes = [PROBED if i in (0, 2) and n.lower() == control.lower() else n
