@@ -12,8 +12,8 @@ powerup: kudrel converter from VDD = 0 V in the row's mode, then SPEED moved to 
 * to the other mode and the run goes on for 4 us with a 10 MHz clock, which
 * both modes convert at: a 40 MHz clock after SPEED rises would cost four
 * times the run time of that window for a figure that the bias and the
-* replica loops set. The maximum time step is 5 ns, so that the quiet half
-* periods of the 10 MHz window take few points.
+* replica loops set. The maximum time step stays at 1 ns: at 5 ns the run
+* at ff_hot, 40 MS/s stopped on a time step too small at IREF after 387 ns.
 * At every end of an amplify phase (P2E falling for stages 1, 3, 5, P1E falling
 * for stages 2, 4) the deck writes each core's output common mode
 * (powerup.txt), and kudrel.powerup prints:
@@ -68,7 +68,7 @@ XADC   vdd 0 clk speed vinp vinn vrefp vrefn vcm iref
 .control
 save xadc.o1p xadc.o1n xadc.o2p xadc.o2n xadc.o3p xadc.o3n xadc.o4p xadc.o4n
 + xadc.o5p xadc.o5n xadc.p1e xadc.p2e vdd
-tran 1n $&tendc 0 5n uic
+tran 1n $&tendc uic
 let cm1 = (v(xadc.o1p) + v(xadc.o1n)) / 2
 let cm2 = (v(xadc.o2p) + v(xadc.o2n)) / 2
 let cm3 = (v(xadc.o3p) + v(xadc.o3n)) / 2
