@@ -35,3 +35,8 @@ third session of the second cut: on VR it leaked into VCTRL at ff_hot,
 lifts VCTRL less, so it is 8 um wide. Cores 2 and 3 keep the follower on
 VR; on the tap they started too slowly at ss_cold
 (doc/notes/core1-output-cm-nominal.md).
+
+Cores 2 and 3 since kept the follower on VR with a PMOS switch in its
+drain, which a detector on the error amplifier's mirror opens once the
+loop is up: on VR alone the follower conducted in operation at 10 MS/s hot
+(note "kudrel_core2, kudrel_core3: start-up follower on in operation").
