@@ -801,3 +801,66 @@ row gives the case, the fix and the run that covers it.
      - sign-off
      - replica_pm by double injection, loaded-tap known answer
      - fixed: feedforward MIMs, core 2 VCTRL cap, core 1 pair 8 um
+
+11. Review of the second cut (R33 to R39) and the third cut
+===========================================================
+
+The review of the landed second cut, and its note on the third cut's model
+fault, found the cases below. Figures name their runs (signoff sim on the
+commits given) until the CI run that the README names confirms them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Test or run
+     - Status
+   * - R33
+     - replica_pm read the margin high with a voltage injection alone
+     - sign-off
+     - replica_pm by double injection, loaded-tap known answer
+     - fixed (section 10, E2)
+   * - R34
+     - Cores 2 and 3's start-up follower conducts at 10 MS/s hot, DC loop
+       gain 5.7 dB at ff_hot
+     - design
+     - replica_dc (>= 30 dB) at the corners and crossings; second-path
+       known answer; startup
+     - fixed: a detector on the error amplifier's mirror switches the
+       follower's drain off once the loop is up; 39.7 dB worst at the
+       corners, 37.6 at the crossings, startup 5.3-9.8 mV, margin 60.02 deg
+       at ff_cold_rcworst (commit 9ccb66d)
+   * - R35
+     - The mode-change figure was read against a value inside its own window
+     - sign-off
+     - mode_change_down, mode_change_up; 0.8 us decay test
+     - fixed: final value the mean of the last of 4 us past the move; 0.75-1.50
+       us at the corners (commit 9ccb66d); the crossings not rerun
+   * - R36
+     - The merge moved junction capacitance between nodes
+     - sign-off
+     - test_merge, settle
+     - fixed (section 10, E1)
+   * - R37
+     - CI has no room for the third cut
+     - sign-off
+     - the CI run's ledger
+     - open, listed (ci_time)
+   * - R38
+     - A static slip in stage 2 escapes the model rows
+     - sign-off
+     - fault core1_input_switches_quarter_width
+     - planted as the review proposes; at ss_cold, 40 MS/s it leaves SNDR
+       at 39.97 dB (40.05 nominal) but moves SFDR from 56.5 to 48.6 dB and
+       the sampler residue row from 0.45 to 1.71 mV, so the fault names
+       sampler_residue40 (commit 2593fbd)
+   * - R39
+     - The merged view and Magic's netlist disagree on the offset at ff_hot
+     - sign-off
+     - amp_offset at ff_hot on both views
+     - fixed: the kit draws a device's length offset once per instance,
+       so merged short pieces shared it; pieces under 0.5 um stay apart,
+       7.54 mV 3 sigma (was 11.46; doc/notes/core1-merged-view-length-mismatch.md)
