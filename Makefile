@@ -7,7 +7,7 @@ SIM      := signoff sim $(CONFIG)
 PYTHON   ?= python3
 DEPS     := build/.deps
 
-.PHONY: all adc stage lut mc test pytest signoff deps clean
+.PHONY: all adc stage lut mc flow test pytest signoff deps clean
 
 all: adc
 
@@ -37,6 +37,11 @@ lut: $(DEPS) extract
 # comparator offset, 50 samples, both modes
 mc: $(DEPS) extract
 	$(SIM) amp_offset comp_offset --corner tt --samples 50 --at speed=1,0
+
+# the correction logic through ORFS into build/flow/ (2 threads), then OpenSTA at
+# the slow and fast corners and the kit's DRC deck; prints the flow bench's figures
+flow:
+	$(PYTHON) -m kudrel.flow
 
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q -rP tests
