@@ -134,7 +134,9 @@ mismatch samples of the stage-1 amplifier and comparator offsets, both modes),
 `make gds` (stage 1's core drawn into build/layout/), `make extract` (its
 extracted netlist with identical pieces written once with a multiplier,
 which the converter's benches simulate), `make layout` (the drawn core's sign-off, stage1.toml) and
-`make layout-png` (the picture in doc/). Every simulation goes through
+`make layout-png` (the picture in doc/) and `make flow` (the correction logic
+through the kit's OpenROAD flow into build/flow/, with its slack, violations,
+cell count, power and run time). Every simulation goes through
 `signoff sim`, one bench at a time; results and logs land in build/.
 
 Tools the project needs:
@@ -167,6 +169,7 @@ Tools the project needs:
 | powerup | deck + kudrel.powerup | power-up from 0 V, SPEED down and up: common-mode error and settling times | 6 runs, up to 7.9 min |
 | gain_modes | deck | stage-1 G in both modes from one deck | 3 runs, up to 5.6 min |
 | lut | command (kudrel.lut) | the tables for reading (make lut), stage gains; no row uses it | not run in CI |
+| flow | command (kudrel.flow) | kudrel_correct through ORFS (flow/run.sh, 2 threads), OpenSTA on the routed design at the slow and fast corners, the kit's KLayout DRC deck: setup_slack_ns, hold_slack_ns, drc_count, cells, power_mw, flow_minutes | not yet in a CI run |
 
 The whole CI run took 41 min: crossed.toml 3 min, kudrel.toml 35 min,
 stage1.toml 3 min, pytest 4 s. Summed over the runs it used about 6.2 CPU
@@ -182,6 +185,7 @@ on a machine that ran nothing else. The budget is 40 min and 5 CPU hours
 | Folder | Holds |
 |---|---|
 | design/ | one `.subckt` a file: leaves kudrel_core1/2/3, kudrel_comp, kudrel_ladder, kudrel_clkgen, kudrel_bias; parents kudrel_stage1/2/3, kudrel_flash, kudrel_adc. Ports and phases: doc/ports.md |
+| flow/ | the ORFS design setup of kudrel_correct (config.mk, the SDC, tracks and routing layers), run.sh and its OpenSTA script |
 | rtl/ | kudrel_pkg, kudrel_align, kudrel_tables, kudrel_interp, kudrel_correct (synthesisable SystemVerilog) |
 | bench/ | ngspice decks and the Icarus bench of the correction |
 | kudrel/ | Python: ngspice runs and raw files, the adc and lut command benches, tables, codes, the bit-exact correction reference |
