@@ -7,7 +7,7 @@ SIM      := signoff sim $(CONFIG)
 PYTHON   ?= python3
 DEPS     := build/.deps
 
-.PHONY: all adc stage lut mc logic test pytest signoff deps clean
+.PHONY: all adc stage lut mc logic sndr plots flow test pytest signoff deps clean
 
 all: adc
 
@@ -55,6 +55,11 @@ sndr: $(DEPS) extract
 plots: $(DEPS)
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) -m kudrel.plots build/signoff/kudrel/spec "$(RUN)"
+
+# the correction logic through ORFS into build/flow/ (2 threads), then OpenSTA at
+# the slow and fast corners and the kit's DRC deck; prints the flow bench's figures
+flow:
+	$(PYTHON) -m kudrel.flow
 
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q -rP tests
