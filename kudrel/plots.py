@@ -20,6 +20,15 @@ from .spice import ROOT
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
+def run_folder(spec, bench, corner, speed):
+    """The run folder of one corner and mode: tt_speed_1 in a signoff run,
+    tt_speed_1.0 in a signoff sim."""
+    for name in (f"{corner}_speed_{speed}", f"{corner}_speed_{speed}.0"):
+        if (Path(spec) / bench / name).is_dir():
+            return Path(spec) / bench / name
+    raise FileNotFoundError(f"no {bench} run at {corner}, speed {speed} in {spec}")
+
+
 def ramp_errors(log):
     """(vin_mv, err_lsb) of the sample lines of an adc bench log."""
     rows = [line.split() for line in Path(log).read_text().splitlines()
@@ -56,7 +65,7 @@ def main():
     fig, axes = plt.subplots(1, 2, figsize=(8, 3), sharey=True)
     for ax, speed, title in ((axes[0], 1, "40 MS/s"), (axes[1], 0, "10 MS/s")):
         for corner in CORNERS:
-            log = spec / "adc" / f"{corner}_speed_{speed}.0" / "command.log"
+            log = run_folder(spec, "adc", corner, speed) / "command.log"
             vin, err = ramp_errors(log)
             ax.plot(vin, err, ".-", ms=3, lw=0.7, label=corner)
         ax.axhline(2, color="k", lw=0.5)
@@ -70,7 +79,7 @@ def main():
     fig.tight_layout()
     fig.savefig(doc / "kudrel-ramp.png", dpi=110)
 
-    corrected, raw = record(spec / "sndr" / "tt_speed_1.0" / "model")
+    corrected, raw = record(run_folder(spec, "sndr", "tt", 1) / "model")
     fig, ax = plt.subplots(figsize=(8, 3))
     for words, label in ((raw, "raw (ideal tables)"), (corrected, "corrected")):
         power = np.abs(np.fft.rfft(words - words.mean())) ** 2
