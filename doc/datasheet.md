@@ -1,0 +1,142 @@
+# kudrel: 7-bit 40 MS/s pipeline ADC, IHP SG13G2, 1.2 V
+
+## 1. Description
+
+kudrel converts a differential input of +/-0.4 V at a 0.5 V common mode into a
+7-bit code at 40 MS/s, or at 10 MS/s with every bias current at a quarter.
+Five 1.5-bit stages and a 2-bit flash form the pipeline. Each stage samples
+on bottom-plate switched capacitors with CMOS transmission gates, subtracts
+its decision through a split-capacitor DAC and amplifies the residue with an
+open-loop PMOS pair whose degeneration and resistor loads set a gain near 1.9.
+A replica of the amplifier with its own loop holds each stage's output common
+mode at VCM, and a loop in the bias generator holds the pairs' sources.
+
+The residue gain is not exactly 2 and bends with the signal. The correction
+logic (kudrel_correct, SystemVerilog) undoes this with one inverse table per
+stage and decision for stages 1 to 3, built at each corner and mode from
+block simulations of those stages, and nominal weights for stages 4, 5 and
+the flash. SPEED selects the table bank. The output word DOUT is 10-bit two's
+complement in units of LSB/4, saturating, with an over-range flag.
+
+## 2. Pins
+
+The analog macro (kudrel_adc) and the correction logic (kudrel_correct) have
+the pins below. doc/ports.md gives the phases and every block's ports.
+
+| Pin | Block | Direction | Function |
+|---|---|---|---|
+| VDD, VSS | kudrel_adc | supply | 1.08-1.32 V |
+| CLK | kudrel_adc, kudrel_correct | in | conversion clock, 50 % duty; odd stages sample while high |
+| SPEED | kudrel_adc, kudrel_correct | in | 1: 40 MS/s, 0: 10 MS/s at quarter bias; static while converting |
+| VINP, VINN | kudrel_adc | in | input, 0.5 V common mode, +/-0.4 V differential full scale |
+| VREFP, VREFN, VCM | kudrel_adc | in | 0.7 V, 0.3 V and 0.5 V references |
+| IREF | kudrel_adc | in | 10 uA bias current into the pin |
+| D1P/D1N .. D5P/D5N, F1-F3 | kudrel_adc | out | stage decisions and flash thermometer, to kudrel_correct |
+| RST_N | kudrel_correct | in | asynchronous reset, active low: ideal tables (G = 2), w = 2 |
+| TBL_ADDR[9:0], TBL_DATA[11:0], TBL_WE | kudrel_correct | in | table write port, on CLK rising |
+| TBL_Q[11:0] | kudrel_correct | out | the word at TBL_ADDR, registered |
+| DOUT[9:0], OVR, DVALID | kudrel_correct | out | corrected sample (LSB/4), over-range, valid |
+
+## 3. Operating conditions
+
+The figures of section 4 hold under the conditions below. The three locked
+corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C, rppd and MIM worst)
+and ff_hot (ff, 1.32 V, 85 C, rppd and MIM best).
+
+| Item | Value |
+|---|---|
+| Supply | 1.08-1.32 V |
+| Temperature | 0-85 C |
+| Input | +/-0.4 V differential at 0.5 V, from 50 ohm a side |
+| References | from 10 ohm each |
+| Clock | 40 MHz (SPEED = 1) or 10 MHz (SPEED = 0), edges about 100 ps |
+| IREF | 10 uA |
+
+## 4. Performance
+
+Every figure below is from the CI run of commit 963a7f7 (`bash .ci/run`
+on a clean clone, 2026-12-22), at the three corners in both modes unless the
+condition says otherwise. Stage 1 runs from its extracted netlist, the other
+blocks from their schematics with estimated wire loads, and the SNDR figures
+come from the model.
+
+| Parameter | Condition | Min | Max | Limit | Unit |
+|---|---|---|---|---|---|
+| Corrected SNDR, -1 dBFS | 40 MS/s, 4.912 MHz | 40.05 | 41.31 | >= 38 | dB |
+| Corrected SNDR, -1 dBFS | 10 MS/s, 1.199 MHz | 40.76 | 40.88 | >= 38 | dB |
+| Corrected SFDR, -1 dBFS | both modes | 56.49 | 59.32 | >= 50 (stretch) | dB |
+| SNDR before correction | both modes | 34.73 | 37.01 | | dB |
+| Corrected ramp error | 40 MS/s, 96 conversions, transistors | 0.81 | 1.42 | <= 2 | LSB |
+| Corrected ramp error | 10 MS/s, 96 conversions, transistors | 0.71 | 0.88 | <= 2 | LSB |
+| Model against transistor ramp, rms | both modes | 0.22 | 0.42 | <= 0.7 | LSB |
+| Supply current | tt, 40 MS/s | | 3.62 | <= 6 | mA |
+| Supply current | tt, 10 MS/s | | 1.38 | <= 2 | mA |
+| Stage-1 amplifier offset, 3 sigma | 50 samples, extracted | -8.02 | 7.54 | +/-15 | mV |
+| Comparator offset, 3 sigma | 50 samples | -14.45 | 14.21 | +/-50 | mV |
+| Stage-1 settling error at 10 ns | ss_cold, 40 MS/s, extracted | | 1.67 | <= 3 | mV |
+| Stage gain, stages 1-3 | block runs | 1.804 | 1.946 | 1.88-1.96 (budget) | |
+| Replica loop phase margin | cores 1-3 | 63.94 | | >= 60 | deg |
+| Output common mode after power-up | 1 us after VDD is up | | 9.75 | <= 20 | mV |
+| Mode change, outputs settled | SPEED down / up | | 1.50 / 0.85 | <= 2 (budget) | us |
+| Amplifier noise at the input | .noise estimate | 594 | 746 | | uV rms |
+
+The stage gain at ss_cold, 40 MS/s is 1.804, under the budget's 1.88, and
+the 41 dB stretch figure at 40 MS/s is missed at ss_cold (40.05 dB). Both are
+on signoff/pending, with the other misses.
+
+## 5. SNDR budget
+
+The budget of the plan is restated below beside the terms measured by the
+sndr bench at tt, 40 MS/s. Powers are in mV^2 at the converter's input; the
+signal at -1 dBFS (356.5 mV peak) is 63,550 mV^2.
+
+| Term | Budget at G = 1.88 | Measured at tt, 40 MS/s |
+|---|---|---|
+| Quantisation, residual nonlinearity, back-end weight, DOUT rounding | 7.39 | 4.34 |
+| Noise | 0.64 | 0.35 |
+| Total | 8.03 (39.0 dB) | 4.69 (41.3 dB) |
+
+The measured quantisation group is the model's error power without noise
+(41.67 dB, `signoff sim signoff/kudrel.toml sndr --corner tt --at speed=1` on
+commit 55104bc, before noise entered the model), and the noise is the sndr
+bench's .noise estimate of 594 uV rms in the CI run. The stages' own kT/C is
+not counted (about 0.2 mV rms for stage 1).
+
+## 6. Correction logic
+
+Table words are 12-bit two's complement in units of Vref/1024. Each stage
+and decision has 17 breakpoints at y_j = -1.25 Vref + j 5 Vref/32, linear
+between them and extrapolated beyond the ends. The address is
+TBL_ADDR = {bank, stage[1:0], dec[1:0], j[4:0]}, with stage 0, dec 0, j 0
+the inverse back-end weight g = 1/w in units of 2^-11. A sample whose stage 1
+tracks from CLK rising edge n appears on DOUT after rising edge n + 9.
+
+The logic bench runs the RTL in Icarus against the bit-exact Python
+reference. In the CI run it found no differing output word, no unknown
+output bit after reset and no table word read back wrong. The flow
+(flow/, `make flow`) maps the logic to about 30,000 cells, 3,829 flops and 308
+clock gates, and its detailed routing does not converge, so the setup, hold
+and layout figures are not yet measured (signoff/pending).
+
+## 7. Model
+
+model/kudrel_model.sv is a real-number model of the five stages and the
+flash that drives the correction RTL in Icarus. Each stage forms
+y = R_k,d(x + n) from its residue curve R_k,d, measured in the same block
+runs that build the tables, and its amplifier's noise n. Stage 1 samples
+vin + e, with the sampler's dynamic error e fitted on core 1 tracking the
+row's sine. The model decides at the ladder's nominal taps. Its noise comes
+from .noise with each core held sampling, because ngspice has no periodic
+noise analysis, and it is an estimate.
+
+## 8. Figures
+
+Figure 1 shows the corrected ramp error of the whole converter in
+transistors, stage 1 extracted. Figure 2 shows the model's spectra at tt,
+40 MS/s. Figure 3 is stage 1's layout.
+
+![Figure 1: ramp error](kudrel-ramp.png)
+
+![Figure 2: spectra](kudrel-spectrum.png)
+
+![Figure 3: stage-1 layout](kudrel_core1-layout.png)
