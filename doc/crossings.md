@@ -46,7 +46,14 @@ commit d25990c, with crossed.toml's benches for them (no row of
 crossed.toml runs them in CI): `signoff sim signoff/crossed.toml powerup
 --at speed=1,0` at all eight crossings (crossed.toml of commit b87b6bb),
 and comp_offset with 50 seeded samples at the two ff crossings in both
-modes (doc/notes/comp-cascode-saturation.md).
+modes (doc/notes/comp-cascode-saturation.md). Power-up was not rerun at the
+crossings after cores 2 and 3's start-up follower became switched (commit
+f0732ae) and the mode change came to be judged against a settled final
+value (commit 8ed30e2), so its rows here are those of the older design and
+bench, whose mode-change figure could not exceed about 1.75 us (design
+review R35). The replica loops at the crossings on that design are in the
+CI run of commit 963a7f7: DC loop gain at least 37.6 dB and phase margin at
+least 60.0 deg.
 
 The benches run at the crossings are amp_offset (nominal sample: stage-1
 gain and output common mode), gain_cm (gain against the input common mode),
@@ -133,7 +140,8 @@ the crossings. With that of commit feb8816,
   run, gives 2.35 mV. The error follows temperature and the passives, as
   the outputs' own time constant would. Listed on signoff/pending
   (settle_hot, doc/notes/core1-settling-at-hot-crossings.md).
-- Power-up and the mode changes hold at every crossing: the output common
+- Power-up and the mode changes held at every crossing on the design of
+  commit d25990c: the output common
   mode 1 us after power-up is at most 17.9 mV (ff_lowv_hot_rcworst,
   40 MS/s) against 20 mV, thin there, and the mode changes take at most
   1.70 us (sf_hot, 40 to 10 MS/s) and 0.95 us the other way.

@@ -19,9 +19,15 @@ candidates: flow/ lays every layer from Metal1 to Metal5 on a 0.48 um by 0.42 um
 track grid and derates the layers by 0.3 in global routing, while the
 platform's own tracks differ per layer.
 
+The platform's own tracks are not the cure. With them, the platform's layer
+adjustment, 40 % utilisation and a placement density of 0.5 (46 % after
+repair), the first pass had 17,880 violations 60 % of the way through, after
+18 min on 2 threads, and was stopped (`bash flow/run.sh` with those settings
+in FLOW_MAKE_ARGS on the RTL of commit 963a7f7, run beside a CI run).
+
 ## Fix
 
-Open. The next runs to compare are the platform's own tracks, a lower
-utilisation (40 %) and a placement density of 0.5. A smaller table read (a
+Open. The number of cells and the wide multiplexers' pins are the likely
+cause. A smaller table read (a
 TBL_Q that shares the stage reads' multiplexers) would cut the cells that crowd
 Metal2.
