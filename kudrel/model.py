@@ -99,11 +99,7 @@ def run(p, vin, slope, image, speed, workdir):
                             capture_output=True, text=True)
     if result.returncode != 0 or "FATAL" in result.stdout.upper():
         raise RuntimeError(f"model run failed: {result.stdout}{result.stderr}")
-    out = {}
-    for line in (workdir / "dout.txt").read_text().split("\n"):
-        if line.strip():
-            idx, dout, ovr, _ = (int(v) for v in line.split())
-            out[idx] = (dout, ovr)
+    out = rtl.read_out(workdir / "dout.txt")
     rows = []
     for i, line in enumerate((workdir / "edges.txt").read_text().split("\n")):
         if line.strip():

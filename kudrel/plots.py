@@ -40,11 +40,7 @@ def ramp_errors(log):
 
 def record(folder):
     """(corrected DOUT, raw DOUT) of the sndr bench's model run in folder."""
-    words = {}
-    for line in (Path(folder) / "dout.txt").read_text().split("\n"):
-        if line.strip():
-            idx, dout, _, _ = (int(v) for v in line.split())
-            words[idx] = dout
+    words = {k: v[0] for k, v in rtl.read_out(Path(folder) / "dout.txt").items()}
     rows = [(kind, i, bits) for i, (kind, bits) in
             enumerate(line.split() for line in (Path(folder) / "edges.txt").read_text().split("\n") if line.strip())]
     count = len(np.loadtxt(Path(folder) / "stimulus.txt", ndmin=2))

@@ -76,8 +76,13 @@ def run(edges, table_words, speed, workdir):
                             capture_output=True, text=True)
     if result.returncode != 0 or "FATAL" in result.stdout.upper():
         raise RuntimeError(f"RTL run failed: {result.stdout}{result.stderr}")
+    return read_out(workdir / "dout.txt")
+
+
+def read_out(path):
+    """{rising edge index: (dout, ovr, dvalid)} of an Icarus bench's output file."""
     out = {}
-    for line in (workdir / "dout.txt").read_text().split("\n"):
+    for line in Path(path).read_text().split("\n"):
         if line.strip():
             idx, dout, ovr, dvalid = (int(v) for v in line.split())
             out[idx] = (dout, ovr, dvalid)
