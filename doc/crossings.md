@@ -51,7 +51,12 @@ crossings after cores 2 and 3's start-up follower became switched (commit
 f0732ae) and the mode change came to be judged against a settled final
 value (commit 8ed30e2), so its rows here are those of the older design and
 bench, whose mode-change figure could not exceed about 1.75 us (design
-review R35). The replica loops at the crossings on that design are in the
+review R35). A rerun at 40 MS/s on commit 5e6c061's design (`signoff sim
+signoff/crossed.toml powerup --at speed=1`) found core 1's output common mode
+23.28 mV from VCM 1 us after power-up at ss_hot_rcbest, above the startup
+row's 20 mV, and 4.9-18.1 mV at the other seven crossings; the mode change
+took 1.25-1.85 us. That failure is listed on signoff/pending
+(crossed_powerup) and is not mended yet. The replica loops at the crossings on that design are in the
 CI run of commit 963a7f7: DC loop gain at least 37.6 dB and phase margin at
 least 60.0 deg.
 
