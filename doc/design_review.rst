@@ -405,6 +405,13 @@ signoff/pending.
        (doc/notes/comp-decision-delay-second-cut.md)
      - comp_delay of crossed.toml
      - fixed
+   * - X6
+     - Core 1's output common mode 23.28 mV from VCM 1 us after power-up at
+       ss, 1.08 V, 85 C, passives best, 40 MS/s (commit 5e6c061's design)
+     - sign-off
+     - not mended yet
+     - powerup at the crossings (signoff sim signoff/crossed.toml powerup)
+     - open, listed (crossed_powerup)
 
 8. Late changes of the second cut
 =================================
