@@ -100,19 +100,25 @@ def run(p, vin, slope, image, speed, workdir):
     if result.returncode != 0 or "FATAL" in result.stdout.upper():
         raise RuntimeError(f"model run failed: {result.stdout}{result.stderr}")
     out = rtl.read_out(workdir / "dout.txt")
-    rows = []
-    for i, line in enumerate((workdir / "edges.txt").read_text().split("\n")):
-        if line.strip():
-            kind, bits = line.split()
-            if kind not in ("R", "F") or len(bits) != len(rtl.ORDER) or set(bits) - set("01"):
-                raise ValueError(f"edges.txt line {i + 1}: {line!r}")
-            rows.append((kind, i, bits))
+    rows = read_edges(workdir / "edges.txt")
     n = len(vin)
     if any(k + rtl.LATENCY not in out for k in range(n)):
         raise RuntimeError(f"model run wrote {len(out)} output words for {n} samples")
     dout = [out[k + rtl.LATENCY][0] for k in range(n)]
     ovr = [out[k + rtl.LATENCY][1] for k in range(n)]
     return dout, ovr, rows
+
+
+def read_edges(path):
+    """The edge rows [(R|F, index, bits)] that the model's testbench wrote."""
+    rows = []
+    for i, line in enumerate(Path(path).read_text().split("\n")):
+        if line.strip():
+            kind, bits = line.split()
+            if kind not in ("R", "F") or len(bits) != len(rtl.ORDER) or set(bits) - set("01"):
+                raise ValueError(f"{path} line {i + 1}: {line!r}")
+            rows.append((kind, i, bits))
+    return rows
 
 
 def sampler_error(coefficients, vin, slope):

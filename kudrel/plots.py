@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import adc, codes, rtl
+from . import adc, codes, model, rtl
 from .spice import ROOT
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -41,8 +41,7 @@ def ramp_errors(log):
 def record(folder):
     """(corrected DOUT, raw DOUT) of the sndr bench's model run in folder."""
     words = {k: v[0] for k, v in rtl.read_out(Path(folder) / "dout.txt").items()}
-    rows = [(kind, i, bits) for i, (kind, bits) in
-            enumerate(line.split() for line in (Path(folder) / "edges.txt").read_text().split("\n") if line.strip())]
+    rows = model.read_edges(Path(folder) / "edges.txt")
     count = len(np.loadtxt(Path(folder) / "stimulus.txt", ndmin=2))
     corrected = [words[k + rtl.LATENCY] for k in range(count)]
     raw = codes.raw_dout(adc.samples_from_edges(rows, count))
