@@ -412,6 +412,13 @@ signoff/pending.
      - not mended yet
      - powerup at the crossings (signoff sim signoff/crossed.toml powerup)
      - open, listed (crossed_powerup)
+   * - X7
+     - Datasheet section 3 read as bounding section 4's figures over the
+       whole supply and temperature range
+     - documents
+     - section 3 says they were measured at the three locked corners
+     - none
+     - fixed
 
 8. Late changes of the second cut
 =================================

@@ -39,9 +39,10 @@ the pins below. doc/ports.md gives the phases and every block's ports.
 
 ## 3. Operating conditions
 
-The figures of section 4 hold under the conditions below. The three locked
-corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C, rppd and MIM worst)
-and ff_hot (ff, 1.32 V, 85 C, rppd and MIM best).
+The figures of section 4 were measured at the three locked corners: tt
+(1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C, rppd and MIM worst) and ff_hot (ff,
+1.32 V, 85 C, rppd and MIM best). They are not bounds over every crossing of
+the supply and temperature ranges below.
 
 | Item | Value |
 |---|---|
