@@ -143,8 +143,10 @@ XCCTRL VCTRL VSS       cap_cmim w=36u l=36u
 * RRM up: less current in XMEA, VCTRL up, the sinks pull VR down. The
 * pair is narrow because its gate loads the tap: at 16 um the loop lost
 * its margin at ss_cold, 10 MS/s. A longer pair or less current would slow
-* VCTRL at power-up as well
-XMET  EAT   VBP    VDD  VDD sg13_lv_pmos w=20u l=2u ng=2
+* VCTRL at power-up as well. The tail is short so that VCTRL slews into
+* the sinks' gates at power-up: at 2 um core 1 started 23 mV late at ss,
+* 1.08 V, 85 C, passives best
+XMET  EAT   VBP    VDD  VDD sg13_lv_pmos w=20u l=1.3u ng=2
 XMEA  EAD   RRM    EAT  EAT sg13_lv_pmos w=8u   l=2u ng=2
 XMEB  VCTRL RCM    EAT  EAT sg13_lv_pmos w=8u   l=2u ng=2
 XMEC  EAD   EAD    VSS  VSS sg13_lv_nmos w=2u   l=4u

@@ -829,7 +829,7 @@ def draw_amplifier(sheet, xc, vdd):
 REPLICA_PMOS = [
     # name    pcell   w      l     ng  x      well   d        g         s
     ("XMTR",  "pmos", 160.0, 2.0,  16, 0.0,   "VDD", "SR",    "VBP",    "VDD"),
-    ("XMET",  "pmos", 20.0,  2.0,  2,  39.5,  "VDD", "EAT",   "VBP",    "VDD"),
+    ("XMET",  "pmos", 20.0,  1.3,  2,  39.5,  "VDD", "EAT",   "VBP",    "VDD"),
     ("XSWR2", "pmos", 8.0,   0.13, 1,  45.6,  "VDD", "RRA",   "SPEEDB", "RRM"),
     ("XSWC2", "pmos", 8.0,   0.13, 1,  47.6,  "VDD", "RCA",   "SPEEDB", "RCM"),
     ("XMPR",  "pmos", 10.0,  0.15, 2,  51.8,  "SR",  "VR",    "VTCM",   "SR"),
