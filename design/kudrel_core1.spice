@@ -116,12 +116,14 @@ XMS2  VOUTN VCTRL  VSS  VSS sg13_lv_nmos w=112u l=8u ng=16
 XMTR  SR    VBP    VDD  VDD sg13_lv_pmos w=160u l=2u ng=16
 XMPR  VR    VTCM   SR   SR  sg13_lv_pmos w=10u l=0.15u ng=2
 XMSR  VR    VCTRL  VSS  VSS sg13_lv_nmos w=28u l=8u ng=4
-* 4 R_L in both modes, tapped 2.1 % above the VCM string's: VR sits under
-* VCM by the drawn core's lift of its output common mode in the amplify phase
+* 4 R_L in both modes, tapped 1.9 % above the VCM string's: VR sits under
+* VCM by the drawn core's lift of its output common mode in the amplify phase.
+* The outputs sit at 4 R_L VCM k_c / R(RRM to VSS), so the lower string
+* sets them
 XRR1  VR    RRA    VSS  rppd w=1u l=19.60u
 XRR2  RRA   RRM    VSS  rppd w=1u l=79.52u
-XRR3  RRM   RRB    VSS  rppd w=1u l=49.34u
-XRR4  RRB   VSS    VSS  rppd w=1u l=199.60u
+XRR3  RRM   RRB    VSS  rppd w=1u l=49.14u
+XRR4  RRB   VSS    VSS  rppd w=1u l=198.80u
 * switches wide: at 40 MS/s the string then draws a quarter of a load's
 * current, and the output common mode holds at ss_cold
 XSWR1 RRA   SPEED  RRM  VSS sg13_lv_nmos w=16u l=0.13u ng=4

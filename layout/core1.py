@@ -854,8 +854,8 @@ REPLICA_STRINGS = [
     # name    pcell   l        pieces  from    to
     ("XRR1",  "rppd", 19.60,   1,      "VR",   "RRA"),
     ("XRR2",  "rppd", 79.52,   2,      "RRA",  "RRM"),
-    ("XRR3",  "rppd", 49.34,   2,      "RRM",  "RRB"),
-    ("XRR4",  "rppd", 199.60,  5,      "RRB",  "VSS"),
+    ("XRR3",  "rppd", 49.14,   2,      "RRM",  "RRB"),
+    ("XRR4",  "rppd", 198.80,  5,      "RRB",  "VSS"),
     ("XRC4",  "rppd", 179.44,  4,      "VSS",  "RCB"),
     ("XRC3",  "rppd", 64.44,   2,      "RCB",  "RCM"),
     ("XRC2",  "rppd", 76.70,   2,      "RCM",  "RCA"),
