@@ -409,9 +409,11 @@ signoff/pending.
      - Core 1's output common mode 23.28 mV from VCM 1 us after power-up at
        ss, 1.08 V, 85 C, passives best, 40 MS/s (commit 5e6c061's design)
      - sign-off
-     - not mended yet
+     - error-amplifier tail 20/1.3 um (1.5 times the current) and the
+       replica string's lower part 0.4 % shorter to recentre the output
+       common mode (doc/notes/core1-start-up-slow-hot.md)
      - powerup at the crossings (signoff sim signoff/crossed.toml powerup)
-     - open, listed (crossed_powerup)
+     - fixed
    * - X7
      - Datasheet section 3 read as bounding section 4's figures over the
        whole supply and temperature range

@@ -41,24 +41,16 @@ commit 115ad38: `signoff sim signoff/crossed.toml replica_pm --at
 speed=0` and `--at speed=1`, which measures each loop by double injection
 at its break, and `signoff sim signoff/crossed.toml settle --at speed=1`.
 
-The powerup and comp_offset rows come from runs by hand on the design of
-commit d25990c, with crossed.toml's benches for them (no row of
-crossed.toml runs them in CI): `signoff sim signoff/crossed.toml powerup
---at speed=1,0` at all eight crossings (crossed.toml of commit b87b6bb),
-and comp_offset with 50 seeded samples at the two ff crossings in both
-modes (doc/notes/comp-cascode-saturation.md). Power-up was not rerun at the
-crossings after cores 2 and 3's start-up follower became switched (commit
-f0732ae) and the mode change came to be judged against a settled final
-value (commit 8ed30e2), so its rows here are those of the older design and
-bench, whose mode-change figure could not exceed about 1.75 us (design
-review R35). A rerun at 40 MS/s on commit 5e6c061's design (`signoff sim
-signoff/crossed.toml powerup --at speed=1`) found core 1's output common mode
-23.28 mV from VCM 1 us after power-up at ss_hot_rcbest, above the startup
-row's 20 mV, and 4.9-18.1 mV at the other seven crossings; the mode change
-took 1.25-1.85 us. That failure is listed on signoff/pending
-(crossed_powerup) and is not mended yet. The replica loops at the crossings on that design are in the
-CI run of commit 963a7f7: DC loop gain at least 37.6 dB and phase margin at
-least 60.0 deg.
+The powerup, replica_pm and output common mode rows come from runs by hand
+on the design of commit ef292b8 (core 1's faster error-amplifier tail and
+recentred replica string, design review X6): `signoff sim
+signoff/crossed.toml powerup --corner C --at speed=S` at all eight crossings
+in both modes, `signoff sim signoff/crossed.toml replica_pm --at speed=1,0`
+and `signoff sim signoff/crossed.toml amp_offset --at speed=1,0 --samples
+0`. The comp_offset row comes from runs by hand on the design of commit
+d25990c, with 50 seeded samples at the two ff crossings in both modes
+(doc/notes/comp-cascode-saturation.md). No row of crossed.toml runs powerup
+or comp_offset in CI.
 
 The benches run at the crossings are amp_offset (nominal sample: stage-1
 gain and output common mode), gain_cm (gain against the input common mode),
@@ -78,17 +70,17 @@ in both; the comparator delay is the 40 MS/s figure.
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | amp_offset | G, 40 MS/s | 1.88-1.96 | 1.758 | 2.033 | 2.023 | 1.718 | 1.855 | 1.897 | 1.835 | 1.899 | missed at 6 |
 | amp_offset | G, 10 MS/s | 1.88-1.96 | 1.945 | 2.012 | 1.831 | 1.848 | 1.866 | 1.969 | 1.873 | 1.990 | missed at 7 |
-| amp_offset | output common mode (mV) | 495-505 | 498.2 | 495.4 | 497.7 | 496.2 | 496.8 | 497.5 | 498.2 | 497.7 | met |
+| amp_offset | output common mode, lower mode (mV) | 495-505 | 498.4 | 495.9 | 498.0 | 496.3 | 496.5 | 497.5 | 498.2 | 497.9 | met |
 | gain_cm | G's move with input common mode (%/mV) | at most 0.1 | 0.141 | 0.167 | 0.031 | 0.097 | 0.104 | 0.148 | 0.111 | 0.162 | missed at 6 |
 | clkgen | gap P1-P2 (ns) | 0.3-0.8 | 0.732 | 0.519 | 0.369 | 0.709 | 0.588 | 0.605 | 0.597 | 0.620 | met |
 | clkgen | gap P2-P1 (ns) | 0.3-0.8 | 0.718 | 0.510 | 0.363 | 0.695 | 0.578 | 0.595 | 0.586 | 0.609 | met |
 | comp | decision delay (ns) | at most 0.6 | 0.492 | 0.280 | 0.176 | 0.539 | 0.382 | 0.352 | 0.420 | 0.389 | met |
-| replica_pm | worst core's margin (deg) | at least 60 | 74.97 | 72.02 | 61.72 | 67.24 | 65.18 | 73.76 | 66.12 | 74.17 | met |
-| replica_pm | VTCM loop margin (deg) | at least 60 | 75.57 | 71.51 | 63.22 | 69.64 | 67.32 | 73.69 | 66.53 | 73.12 | met |
+| replica_pm | worst core's margin (deg) | at least 60 | 72.56 | 67.95 | 60.02 | 66.77 | 64.42 | 70.03 | 65.07 | 70.53 | met |
+| replica_pm | VTCM loop margin (deg) | at least 60 | 75.58 | 71.52 | 63.22 | 69.64 | 67.33 | 73.69 | 66.54 | 73.13 | met |
 | flash | codes seen | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | met |
 | settle | residue error 10 ns into the amplify phase, 40 MS/s (mV) | at most 3 | 1.485 | 3.701 | 2.501 | 0.492 | 0.769 | 2.610 | 0.774 | 2.571 | missed at 1 |
-| powerup | output common mode 1 us after power-up, worst core (mV) | at most 20 | 12.74 | 17.91 | 8.27 | 8.90 | 8.97 | 15.77 | 8.46 | 15.89 | met |
-| powerup | mode change, 40 to 10 MS/s (us) | at most 2 | 1.651 | 1.650 | 1.350 | 1.251 | 1.350 | 1.700 | 1.351 | 1.651 | met |
+| powerup | output common mode 1 us after power-up, worst core (mV) | at most 20 | 12.62 | 18.11 | 8.42 | 8.94 | 8.70 | 15.86 | 8.63 | 16.02 | met |
+| powerup | mode change, 40 to 10 MS/s (us) | at most 2 | 1.701 | 1.850 | 1.300 | 1.251 | 1.350 | 1.751 | 1.351 | 1.751 | met |
 | powerup | mode change, 10 to 40 MS/s (us) | at most 2 | 0.951 | 0.900 | 0.700 | 0.751 | 0.751 | 0.951 | 0.751 | 0.900 | met |
 | comp_offset | 3 sigma about the mean, 50 samples (mV) | at most 50 | | 11.28 | 10.54 | | | | | | met where run |
 
@@ -129,10 +121,12 @@ the crossings. With that of commit feb8816,
 - Measured by double injection, the replica loops of cores 1, 2 and 3 had
   less than 60 degrees at ff_cold_rcworst, 10 MS/s, and core 1's at
   fs_cold, 10 MS/s, too. A feedforward MIM in cores 2 and 3, a larger
-  VCTRL cap in core 2 and a narrower error-amplifier pair in core 1 give
+  VCTRL cap in core 2 and a narrower error-amplifier pair in core 1 gave
   every loop at least 61.72 degrees at every crossing (core 2 at
   ff_cold_rcworst, 10 MS/s; doc/notes/cores-replica-loop-small-cores.md,
-  doc/notes/cores-replica-loop-loaded-tap.md).
+  doc/notes/cores-replica-loop-loaded-tap.md). Cores 2 and 3's switched
+  start-up follower and core 1's faster tail have since taken that to
+  60.02 degrees (core 2) and 60.56 degrees (core 1), both there.
 - The comparator's delay at ss, 1.08 V, 0 C with passives best was
   0.709 ns, as at ss_cold (0.752 ns), for the same cause. Cascodes on the
   preamplifier pair and 60 fF on its outputs (commit 0a9b7d6) bring it to
@@ -145,15 +139,18 @@ the crossings. With that of commit feb8816,
   run, gives 2.35 mV. The error follows temperature and the passives, as
   the outputs' own time constant would. Listed on signoff/pending
   (settle_hot, doc/notes/core1-settling-at-hot-crossings.md).
-- Power-up and the mode changes held at every crossing on the design of
-  commit d25990c: the output common
-  mode 1 us after power-up is at most 17.9 mV (ff_lowv_hot_rcworst,
-  40 MS/s) against 20 mV, thin there, and the mode changes take at most
-  1.70 us (sf_hot, 40 to 10 MS/s) and 0.95 us the other way.
+- Core 1 started late at ss_hot_rcbest, 40 MS/s, on the design of commit
+  5e6c061: 23.28 mV from VCM 1 us after power-up. Its error amplifier's
+  tail now carries about 1.5 times the current, so VCTRL slews into the
+  sinks' gates faster (doc/notes/core1-start-up-slow-hot.md). Power-up and
+  the mode changes now hold at every crossing in both modes: at most
+  18.1 mV (cores 2 to 5 at ff_lowv_hot_rcworst, 40 MS/s) against 20 mV,
+  thin there, with core 1 at 8.8 mV at most. The mode changes take at most
+  1.85 us (ff_lowv_hot_rcworst, 40 to 10 MS/s) and 0.95 us the other way.
 - The comparator offset at the two ff crossings is at most 11.3 mV at
   3 sigma, although the preamplifier's cascodes are in triode there
   (doc/notes/comp-cascode-saturation.md).
-- The replica and VTCM loops keep at least 61.72 degrees, and the flash
+- The replica and VTCM loops keep at least 60.02 degrees, and the flash
   sees all four codes, at every crossing. The loops keep their rows in
   crossed.toml, whose margins are the thinnest there; the flash has none.
   With the cascoded comparator the flash saw each code on 20 of the 80
