@@ -38,14 +38,11 @@ def block_curves(b, workdir, notes=None, sine=None):
     t = wave["time"]
     half = b.vdd / 2
     se = {"odd": falls(wave, "p1e", half), "even": falls(wave, "p2e", half)}
+    reads = block_reads(b, wave, len(points))
     curves = {}
     for k in STAGES:
-        own, nxt = (se["odd"], se["even"]) if k % 2 else (se["even"], se["odd"])
         diff = wave[f"b{k}op"] - wave[f"b{k}on"]
-        for i, (d, x) in enumerate(points):
-            start = decks.block_start(b, k, i + b.warmup)
-            s = own[own > start][0]
-            u = nxt[nxt > s][0]
+        for (d, x), u in zip(points, reads[k]):
             xs, ys = curves.setdefault((k, d), ([], []))
             xs.append(x)
             ys.append(float(np.interp(u, t, diff)))
@@ -60,6 +57,22 @@ def block_curves(b, workdir, notes=None, sine=None):
         cm = (wave[f"b{k}inp"] + wave[f"b{k}inn"]) / 2
         common[f"cm_in{k}_mv"] = 1e3 * float(np.interp(first, t, cm))
     return {key: (np.array(x), np.array(y)) for key, (x, y) in curves.items()}, common
+
+
+def block_reads(b, wave, count):
+    """{k: times} at which block k's residue of each of the count points after
+    the warm-up is read: the next stage's sampling instant (its SE falling)
+    after block k's own."""
+    half = b.vdd / 2
+    se = {"odd": falls(wave, "p1e", half), "even": falls(wave, "p2e", half)}
+    out = {}
+    for k in STAGES:
+        own, nxt = (se["odd"], se["even"]) if k % 2 else (se["even"], se["odd"])
+        out[k] = []
+        for i in range(count):
+            s = own[own > decks.block_start(b, k, i + b.warmup)][0]
+            out[k].append(float(nxt[nxt > s][0]))
+    return out
 
 
 def edges(wave, vdd):

@@ -224,7 +224,8 @@ def stage_deck(b, points, warmup, raw, method="gear", sine=None):
         ]
         lines += wire_loads([(source[0], f"b{k}inp"), (source[1], f"b{k}inn"),
                              (f"O{k}P", f"b{k}op"), (f"O{k}N", f"b{k}on")])
-    saved = "clk p1e p2e " + " ".join(f"b{k}op b{k}on b{k}inp b{k}inn" for k in (1, 2, 3))
+    # the loads' decisions too: the next stages' comparators on the swept residues
+    saved = "clk p1e p2e " + " ".join(f"b{k}op b{k}on b{k}inp b{k}inn l{k}dp l{k}dn" for k in (1, 2, 3))
     if sine is not None:
         lines += sine_block(b, n, sine)
         saved += " sop son"

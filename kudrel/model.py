@@ -4,7 +4,8 @@
 """The model (model/kudrel_model.sv) takes each stage's residue curves from
 the block runs of the bench that runs it, at the same corner and mode.
 Stages 4 and 5 are the same core as stage 3 and take its curves. The
-thresholds are the ladder's nominal taps. The model drives the correction
+thresholds are the ladder's nominal taps unless the bench gives the
+comparators' measured trip points. The model drives the correction
 RTL in Icarus (bench/kudrel_model_tb.sv), which writes DOUT and the decision
 bits at every clock edge, in the transistor run's edge format.
 """
@@ -24,13 +25,15 @@ MAXPTS = 64
 @dataclass
 class Parameters:
     """What the model needs: curves {(stage, d): (x, y)} in volts for stages 1-3,
-    input-referred noise per stage (V rms), the sampler's error fit and a seed."""
+    input-referred noise per stage (V rms), the sampler's error fit, a seed, and
+    the decision thresholds in volts."""
     curves: dict
     vref: float = 0.4
     noise: tuple = (0.0,) * STAGES
     sampler: tuple = (0.0,) * 5               # e0, e_x, e_s, e_xs, e_xxs
     seed: int = 1
     thresholds: dict = field(default_factory=dict)   # stage: (th_p, th_n); default +/-Vref/4
+    flash: tuple = ()                                 # (lo, mid, hi); default -Vref/2, 0, +Vref/2
 
     def curve(self, stage, d):
         return self.curves[(min(stage, 3), d)]
@@ -72,7 +75,10 @@ def parameter_text(p):
             out.append(f"{len(x)}")
             out += [f"{a:.9g} {b:.9g}" for a, b in zip(x, y)]
             out.append(f"{lo[0]:.9g} {lo[1]:.9g} {hi[0]:.9g} {hi[1]:.9g}")
-    out.append(f"{-p.vref / 2:.9g} 0 {p.vref / 2:.9g}")
+    flash = p.flash or (-p.vref / 2, 0.0, p.vref / 2)
+    if len(flash) != 3 or not flash[0] < flash[1] < flash[2]:
+        raise ValueError(f"flash thresholds {flash}: three, rising")
+    out.append(" ".join(f"{v:.9g}" for v in flash))
     if len(p.sampler) != 5:
         raise ValueError(f"{len(p.sampler)} sampler terms, not 5")
     out.append(" ".join(f"{c:.9g}" for c in p.sampler))
