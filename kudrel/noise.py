@@ -7,8 +7,20 @@ in its sampling phase by bench sources, its top plates reset to VTCM, which
 shorts the amplifier's input, and its next stage is held tracking, so the
 amplifier drives the capacitors it drives when the next stage samples. The
 differential output noise integrated over the sweep, divided by the stage's
-gain, is the stage's input-referred amplifier noise. The stage's own kT/C
-(about 0.2 mV rms on stage 1's 200 fF a side) is not counted.
+gain, is the stage's input-referred amplifier noise.
+
+Each stage also samples its own kT/C. The top-plate switch to VTCM opens
+first, and the charge on each floating top plate is frozen then, so each
+side keeps kT/C_s of its sampling capacitance C_s (both halves), and the
+two sides are independent, since VTCM's own noise is common to both. The
+differential input-referred noise is kT (1/C_P + 1/C_N) = 2 kT/C_s, at the
+corner's temperature. The bottom-plate switches open on a floating top
+plate and add nothing. The MIM capacitors on TP and TN are read from the
+netlist that the bench simulates and measured at the corner by a small AC
+run. Not counted: the top plate's own capacitance (pair gates, switch
+junctions, wiring), which holds sampled charge too and raises the figure by
+sqrt(1 + C_p/C_s), the DAC switches' noise in the amplify phase, and the
+comparators' sampled noise, which moves decisions only.
 """
 from pathlib import Path
 
@@ -18,6 +30,10 @@ from . import decks, replica_pm, spice
 
 START_HZ, STOP_HZ, PER_DECADE = 1e3, 1e10, 20
 LOADS = {"kudrel_core1": "kudrel_stage2", "kudrel_core2": "kudrel_stage3", "kudrel_core3": "kudrel_stage3"}
+BOLTZMANN = 1.380649e-23
+TOP_PLATES = ("TP", "TN")
+PROBE_HZ = 1e6
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def deck(b, core):
@@ -62,3 +78,79 @@ def total(log):
 def output_rms(b, core, folder):
     """A core's integrated differential output noise, V rms."""
     return total(spice.run(deck(b, core), "noise", Path(folder)))
+
+
+# ---------------------------------------------------------------- sampling kT/C
+
+def si(text):
+    """A SPICE number with an optional scale letter (8.1u, 1e-6, 2)."""
+    text = text.strip().lower()
+    if text and text[-1] in SI:
+        return float(text[:-1]) * SI[text[-1]]
+    return float(text)
+
+
+def sampling_caps(netlist_text, core):
+    """{TP: [(w, l, m)], TN: [...]} of the kit MIM capacitors (cap_cmim) with a
+    terminal on a core's top plate, from its .subckt in the netlist text."""
+    out = {side: [] for side in TOP_PLATES}
+    for line in replica_pm.subckt(netlist_text, core)[1:-1]:
+        words = line.split()
+        names = [w.lower() for w in words]
+        if not words[0].upper().startswith("X") or "cap_cmim" not in names:
+            continue
+        nodes = [w.upper() for w in words[1:names.index("cap_cmim")]]
+        params = dict(w.lower().split("=", 1) for w in words if "=" in w)
+        sides = [side for side in TOP_PLATES if side in nodes]
+        if len(sides) > 1:
+            raise ValueError(f"{core}: {words[0]} joins both top plates")
+        if sides:
+            out[sides[0]].append((si(params["w"]), si(params["l"]), si(params.get("m", "1"))))
+    for side, caps in out.items():
+        if not caps:
+            raise ValueError(f"{core}: no MIM capacitor on {side}")
+    return out
+
+
+def capacitance_deck(b, caps):
+    """One node a core's side, holding that side's top-plate capacitors to ground,
+    each driven by a 1 V AC source at PROBE_HZ."""
+    lines = ["* sampling capacitors at the corner: each core's top-plate MIM capacitors",
+             f'.include "{b.header}"']
+    names = []
+    for core, sides in caps.items():
+        for side, parts in sides.items():
+            node = f"{core}_{side}".lower()
+            names.append(node)
+            lines.append(f"V{node} {node} 0 dc 0 ac 1")
+            lines += [f"X{node}_{i} {node} 0 cap_cmim w={w:.6g} l={l:.6g}" + (f" m={m:g}" if m != 1 else "")
+                      for i, (w, l, m) in enumerate(parts)]
+    lines += [".control", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}"]
+    lines += [f"let c_{n} = mag(i(v{n})) / (2 * pi * {PROBE_HZ:g})" for n in names]
+    lines += [f"print c_{n}" for n in names]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def printed(log, name):
+    """The value of one 'name = value' line of a log; missing, repeated or unreadable fails."""
+    values = [line.split("=", 1)[1] for line in log.splitlines()
+              if line.split("=", 1)[0].strip().lower() == name.lower() and "=" in line]
+    if len(values) != 1:
+        raise ValueError(f"{len(values)} lines of {name} in the log")
+    return float(values[0].split()[0])
+
+
+def sampling_capacitance(b, netlist_text, cores, folder):
+    """{core: (C_P, C_N)} in farads, each side's top-plate capacitors at the corner."""
+    caps = {core: sampling_caps(netlist_text, core) for core in cores}
+    log = spice.run(capacitance_deck(b, caps), "caps", Path(folder))
+    return {core: tuple(printed(log, f"c_{core}_{side}".lower()) for side in TOP_PLATES) for core in cores}
+
+
+def sampled_noise(c_p, c_n, kelvin):
+    """Differential input-referred kT/C of a bottom-plate sampler whose two
+    sides hold c_p and c_n on their floating top plates, V rms."""
+    if min(c_p, c_n) <= 0 or kelvin <= 0:
+        raise ValueError(f"kT/C of {c_p}, {c_n} F at {kelvin} K")
+    return float(np.sqrt(BOLTZMANN * kelvin * (1 / c_p + 1 / c_n)))

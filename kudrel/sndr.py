@@ -8,12 +8,14 @@ sampler's dynamic error, fitted against the input and its slope,
 
     e = e0 + e_x vin + (e_s + e_xs vin + e_xxs vin^2) s,
 
-which the model applies to its 4096 samples. Each stage adds its amplifier's
-noise, estimated from .noise (kudrel/noise.py) and referred to its input by
-its gain, in seeded draws. The model drives the
-correction RTL in Icarus, and the spectra of its corrected and raw words give
-sndr_db, sfdr_db and sndr_raw_db. residue_rms_mv compares the model's stage-1
-residues with the transistors' on the tracked conversions.
+which the model applies to its 4096 samples. Each stage adds, in seeded
+draws, its amplifier's noise, estimated from .noise and referred to its input
+by its gain, and its own sampled kT/C (kudrel/noise.py). Each stage and the
+flash decide at the trip points that the transistors give at this corner
+and mode (kudrel/thresholds.py). The model drives the correction RTL in
+Icarus, and the spectra of its corrected and raw words give sndr_db, sfdr_db
+and sndr_raw_db. residue_rms_mv compares the model's stage-1 residues with
+the transistors' on the tracked conversions.
 
 Run by signoff as a command bench (python3 -m kudrel.sndr) in $SIGNOFF_DIR.
 """
@@ -23,13 +25,15 @@ from pathlib import Path
 
 import numpy as np
 
-from . import adc, codes, decks, model, noise, spice, tables
+from . import adc, codes, decks, model, noise, spice, tables, thresholds
 
 RECORD = 4096
 CYCLES = {1: 503, 0: 491}          # signal bins at 40 and 10 MS/s
 AMPLITUDE = 0.3565                 # -1 dBFS, V peak differential at Vref = 0.4 V
 PHASE = 0.3                        # rad, the tracked stretch's and the record's start
 SEED = 1
+CORES = ("kudrel_core1", "kudrel_core2", "kudrel_core3")
+NOISE_BUDGET = 0.8e-3              # V rms at the input, all noise
 
 
 def spectrum(words, cycles):
@@ -83,9 +87,17 @@ def stage1_residues(curves, coefficients, rows):
                      for _, v, s, d, _ in rows])
 
 
+def referred(sigma, gains):
+    """rms at the converter's input of noise sigma[k] at each stage's input,
+    stage k referred through the gains of the stages before it."""
+    chain = np.cumprod([1.0] + list(gains[:len(sigma) - 1]))
+    return float(np.sqrt(np.sum((np.asarray(sigma, float) / chain) ** 2)))
+
+
 def main():
     b = decks.bench_from_env()
     workdir = Path(decks.setting("SIGNOFF_DIR"))
+    kelvin = float(decks.setting("SIGNOFF_TEMP")) + 273.15
     cycles = CYCLES[b.speed]
     hz = cycles / RECORD / b.period
     sine = (AMPLITUDE, hz, PHASE)
@@ -102,19 +114,31 @@ def main():
     y_fit = stage1_residues(curves, coefficients, rows)
     y_none = stage1_residues(curves, (0.0,) * 5, rows)
 
+    # comparator thresholds: the search, and the block runs' coarse brackets
+    clock = time.monotonic()
+    found = thresholds.measure(b, workdir / "thresholds")
+    t_thresholds = time.monotonic() - clock
+    brackets = thresholds.block_brackets(b, wave, count)
+    stage_thresholds, flash_thresholds = thresholds.model_thresholds(found)
+
     # the record: sample n at n T, the fit applied
     n = np.arange(RECORD)
     angle = 2 * np.pi * cycles * n / RECORD + PHASE
     vin = AMPLITUDE * np.sin(angle)
     slope = AMPLITUDE * 2 * np.pi * hz * np.cos(angle)
+
     # noise: stages 4 and 5 are core 3 again
     gains = {k: tables.gain(*curves[(k, 0)], b.vref) for k in (1, 2, 3)}
-    output = {k: noise.output_rms(b, core, workdir / f"noise_{core}")
-              for k, core in ((1, "kudrel_core1"), (2, "kudrel_core2"), (3, "kudrel_core3"))}
-    sigma = [output[min(k, 3)] / gains[min(k, 3)] for k in range(1, 6)]
+    chain = [gains[min(k, 3)] for k in range(1, 6)]
+    output = {k: noise.output_rms(b, core, workdir / f"noise_{core}") for k, core in enumerate(CORES, 1)}
+    caps = noise.sampling_capacitance(b, Path(b.netlist).read_text(), CORES, workdir / "caps")
+    amplifier = [output[min(k, 3)] / gains[min(k, 3)] for k in range(1, 6)]
+    sampled = [noise.sampled_noise(*caps[CORES[min(k, 3) - 1]], kelvin) for k in range(1, 6)]
+    sigma = [float(np.hypot(a, c)) for a, c in zip(amplifier, sampled)]
+
     image = tables.image(curves, bank=b.speed, vref=b.vref)
     params = model.Parameters(curves=curves, vref=b.vref, sampler=tuple(coefficients), noise=tuple(sigma),
-                              seed=SEED)
+                              seed=SEED, thresholds=stage_thresholds, flash=flash_thresholds)
     clock = time.monotonic()
     dout, _, edge_rows = model.run(params, vin, slope, image, b.speed, workdir / "model")
     t_model = time.monotonic() - clock
@@ -124,7 +148,8 @@ def main():
 
     print(f"# kudrel sndr bench: corner {os.environ.get('SIGNOFF_CORNER', '?')}, speed {b.speed}, "
           f"sine {hz / 1e6:.4f} MHz ({cycles}/{RECORD}), {AMPLITUDE} V peak differential")
-    print(f"# run times: block runs with the tracked sine {t_blocks:.0f} s, model and RTL {t_model:.0f} s")
+    print(f"# run times: block runs with the tracked sine {t_blocks:.0f} s, threshold search "
+          f"{t_thresholds:.0f} s, model and RTL {t_model:.0f} s")
     for note in notes:
         print(f"# {note}")
     print("# stage 1 tracking the sine: t_ns  vin_mv  slope_mv_ns  d  y_meas_mv  y_model_mv  error_mv")
@@ -132,11 +157,47 @@ def main():
         print(f"  {s * 1e9:9.3f} {v * 1e3:8.2f} {sl * 1e-6:8.2f} {d:+d} {ym * 1e3:8.2f} {yf * 1e3:8.2f} {e * 1e3:7.3f}")
     print("# sampler error fit e = e0 + e_x vin + (e_s + e_xs vin + e_xxs vin^2) s: "
           + " ".join(f"{c:.4g}" for c in coefficients))
-    print("# amplifier noise from .noise, an estimate (ngspice has no periodic noise analysis):")
+
+    print("# comparator thresholds, as the model decides: each comparator's trip point from a bench")
+    print("# tracking loop (kudrel/thresholds.py), at this corner and mode, on its own input through")
+    print(f"# {decks.R_INPUT} ohm; odd stages decide on P1, even stages and the flash on P2. Resolution")
+    print(f"# is half the last bracket of the search ({1e3 * thresholds.STEP:g} mV steps). The block runs'")
+    print("# loads bracket the stage thresholds only between two swept residues, tens of mV apart,")
+    print("# which cannot resolve an error under 1 mV; they are printed as a check of the search.")
+    print("# comparator  nominal_mv  trip_mv  error_mv  resolution_mv  block_bracket_mv")
+    worst = 0.0
+    for name, (trip, resolution) in found.items():
+        nominal = thresholds.COMPARATORS[name][3] * b.vref
+        bracket = brackets.get(name)
+        inside = "" if bracket is None else (
+            f"  {1e3 * bracket[0]:8.2f} {1e3 * bracket[1]:8.2f}"
+            + ("" if bracket[0] <= trip <= bracket[1] else "  outside"))
+        print(f"  {name:8s} {1e3 * nominal:9.2f} {1e3 * trip:9.3f} {1e3 * (trip - nominal):8.3f} "
+              f"{1e3 * resolution:8.4f}{inside}")
+        worst = max(worst, resolution)
+    errors = [found[name][0] - thresholds.COMPARATORS[name][3] * b.vref for name in found]
+    outside = sum(1 for name, (low, high) in brackets.items() if not low <= found[name][0] <= high)
+    print(f"threshold_error_min_mv = {1e3 * min(errors):.3f}")
+    print(f"threshold_error_max_mv = {1e3 * max(errors):.3f}")
+    print(f"threshold_resolution_mv = {1e3 * worst:.4f}")
+    print(f"threshold_outside_brackets = {outside}")
+
+    print("# noise at each stage's input, uV rms: the amplifier's from .noise, an estimate (ngspice has")
+    print("# no periodic noise analysis), and the sampled kT/C, 2 kT/C_s with C_s each side's top-plate")
+    print(f"# MIM capacitance at the corner, at {kelvin:.2f} K; the model draws their total at each stage")
+    print("# stage  C_s_ff  amplifier_uv  ktc_uv  total_uv")
+    for k in range(1, 6):
+        c_s = np.mean(caps[CORES[min(k, 3) - 1]])
+        print(f"  {k}  {1e15 * c_s:7.2f}  {1e6 * amplifier[k - 1]:8.1f}  {1e6 * sampled[k - 1]:8.1f}  "
+              f"{1e6 * sigma[k - 1]:8.1f}")
     for k in (1, 2, 3):
-        print(f"noise{k}_uv = {1e6 * sigma[k - 1]:.1f}")
-    total = np.sqrt(sum((sg / 2 ** k) ** 2 for k, sg in enumerate(sigma)))
-    print(f"noise_in_uv = {1e6 * total:.1f}")
+        print(f"noise{k}_uv = {1e6 * amplifier[k - 1]:.1f}")
+        print(f"ktc{k}_uv = {1e6 * sampled[k - 1]:.1f}")
+    print("# referred to the converter's input through the stages' measured gains (d = 0), against the")
+    print(f"# noise budget of {1e3 * NOISE_BUDGET:g} mV rms for all noise")
+    print(f"noise_in_uv = {1e6 * referred(amplifier, chain):.1f}")
+    print(f"ktc_in_uv = {1e6 * referred(sampled, chain):.1f}")
+    print(f"noise_total_uv = {1e6 * referred(sigma, chain):.1f}")
     for name, value in common.items():
         print(f"{name} = {value:.2f}")
     print(f"residue_rms_mv = {1e3 * float(np.sqrt(np.mean((y_fit - y_meas) ** 2))):.4f}")
