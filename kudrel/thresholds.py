@@ -168,7 +168,10 @@ def measure(b, folder):
         x, positive = decisions(b, wave, name)
         if x.size < CYCLES:
             raise ValueError(f"{name}: {x.size} decisions, not {CYCLES}")
-        out[name] = trip_point(x[-LAST:], positive[-LAST:])
+        try:
+            out[name] = trip_point(x[-LAST:], positive[-LAST:])
+        except ValueError as exc:
+            raise ValueError(f"{name}: {exc}") from exc
     return out
 
 

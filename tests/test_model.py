@@ -144,3 +144,18 @@ def test_stage_noise_has_its_rms(tmp_path):
     assert spread == pytest.approx(np.hypot(1.0, 0.29), rel=0.15)
     again, _, _ = run(curves, vin, image, tmp_path / "again", noise=(6.25e-3, 0, 0, 0, 0))
     assert again == dout
+
+
+def test_measured_thresholds_move_the_decisions(tmp_path):
+    # x = 0.12 V: +1 at the nominal +Vref/4, 0 with stage 1's threshold at 0.15 V;
+    # stage 5 leaves -0.16 V, f = 1, and f = 0 with the flash's lowest threshold above it
+    vin = np.full(8, 0.12)
+    curves = stage_curves()
+    image = tables.image(curves, 1, VREF)
+    _, _, nominal = run(curves, vin, image, tmp_path / "a")
+    _, _, moved = run(curves, vin, image, tmp_path / "b", thresholds={1: (0.15, -0.1)})
+    assert {d[0] for d, _ in adc.samples_from_edges(nominal, len(vin))} == {1}
+    assert {d[0] for d, _ in adc.samples_from_edges(moved, len(vin))} == {0}
+    _, _, flash = run(curves, vin, image, tmp_path / "c", flash=(-0.15, 0.0, 0.2))
+    assert {f for _, f in adc.samples_from_edges(nominal, len(vin))} == {1}
+    assert {f for _, f in adc.samples_from_edges(flash, len(vin))} == {0}
