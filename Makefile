@@ -45,10 +45,11 @@ logic: $(DEPS)
 	grep -h -E "^(#|mismatches|unknown_bits|table_errors)" build/signoff/kudrel.sim.logic/spec/logic/tt*/command.log
 
 # the model on a coherent -1 dBFS sine at tt in both modes: SNDR and SFDR after
-# correction, SNDR before it (raw), the sampler fit and the noise estimate
+# correction, SNDR before it (raw), the sampler fit, the comparators' thresholds
+# and the noise estimate
 sndr: $(DEPS) extract
 	$(SIM) sndr --corner tt --at speed=1,0
-	grep -h -E "^(#.*(sine|fit)|noise|residue|sndr|sfdr)" build/signoff/kudrel.sim.sndr/spec/sndr/tt_speed_*/command.log
+	grep -h -E "^(#.*(sine|fit)|noise|ktc|threshold|residue|sndr|sfdr)" build/signoff/kudrel.sim.sndr/spec/sndr/tt_speed_*/command.log
 
 # the datasheet's curves from the last `signoff run signoff/kudrel.toml`;
 # matplotlib is needed here only

@@ -13,8 +13,9 @@ This is the third cut. Stage 1's core is drawn (layout/core1.py), passes DRC
 and LVS, and every bench that holds stage 1 simulates Magic's netlist of it.
 A real-number model (model/kudrel_model.sv) takes each stage's residue curves
 from block runs at the corner and mode, the sampler's dynamic error from core 1
-tracking the row's sine, and each amplifier's noise from .noise, and drives the
-correction RTL in Icarus for the SNDR rows. The correction logic has a table
+tracking the row's sine, each amplifier's noise from .noise with each stage's
+sampled kT/C, and the comparators' trip points from a search at the corner,
+and drives the correction RTL in Icarus for the SNDR rows. The correction logic has a table
 read port and clock-gated table words, and a self-checking bench. Its
 OpenROAD flow is set up (flow/) but does not yet route clean, so the logic's
 slack and layout rows are not measured. The datasheet is doc/datasheet.md.
@@ -173,7 +174,7 @@ ngspice thread each.
 | Bench | Kind | Prints | Runs and run time |
 |---|---|---|---|
 | adc | command (kudrel.adc) | stage 1-3 block runs with forced decisions for the tables, and beside them the whole converter on the 96-conversion ramp from a power-up; the correction RTL in Icarus; the model on the same ramp: raw and corrected codes, max_err_lsb, raw_err_lsb, model_rms_lsb, idd_ma, stage gains | 6 runs, up to 28 min each: converter transient 18-28 min, block runs 8-13 min beside it |
-| sndr | command (kudrel.sndr) | stage 1-3 block runs with a second stage 1 tracking the row's sine, each core's .noise, the model and the RTL on 4096 samples: sndr_db, sfdr_db, sndr_raw_db, residue_rms_mv, the sampler fit | 6 runs, 12-19 min each |
+| sndr | command (kudrel.sndr) | stage 1-3 block runs with a second stage 1 tracking the row's sine, a tracking-loop search of the stage and flash comparators' trip points, each core's .noise and sampling capacitors, the model and the RTL on 4096 samples: sndr_db, sfdr_db, sndr_raw_db, residue_rms_mv, the sampler fit, the thresholds, amplifier and kT/C noise | 6 runs, 12-19 min each |
 | settle | deck + kudrel.settle | stage-1 transfer points, G, output common mode, settling error 10 ns into the amplify phase at both full-scale steps, current; real clock generator and kudrel_stage2 load | 1 run, 11.9 min |
 | amp_offset | deck | stage-1 amplifier input-referred offset, G and output common mode (50 seeded samples) | 306 runs of a few seconds; 16 at the crossings; 300 in stage1.toml |
 | comp_offset | deck | comparator trip point minus +Vref/4, one tracking transient (50 seeded samples) | 300 runs, up to 0.3 min each |
