@@ -158,12 +158,13 @@ def main():
     print("# sampler error fit e = e0 + e_x vin + (e_s + e_xs vin + e_xxs vin^2) s: "
           + " ".join(f"{c:.4g}" for c in coefficients))
 
-    print("# comparator thresholds, as the model decides: each comparator's trip point from a bench")
-    print("# tracking loop (kudrel/thresholds.py), at this corner and mode, on its own input through")
-    print(f"# {decks.R_INPUT} ohm; odd stages decide on P1, even stages and the flash on P2. Resolution")
-    print(f"# is half the last bracket of the search ({1e3 * thresholds.STEP:g} mV steps). The block runs'")
-    print("# loads bracket the stage thresholds only between two swept residues, tens of mV apart,")
-    print("# which cannot resolve an error under 1 mV; they are printed as a check of the search.")
+    print("# comparator thresholds, as the model decides: the trip point of each of the thirteen")
+    print("# comparators from a bench tracking loop (kudrel/thresholds.py), all on one ladder, at this")
+    print(f"# corner and mode, each on its own input through {decks.R_INPUT} ohm; odd stages decide on P1,")
+    print("# even stages and the flash on P2. Resolution is half the search's last bracket, at least")
+    print(f"# half its {1e3 * thresholds.STEP:g} mV step. The block runs' loads (stages 2-4) bracket a")
+    print("# threshold only between two swept residues, tens of mV apart, which cannot resolve an error")
+    print("# under 1 mV; they are printed as a check of the search.")
     print("# comparator  nominal_mv  trip_mv  error_mv  resolution_mv  block_bracket_mv")
     worst = 0.0
     for name, (trip, resolution) in found.items():
@@ -184,7 +185,8 @@ def main():
 
     print("# noise at each stage's input, uV rms: the amplifier's from .noise, an estimate (ngspice has")
     print("# no periodic noise analysis), and the sampled kT/C, 2 kT/C_s with C_s each side's top-plate")
-    print(f"# MIM capacitance at the corner, at {kelvin:.2f} K; the model draws their total at each stage")
+    print(f"# MIM capacitance at the corner, at {kelvin:.2f} K; the model draws their total at each stage.")
+    print("# Not counted: the top plates' own capacitance C_p, which raises the kT/C by sqrt(1 + C_p/C_s)")
     print("# stage  C_s_ff  amplifier_uv  ktc_uv  total_uv")
     for k in range(1, 6):
         c_s = np.mean(caps[CORES[min(k, 3) - 1]])

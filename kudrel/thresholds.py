@@ -2,21 +2,24 @@
 # thresholds.py: comparator trip points by bench tracking loops
 # -----------------------------------------------------------------------------
 """The model's decision thresholds from the transistors at the bench's corner
-and mode. One transient holds the stage comparators of an odd stage (S = P1),
-those of an even stage (S = P2) and the flash's three, on one ladder, the
-bias generator and the real clock generator, with bench/comp_offset.sp's
-phase loads and wire loads. Each comparator has its own input, from bench
-sources through R_INPUT, and its own tracking loop: cycles 0 and 1 decide
-+0.3 V and -0.3 V, cycle 2 its nominal threshold, and then a bench
-integrator steps x against each decision by 64 mV / 2^(k-2), down to STEP,
-so the search ends in a limit cycle about the trip point. The trip point is
-the midpoint of the highest x decided negative and the lowest x decided
-positive over the last LAST decisions, and half their distance is its
-resolution.
+and mode. One transient holds the converter's thirteen comparators, two a
+stage (odd stages S = P1, even stages S = P2) and the flash's three (P2), on
+one ladder, the bias generator and the real clock generator, with
+bench/comp_offset.sp's phase loads and kudrel_adc's wire loads. The taps
+then carry as many comparators as in the converter, because the charge that
+each one gives back to its taps at the reset moves the others' trip points.
+Each comparator has its own input, from bench sources through R_INPUT, and
+its own tracking loop: cycles 0 and 1 decide +0.3 V and -0.3 V, cycle 2 its
+nominal threshold, and then a bench integrator steps x against each
+decision by 64 mV / 2^(k-2), down to STEP, so the search ends in a limit
+cycle about the trip point. The trip point is the midpoint of the highest x
+decided negative and the lowest x decided positive over the last LAST
+decisions, and half their distance is its resolution.
 
-The stage decks' loads on the taps and phases are the rest of the converter's
-as lumped estimates, so the figures hold to the degree that the comparator
-offset row's do.
+The phases' loads are lumped estimates of the rest of the converter's, and
+each comparator's input comes from 50 ohm, not from the previous stage's
+amplifier, so the figures hold to the degree that the comparator offset
+row's do.
 """
 from pathlib import Path
 
@@ -33,18 +36,17 @@ CX = 1e-12             # the integrators' capacitors
 
 # name: (TP tap, TN tap, phases, nominal trip point in units of Vref)
 COMPARATORS = {
-    "odd_hi":  ("t055", "t045", "odd", 0.25),
-    "odd_lo":  ("t045", "t055", "odd", -0.25),
-    "even_hi": ("t055", "t045", "even", 0.25),
-    "even_lo": ("t045", "t055", "even", -0.25),
-    "flash1":  ("t040", "t060", "even", -0.5),
-    "flash2":  ("t050", "t050", "even", 0.0),
-    "flash3":  ("t060", "t040", "even", 0.5),
+    **{f"stage{k}_{side}": (tp, tn, "odd" if k % 2 else "even", nominal)
+       for k in range(1, 6)
+       for side, tp, tn, nominal in (("hi", "t055", "t045", 0.25), ("lo", "t045", "t055", -0.25))},
+    "flash1": ("t040", "t060", "even", -0.5),
+    "flash2": ("t050", "t050", "even", 0.0),
+    "flash3": ("t060", "t040", "even", 0.5),
 }
 PHASES = {"odd": "p1 p1b p1e p1eb", "even": "p2 p2b p2e p2eb"}
 STROBE = {"odd": "p1e", "even": "p2e"}
-# the block runs' loads: block k's residue is decided by the next stage's comparators
-LOADS = {1: "even", 2: "odd", 3: "even"}
+# the block runs' loads: block k's residue is decided by stage k + 1's comparators
+LOADS = {1: 2, 2: 3, 3: 4}
 
 
 def shift(b, phases):
@@ -133,8 +135,10 @@ def deck(b, raw):
 def trip_point(x, positive):
     """(trip point, resolution) from decisions on inputs x: the midpoint of the
     highest x decided negative and the lowest decided positive, and half their
-    distance. Decisions all of one sign, or a negative one above a positive
-    one by more than the search's step, have found no trip point and fail."""
+    distance, at least half the search's step. An input decided both ways
+    (the comparator's history moves its trip point by less than a step) gives
+    itself. Decisions all of one sign, or a negative one above a positive one
+    by more than the search's step, have found no trip point and fail."""
     x = np.asarray(x, float)
     positive = np.asarray(positive, bool)
     if x.size == 0 or positive.all() or not positive.any():
@@ -142,7 +146,7 @@ def trip_point(x, positive):
     low, high = x[~positive].max(), x[positive].min()
     if low > high + STEP:
         raise ValueError(f"decided negative at {1e3 * low:.3f} mV above positive at {1e3 * high:.3f} mV")
-    return (low + high) / 2, abs(high - low) / 2
+    return (low + high) / 2, max(abs(high - low), STEP) / 2
 
 
 def decisions(b, wave, name):
@@ -176,10 +180,8 @@ def measure(b, folder):
 
 
 def model_thresholds(found):
-    """The model's {stage: (th_p, th_n)} and flash (lo, mid, hi): odd stages
-    decide on P1, even stages and the flash on P2."""
-    stages = {k: (found[f"{p}_hi"][0], found[f"{p}_lo"][0])
-              for k, p in ((1, "odd"), (2, "even"), (3, "odd"), (4, "even"), (5, "odd"))}
+    """The model's {stage: (th_p, th_n)} and flash (lo, mid, hi)."""
+    stages = {k: (found[f"stage{k}_hi"][0], found[f"stage{k}_lo"][0]) for k in range(1, 6)}
     flash = tuple(found[f"flash{i}"][0] for i in (1, 2, 3))
     return stages, flash
 
@@ -193,12 +195,12 @@ def block_brackets(b, wave, count):
     t = wave["time"]
     half = b.vdd / 2
     seen = {}
-    for k, phases in LOADS.items():
+    for k, stage in LOADS.items():
         y = np.interp(reads[k], t, wave[f"b{k}op"] - wave[f"b{k}on"])
         later = np.asarray(reads[k]) + b.period / 4
         above_hi = np.interp(later, t, wave[f"l{k}dp"]) > half
         above_lo = np.interp(later, t, wave[f"l{k}dn"]) < half
-        for name, above in ((f"{phases}_hi", above_hi), (f"{phases}_lo", above_lo)):
+        for name, above in ((f"stage{stage}_hi", above_hi), (f"stage{stage}_lo", above_lo)):
             ys, ups = seen.setdefault(name, ([], []))
             ys.extend(y)
             ups.extend(above)

@@ -38,6 +38,13 @@ def test_trip_point_takes_the_closest_pair():
     assert resolution == pytest.approx(0.0003)
 
 
+def test_an_input_decided_both_ways_is_the_trip_point():
+    x = [-0.1005, -0.10075, -0.100625, -0.10075, -0.100625, -0.1005]
+    trip, resolution = thresholds.trip_point(x, [True, False, True, False, False, True])
+    assert trip == pytest.approx(-0.100625)
+    assert resolution == pytest.approx(thresholds.STEP / 2)
+
+
 def test_no_trip_point_fails():
     with pytest.raises(ValueError):
         thresholds.trip_point([0.1, 0.2], [True, True])
@@ -50,21 +57,27 @@ def test_no_trip_point_fails():
         thresholds.trip_point([0.10, 0.11], [True, False])
 
 
-def test_model_takes_odd_and_even_comparators_by_stage():
-    found = {name: (0.001 * i, 0.0) for i, name in enumerate(thresholds.COMPARATORS, 1)}
+def test_model_takes_each_stages_own_comparators():
+    found = {name: (i / 1000, 0.0) for i, name in enumerate(thresholds.COMPARATORS, 1)}
     stages, flash = thresholds.model_thresholds(found)
-    assert stages[1] == stages[3] == stages[5] == (0.001, 0.002)
-    assert stages[2] == stages[4] == (0.003, 0.004)
-    assert flash == (0.005, 0.006, 0.007)
+    assert stages == {1: (0.001, 0.002), 2: (0.003, 0.004), 3: (0.005, 0.006),
+                      4: (0.007, 0.008), 5: (0.009, 0.010)}
+    assert flash == (0.011, 0.012, 0.013)
+    # odd stages sample on P1, even stages and the flash on P2
+    assert [thresholds.COMPARATORS[f"stage{k}_hi"][2] for k in range(1, 6)] == \
+        ["odd", "even", "odd", "even", "odd"]
+    assert thresholds.COMPARATORS["flash2"][2] == "even"
 
 
 def test_deck_shifts_the_even_comparators_by_half_a_period(tmp_path):
     text = thresholds.deck(bench(tmp_path), "t.raw")
-    assert "Xodd_hi vdd 0 inp_odd_hi inn_odd_hi t055 t045 p1 p1b p1e p1eb" in text
+    assert "Xstage1_hi vdd 0 inp_stage1_hi inn_stage1_hi t055 t045 p1 p1b p1e p1eb" in text
+    assert "Xstage4_lo vdd 0 inp_stage4_lo inn_stage4_lo t045 t055 p2 p2b p2e p2eb" in text
     assert "Xflash1 vdd 0 inp_flash1 inn_flash1 t040 t060 p2 p2b p2e p2eb" in text
-    assert "Vwin_odd_hi win_odd_hi 0 pulse(0 1 2.75e-08" in text
-    assert "Vwin_even_hi win_even_hi 0 pulse(0 1 4e-08" in text
-    assert "Rinp_even_lo inp_even_lo_s inp_even_lo 50" in text
+    assert "Vwin_stage3_hi win_stage3_hi 0 pulse(0 1 2.75e-08" in text
+    assert "Vwin_stage2_hi win_stage2_hi 0 pulse(0 1 4e-08" in text
+    assert "Rinp_stage2_lo inp_stage2_lo_s inp_stage2_lo 50" in text
+    assert text.count("kudrel_comp") == 13
 
 
 # ---------------------------------------------------------------- searches on stand-ins
@@ -83,7 +96,7 @@ def test_search_finds_each_comparators_trip_point(tmp_path, trip):
 
 def test_search_at_quarter_speed(tmp_path):
     found = thresholds.measure(bench(tmp_path, speed=0, trip=-2.3e-3), tmp_path / "run")
-    assert found["even_lo"][0] == pytest.approx(-0.1 * LADDER - 2.3e-3, abs=2 * thresholds.STEP)
+    assert found["stage2_lo"][0] == pytest.approx(-0.1 * LADDER - 2.3e-3, abs=2 * thresholds.STEP)
 
 
 def test_a_trip_beyond_the_search_fails(tmp_path):
@@ -104,7 +117,7 @@ def test_block_brackets_hold_the_loads_thresholds(tmp_path):
         wave[f"l{k}dn"] = np.where(y < -0.093, 1.2, 0.0)
     count = len(decks.sweep(b.vref))
     brackets = thresholds.block_brackets(b, wave, count)
-    assert set(brackets) == {"odd_hi", "odd_lo", "even_hi", "even_lo"}
+    assert set(brackets) == {"stage2_hi", "stage2_lo", "stage3_hi", "stage3_lo", "stage4_hi", "stage4_lo"}
     for name, (low, high) in brackets.items():
         trip = 0.107 if name.endswith("hi") else -0.093
         assert low < trip <= high
