@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# noise.py: each core's amplifier noise from .noise
+# noise.py: each stage's amplifier noise and sampled kT/C
 # -----------------------------------------------------------------------------
 """ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the model's noise is an estimate from .noise. Each core is held
