@@ -88,20 +88,32 @@ on signoff/pending, with the other misses.
 ## 5. SNDR budget
 
 The budget of the plan is restated below beside the terms measured by the
-sndr bench at tt, 40 MS/s. Powers are in mV^2 at the converter's input; the
-signal at -1 dBFS (356.5 mV peak) is 63,550 mV^2.
+sndr bench at tt in both modes (`signoff sim signoff/kudrel.toml sndr
+--corner tt --at speed=1`, and the same with `--at speed=0`, on commit
+0381c54). Powers are in mV^2 at the converter's input. The signal at
+-1 dBFS (356.5 mV peak) is 63,550 mV^2.
 
-| Term | Budget at G = 1.88 | Measured at tt, 40 MS/s |
-|---|---|---|
-| Quantisation, residual nonlinearity, back-end weight, DOUT rounding | 7.39 | 4.34 |
-| Noise | 0.64 | 0.35 |
-| Total | 8.03 (39.0 dB) | 4.69 (41.3 dB) |
+| Term | Budget at G = 1.88 | tt, 40 MS/s | tt, 10 MS/s |
+|---|---|---|---|
+| Quantisation, residual nonlinearity, back-end weight, DOUT rounding | 7.39 | 4.32 | 4.67 |
+| Amplifier noise | | 0.383 | 0.577 |
+| Sampled kT/C | | 0.083 | 0.083 |
+| Noise, all | 0.64 | 0.465 | 0.660 |
+| Total | 8.03 (39.0 dB) | 4.78 (41.23 dB) | 5.33 (40.77 dB) |
 
-The measured quantisation group is the model's error power without noise
-(41.67 dB, `signoff sim signoff/kudrel.toml sndr --corner tt --at speed=1` on
-commit 55104bc, before noise entered the model), and the noise is the sndr
-bench's .noise estimate of 594 uV rms in the CI run. The stages' own kT/C is
-not counted (about 0.2 mV rms for stage 1).
+The totals are the bench's corrected SNDR, and the first row is the total
+less the noise. The noise is referred to the input through the stages'
+measured gains (d = 0), so the amplifier noise reads 619 and 760 uV rms.
+Referred through a gain of 2 a stage, as in the CI run of commit 963a7f7,
+the same .noise figures give 594 and 730 uV rms. The sampled kT/C is 288 uV
+rms at the input (204, 287 and 405 uV at the inputs of stages 1, 2 and 3).
+At 10 MS/s all noise comes to 812 uV rms, over its 0.8 mV budget. It is
+over at ff_hot (836 uV rms) and ss_cold (810 uV rms) too, and at 40 MS/s
+it reads 682-724 uV rms at the three corners (`signoff sim
+signoff/kudrel.toml sndr -j 1 --corner ff_hot --at speed=1,0`, and the same
+at ss_cold, on commit 6a0f6af, whose noise estimate is that of commit
+0381c54; doc/notes/cores-noise-over-budget-at-quarter-bias.md). The SNDR
+stays 2.8 dB over its row because the other terms sit well under theirs.
 
 ## 6. Correction logic
 
@@ -124,11 +136,21 @@ and layout figures are not yet measured (signoff/pending).
 model/kudrel_model.sv is a real-number model of the five stages and the
 flash that drives the correction RTL in Icarus. Each stage forms
 y = R_k,d(x + n) from its residue curve R_k,d, measured in the same block
-runs that build the tables, and its amplifier's noise n. Stage 1 samples
+runs that build the tables, and its noise n. Stage 1 samples
 vin + e, with the sampler's dynamic error e fitted on core 1 tracking the
-row's sine. The model decides at the ladder's nominal taps. Its noise comes
-from .noise with each core held sampling, because ngspice has no periodic
-noise analysis, and it is an estimate.
+row's sine. Each stage and the flash decide at the trip points that the
+comparators give at the corner and mode, found by bench tracking loops in
+one transient to within 0.0625 mV (kudrel/thresholds.py). At tt they sit
+0.3 to 1.3 mV from the ladder's taps. The adc bench's run of the model
+(model_rms_lsb) still decides at the nominal taps, without noise. Each
+stage's noise is its
+amplifier's, from .noise with each core held sampling, together with its
+sampled kT/C, 2kT/C_s with C_s each side's sampling capacitance at the
+corner. Both are estimates, because ngspice has no periodic noise analysis.
+The top plate's own capacitance (pair gates, switches and wiring) holds
+sampled charge too and is not counted. On stage 1 it is estimated at about
+a quarter of C_s, so the true kT/C is about 12 % above the figure
+(doc/notes/cores-noise-over-budget-at-quarter-bias.md).
 
 ## 8. Figures
 
