@@ -68,7 +68,7 @@ def comparator(b, name):
     step = (f"(time > {t0 + 3 * T:.6g} ? max({STEP:g}, {FIRST_STEP:g} * "
             f"pow(0.5, floor((time - {t0:.6g}) / {T:.6g}) - 3)) : 0)")
     return [
-        f"* {name}: trips at {nominal:+g} Vref nominal, S = {phases.split()[0]}",
+        f"* {name}: trips at {nominal:+g} Vref nominal, S = {PHASES[phases].split()[0]}",
         f"Vxw_{name} xw_{name} 0 {warm}",
         f"Vwin_{name} win_{name} 0 {window}",
         f"Cx_{name} xs_{name} 0 {CX:g}",
