@@ -136,20 +136,19 @@ and layout figures are not yet measured (signoff/pending).
 model/kudrel_model.sv is a real-number model of the five stages and the
 flash that drives the correction RTL in Icarus. Each stage forms
 y = R_k,d(x + n) from its residue curve R_k,d, measured in the same block
-runs that build the tables, and its noise n. Stage 1 samples
-vin + e, with the sampler's dynamic error e fitted on core 1 tracking the
-row's sine. Each stage and the flash decide at the trip points that the
-comparators give at the corner and mode, found by bench tracking loops in
-one transient to within 0.0625 mV (kudrel/thresholds.py). At tt they sit
-0.3 to 1.3 mV from the ladder's taps. The adc bench's run of the model
-(model_rms_lsb) still decides at the nominal taps, without noise. Each
-stage's noise is its
+runs that build the tables, and its noise n. Stage 1 samples vin + e, with the
+sampler's dynamic error e fitted on core 1 tracking the row's sine. Each
+stage and the flash decide at the trip points that the comparators give at
+the corner and mode, found by bench tracking loops in one transient to
+within 0.0625 mV (kudrel/thresholds.py). At tt they sit 0.3 to 1.3 mV from
+the ladder's taps. The adc bench's run of the model (model_rms_lsb) still
+decides at the nominal taps, without noise. Each stage's noise is its
 amplifier's, from .noise with each core held sampling, together with its
 sampled kT/C, 2kT/C_s with C_s each side's sampling capacitance at the
 corner. Both are estimates, because ngspice has no periodic noise analysis.
 The top plate's own capacitance (pair gates, switches and wiring) holds
-sampled charge too and is not counted. On stage 1 it is estimated at about
-a quarter of C_s, so the true kT/C is about 12 % above the figure
+sampled charge too and is not counted. On stage 1 it is estimated at about a
+quarter of C_s, so the true kT/C is about 12 % above the figure
 (doc/notes/cores-noise-over-budget-at-quarter-bias.md).
 
 ## 8. Figures
