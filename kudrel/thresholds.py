@@ -55,7 +55,12 @@ def shift(b, phases):
 
 
 def comparator(b, name):
-    """One comparator with its inputs, tracking loop and loads."""
+    """One comparator with its inputs, tracking loop and loads. At t = 0 P1E
+    is low, so the odd stages' latches are enabled and get a latched state
+    for the operating point, as in bench/comp_offset.sp. The even stages' and
+    the flash's latches are in reset there with both nodes high, and a
+    latched state set against that stopped the operating point at ss_cold,
+    40 MS/s."""
     tp, tn, phases, nominal = COMPARATORS[name]
     T = b.period
     t0 = shift(b, phases)
@@ -85,8 +90,7 @@ def comparator(b, name):
         f"Coutn_{name} outn_{name} 0 40f",
         f"Cwinp_{name} inp_{name} 0 20f",
         f"Cwinn_{name} inn_{name} 0 20f",
-        f".nodeset v(x{name}.l1)={b.vdd:.6g} v(x{name}.l2)=0",
-    ]
+    ] + ([f".nodeset v(x{name}.l1)={b.vdd:.6g} v(x{name}.l2)=0"] if phases == "odd" else [])
 
 
 def deck(b, raw):
