@@ -1,7 +1,9 @@
 """The adc bench: tables from this corner's block runs, the whole converter on
 the specification's ramp in transistors, the correction RTL in Icarus on its
 decisions, the real-number model on the same ramp with the same tables and
-curves, and the figures max_err_lsb, raw_err_lsb, model_rms_lsb and idd_ma.
+curves, deciding at the comparators' trip points found at the corner
+(kudrel.thresholds), and the figures max_err_lsb, raw_err_lsb, model_rms_lsb
+and idd_ma.
 The model runs without noise here, since the transistors' devices are silent
 in a transient.
 
@@ -16,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import codes, correct, decks, model, rtl, spice, tables
+from . import codes, correct, decks, model, rtl, spice, tables, thresholds
 
 FLUSH = 4      # conversions after the ramp, so that the last sample's flash bits are captured
 STAGES = (1, 2, 3)
@@ -129,13 +131,16 @@ def main():
         return job(*args), time.monotonic() - clock
 
     notes = []     # deck reruns, printed with the figures
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         blocks = pool.submit(timed, block_curves, b, workdir, notes)
+        trips = pool.submit(timed, thresholds.measure, b, workdir / "thresholds")
         ramp = pool.submit(timed, spice.run_with_fallback,
                            lambda method: decks.ramp_deck(b, drive, b.warmup, FLUSH, "adc.raw", method),
                            "adc", workdir, notes)
         (curves, common), t_blocks = blocks.result()
         t_adc = ramp.result()[1]
+        found, t_trips = trips.result()
+    stage_thresholds, flash_thresholds = thresholds.model_thresholds(found)
     image = tables.image(curves, bank=b.speed, vref=b.vref)
     (workdir / "tables.txt").write_text(tables.image_text(
         image, ["table image written by kudrel.adc from this run's block simulations: TBL_ADDR TBL_DATA (hex)"]))
@@ -152,8 +157,8 @@ def main():
     ovr = [out[n + b.warmup + rtl.LATENCY][1] for n in range(len(vin))]
     raw = codes.raw_dout(samples)
     err = codes.best_fit_error(vin, np.array(dout) / codes.DOUT_PER_LSB)
-    modelled, _, _ = model.run(model.Parameters(curves=curves, vref=b.vref), vin, np.zeros_like(vin),
-                               image, b.speed, workdir / "model")
+    params = model.Parameters(curves=curves, vref=b.vref, thresholds=stage_thresholds, flash=flash_thresholds)
+    modelled, _, _ = model.run(params, vin, np.zeros_like(vin), image, b.speed, workdir / "model")
     model_err = (np.array(modelled) - np.array(dout)) / codes.DOUT_PER_LSB
     raw_err = codes.best_fit_error(vin, np.array(raw) / codes.DOUT_PER_LSB)
 
@@ -165,7 +170,8 @@ def main():
 
     print(f"# kudrel adc bench: corner {os.environ.get('SIGNOFF_CORNER', '?')}, speed {b.speed}, "
           f"{len(vin)} ramp conversions after {b.warmup} warm-up")
-    print(f"# run times, one thread each, side by side: block runs {t_blocks:.0f} s, whole-converter transient {t_adc:.0f} s")
+    print(f"# run times, one thread each, side by side: block runs {t_blocks:.0f} s, whole-converter transient "
+          f"{t_adc:.0f} s, comparator trip points {t_trips:.0f} s")
     for note in notes:
         print(f"# {note}")
     print("# sample  vin_mv  d1 d2 d3 d4 d5 f  raw_dout raw_code  dout code ovr  err_lsb  model_dout")
@@ -182,7 +188,10 @@ def main():
     print(f"max_err_lsb = {np.max(np.abs(err)):.4f}")
     print(f"raw_err_lsb = {np.max(np.abs(raw_err)):.4f}")
     print("# model: stage curves of this run's block simulations (stages 4 and 5 take stage 3's),")
-    print("# nominal thresholds, no noise; model_rms_lsb is its corrected code against the transistors'")
+    print("# the comparators' trip points from kudrel.thresholds, no noise; model_rms_lsb is its")
+    print("# corrected code against the transistors'")
+    for name, (trip, resolution) in found.items():
+        print(f"# trip point {name}: {trip * 1e3:+.3f} mV (+/-{resolution * 1e3:.3f})")
     print(f"model_rms_lsb = {float(np.sqrt(np.mean(model_err ** 2))):.4f}")
     print(f"model_max_lsb = {float(np.max(np.abs(model_err))):.4f}")
     print(f"idd_ma = {idd * 1e3:.4f}")

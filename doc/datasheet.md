@@ -141,8 +141,8 @@ sampler's dynamic error e fitted on core 1 tracking the row's sine. Each
 stage and the flash decide at the trip points that the comparators give at
 the corner and mode, found by bench tracking loops in one transient to
 within 0.0625 mV (kudrel/thresholds.py). At tt they sit 0.3 to 1.3 mV from
-the ladder's taps. The adc bench's run of the model (model_rms_lsb) still
-decides at the nominal taps, without noise. Each stage's noise is its
+the ladder's taps. The adc bench's run of the model (model_rms_lsb)
+decides at the trip points found in its own run, without noise. Each stage's noise is its
 amplifier's, from .noise with each core held sampling, together with its
 sampled kT/C, 2kT/C_s with C_s each side's sampling capacitance at the
 corner. Both are estimates, because ngspice has no periodic noise analysis.
