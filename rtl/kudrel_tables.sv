@@ -4,6 +4,11 @@
 // 2 banks x 3 stages x 3 decisions x 17 words of 12 bits, and one weight
 // g = 1/w per bank, at TBL_ADDR = {bank, stage[1:0], dec[1:0], j[4:0]} (stage 0,
 // dec 0, j 0: the weight). Each stage reads the two ends of its segment j.
+//
+// Storage flops and read multiplexers are the kit's cells, placed here by name:
+// the synthesis maps 3,672 words' bits into about 20,000 gates and buffers
+// otherwise, which the router cannot finish in time (doc/notes/
+// flow-detailed-routing.md).
 module kudrel_tables
   import kudrel_pkg::*;
 (
@@ -25,7 +30,8 @@ module kudrel_tables
   // Word storage
   // The kit has no enable flop, so every word is clocked through its own
   // sg13g2_lgcp_1. Each flop holds the word XOR its reset value, so that the
-  // whole memory resets to zero with the kit's reset flop.
+  // whole memory resets to zero with the kit's reset flop; a bit whose reset
+  // value is 1 is read from the flop's inverted output.
   for (genvar b = 0; b < 2; b++) begin : g_bank
     for (genvar s = 0; s < 3; s++) begin : g_stage
       for (genvar d = 0; d < 3; d++) begin : g_dec
@@ -35,10 +41,8 @@ module kudrel_tables
           logic [WORD_W-1:0] flip;
           sg13g2_lgcp_1 u_gate (.GCLK(gclk), .CLK(CLK),
                                 .GATE(TBL_WE && TBL_ADDR == {1'(b), 2'(s + 1), 2'(d), 5'(j)}));
-          always_ff @(posedge gclk or negedge RST_N)
-            if (!RST_N) flip <= '0;
-            else        flip <= TBL_DATA ^ IDEAL;
-          always_comb word[b][s][d][j] = flip ^ IDEAL;
+          always_comb flip = TBL_DATA ^ IDEAL;
+          kudrel_word #(.INIT(IDEAL)) u_word (.CLK(gclk), .RST_N, .D(flip), .Q(word[b][s][d][j]));
         end
       end
     end
@@ -49,31 +53,49 @@ module kudrel_tables
     logic gclk;
     logic [WORD_W-1:0] flip;
     sg13g2_lgcp_1 u_gate (.GCLK(gclk), .CLK(CLK), .GATE(TBL_WE && TBL_ADDR == {1'(b), 9'd0}));
-    always_ff @(posedge gclk or negedge RST_N)
-      if (!RST_N) flip <= '0;
-      else        flip <= TBL_DATA ^ IDEAL;
-    always_comb weight[b] = flip ^ IDEAL;
+    always_comb flip = TBL_DATA ^ IDEAL;
+    kudrel_word #(.INIT(IDEAL)) u_word (.CLK(gclk), .RST_N, .D(flip), .Q(weight[b]));
   end
 
   // Correction reads
   // The ends of segment j are one even and one odd word, so each stage reads
-  // through one 9-word and one 8-word multiplexer rather than two of 17.
+  // through one 9-word and one 8-word multiplexer rather than two of 17. The
+  // bank and the decision, which are early, select first; the segment, which
+  // comes late from the interpolator's comparators, selects last.
   logic [1:0] dec [3];
   logic [3:0] seg [3];
   logic [WORD_W-1:0] even [3], odd [3], t0 [3], t1 [3];
-  always_comb begin
-    dec = '{dec1, dec2, dec3};
-    seg = '{j1, j2, j3};
-    for (int s = 0; s < 3; s++) begin
-      even[s] = word[bank][s][dec[s]][{4'((5'(seg[s]) + 5'd1) >> 1), 1'b0}];
-      odd[s]  = word[bank][s][dec[s]][{seg[s][3:1], 1'b1}];
-      t0[s]   = seg[s][0] ? odd[s] : even[s];
-      t1[s]   = seg[s][0] ? even[s] : odd[s];
+  assign dec = '{dec1, dec2, dec3};
+  assign seg = '{j1, j2, j3};
+
+  for (genvar s = 0; s < 3; s++) begin : g_read
+    wire [3:0] je = 4'((5'(seg[s]) + 5'd1) >> 1);  // even end j = 2 je, 0..8
+    wire [2:0] jo = seg[s][3:1];                   // odd end j = 2 jo + 1, 0..7
+    logic [WORD_W-1:0] pe [9], po [8];             // word of (bank, dec) at each end
+    for (genvar k = 0; k < 9; k++) begin : g_even
+      kudrel_pick u_pick (.bank, .dec(dec[s]), .w0(word[0][s][0][2 * k]), .w1(word[0][s][1][2 * k]),
+                          .w2(word[0][s][2][2 * k]), .w3(word[1][s][0][2 * k]),
+                          .w4(word[1][s][1][2 * k]), .w5(word[1][s][2][2 * k]), .y(pe[k]));
     end
-    {t1_0, t2_0, t3_0} = {t0[0], t0[1], t0[2]};
-    {t1_1, t2_1, t3_1} = {t1[0], t1[1], t1[2]};
-    g = weight[bank];
+    for (genvar k = 0; k < 8; k++) begin : g_odd
+      kudrel_pick u_pick (.bank, .dec(dec[s]), .w0(word[0][s][0][2 * k + 1]), .w1(word[0][s][1][2 * k + 1]),
+                          .w2(word[0][s][2][2 * k + 1]), .w3(word[1][s][0][2 * k + 1]),
+                          .w4(word[1][s][1][2 * k + 1]), .w5(word[1][s][2][2 * k + 1]), .y(po[k]));
+    end
+    logic [WORD_W-1:0] e0, e1, o0, o1;
+    kudrel_mux4 u_e0 (.s(je[1:0]), .a0(pe[0]), .a1(pe[1]), .a2(pe[2]), .a3(pe[3]), .y(e0));
+    kudrel_mux4 u_e1 (.s(je[1:0]), .a0(pe[4]), .a1(pe[5]), .a2(pe[6]), .a3(pe[7]), .y(e1));
+    kudrel_mux4 u_e  (.s(je[3:2]), .a0(e0), .a1(e1), .a2(pe[8]), .a3(pe[8]), .y(even[s]));
+    kudrel_mux4 u_o0 (.s(jo[1:0]), .a0(po[0]), .a1(po[1]), .a2(po[2]), .a3(po[3]), .y(o0));
+    kudrel_mux4 u_o1 (.s(jo[1:0]), .a0(po[4]), .a1(po[5]), .a2(po[6]), .a3(po[7]), .y(o1));
+    kudrel_mux2 u_o  (.s(jo[2]), .a0(o0), .a1(o1), .y(odd[s]));
+    assign t0[s] = seg[s][0] ? odd[s] : even[s];
+    assign t1[s] = seg[s][0] ? even[s] : odd[s];
   end
+
+  assign {t1_0, t2_0, t3_0} = {t0[0], t0[1], t0[2]};
+  assign {t1_1, t2_1, t3_1} = {t1[0], t1[1], t1[2]};
+  kudrel_mux2 u_g (.s(bank), .a0(weight[0]), .a1(weight[1]), .y(g));
 
   // Read port
   // TBL_Q is registered, so that no path runs from TBL_ADDR to an output pin. It
@@ -83,16 +105,85 @@ module kudrel_tables
   wire [1:0] a_stage = TBL_ADDR[8:7];
   wire [1:0] a_dec   = TBL_ADDR[6:5];
   wire [4:0] a_j     = TBL_ADDR[4:0];
-  logic [WORD_W-1:0] read;
-  always_comb begin
-    read = '0;
-    if (a_stage == 2'd0) begin
-      if (a_dec == 2'd0 && a_j == 5'd0) read = weight[a_bank];
-    end else if (a_dec <= 2'd2 && a_j < 5'(NBREAK))
-      read = word[a_bank][a_stage - 2'd1][a_dec][a_j];
+  logic [WORD_W-1:0] by_dec [2][3], by_stage [2], found, read;
+  for (genvar b = 0; b < 2; b++) begin : g_qbank
+    for (genvar s = 0; s < 3; s++) begin : g_qstage
+      logic [WORD_W-1:0] by_j [3];
+      for (genvar d = 0; d < 3; d++) begin : g_qdec
+        logic [WORD_W-1:0] q [4], q16;
+        for (genvar k = 0; k < 4; k++) begin : g_q
+          kudrel_mux4 u_q (.s(a_j[1:0]), .a0(word[b][s][d][4 * k]), .a1(word[b][s][d][4 * k + 1]),
+                           .a2(word[b][s][d][4 * k + 2]), .a3(word[b][s][d][4 * k + 3]), .y(q[k]));
+        end
+        kudrel_mux4 u_q16 (.s(a_j[3:2]), .a0(q[0]), .a1(q[1]), .a2(q[2]), .a3(q[3]), .y(q16));
+        kudrel_mux2 u_q17 (.s(a_j[4]), .a0(q16), .a1(word[b][s][d][16]), .y(by_j[d]));
+      end
+      kudrel_mux4 u_qd (.s(a_dec), .a0(by_j[0]), .a1(by_j[1]), .a2(by_j[2]), .a3(by_j[2]),
+                        .y(by_dec[b][s]));
+    end
+    kudrel_mux4 u_qs (.s(a_stage), .a0(weight[b]), .a1(by_dec[b][0]), .a2(by_dec[b][1]),
+                      .a3(by_dec[b][2]), .y(by_stage[b]));
   end
+  kudrel_mux2 u_qb (.s(a_bank), .a0(by_stage[0]), .a1(by_stage[1]), .y(found));
+
+  wire held = a_stage == 2'd0 ? a_dec == 2'd0 && a_j == 5'd0
+                              : a_dec <= 2'd2 && a_j < 5'(NBREAK);
+  assign read = held ? found : '0;
 
   always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N) TBL_Q <= '0;
     else        TBL_Q <= read;
+endmodule
+
+// One word of kit reset flops; Q is D's stored value XOR INIT, zero XOR INIT
+// after reset, with no inverter: a bit of INIT 1 is the flop's Q_N.
+module kudrel_word #(
+  parameter logic [kudrel_pkg::WORD_W-1:0] INIT = '0
+) (
+  input  logic                          CLK,
+  input  logic                          RST_N,
+  input  logic [kudrel_pkg::WORD_W-1:0] D,
+  output logic [kudrel_pkg::WORD_W-1:0] Q
+);
+  for (genvar i = 0; i < kudrel_pkg::WORD_W; i++) begin : g_bit
+    if (INIT[i]) begin : g_inv
+      sg13g2_dfrbp_1 u_ff (.CLK, .D(D[i]), .RESET_B(RST_N), .Q(), .Q_N(Q[i]));
+    end else begin : g_pos
+      sg13g2_dfrbpq_1 u_ff (.CLK, .D(D[i]), .RESET_B(RST_N), .Q(Q[i]));
+    end
+  end
+endmodule
+
+// The word of bank and decision (dec 0..2) among six, in two kit multiplexers a bit.
+module kudrel_pick (
+  input  logic                          bank,
+  input  logic [1:0]                    dec,
+  input  logic [kudrel_pkg::WORD_W-1:0] w0, w1, w2,   // bank 0, dec 0..2
+  input  logic [kudrel_pkg::WORD_W-1:0] w3, w4, w5,   // bank 1, dec 0..2
+  output logic [kudrel_pkg::WORD_W-1:0] y
+);
+  logic [kudrel_pkg::WORD_W-1:0] low;  // dec 0 or 1
+  kudrel_mux4 u_low (.s({bank, dec[0]}), .a0(w0), .a1(w1), .a2(w3), .a3(w4), .y(low));
+  kudrel_mux4 u_y   (.s({dec[1], bank}), .a0(low), .a1(low), .a2(w2), .a3(w5), .y(y));
+endmodule
+
+// Word-wide kit multiplexers: y = a[s].
+module kudrel_mux4 (
+  input  logic [1:0]                    s,
+  input  logic [kudrel_pkg::WORD_W-1:0] a0, a1, a2, a3,
+  output logic [kudrel_pkg::WORD_W-1:0] y
+);
+  for (genvar i = 0; i < kudrel_pkg::WORD_W; i++) begin : g_bit
+    sg13g2_mux4_1 u_mux (.A0(a0[i]), .A1(a1[i]), .A2(a2[i]), .A3(a3[i]), .S0(s[0]), .S1(s[1]), .X(y[i]));
+  end
+endmodule
+
+module kudrel_mux2 (
+  input  logic                          s,
+  input  logic [kudrel_pkg::WORD_W-1:0] a0, a1,
+  output logic [kudrel_pkg::WORD_W-1:0] y
+);
+  for (genvar i = 0; i < kudrel_pkg::WORD_W; i++) begin : g_bit
+    sg13g2_mux2_1 u_mux (.A0(a0[i]), .A1(a1[i]), .S(s), .X(y[i]));
+  end
 endmodule
