@@ -16,6 +16,9 @@ export SYNTH_HDL_FRONTEND = slang
 
 # ABC's speed script buffers every table net at 25 ns, where no path is near it
 export ABC_AREA = 1
+# Booth multipliers in the interpolators and the back end: about 370 cells fewer
+# each than the plain array, and fewer levels; the adders stay Kogge-Stone
+export SYNTH_OPERATIONS_ARGS = -booth -extra-map $(FLOW_HOME)/platforms/common/lcu_kogge_stone.v
 
 # --- Corners -------------------------------------------------------------------
 export CORNERS        = slow fast

@@ -60,8 +60,9 @@ module kudrel_tables
   // Correction reads
   // The ends of segment j are one even and one odd word, so each stage reads
   // through one 9-word and one 8-word multiplexer rather than two of 17. The
-  // bank and the decision, which are early, select first; the segment, which
-  // comes late from the interpolator's comparators, selects last.
+  // decision, which is early, selects first and the segment, from the
+  // interpolator's comparators, next; the bank selects last, since SPEED is a
+  // host input that arrives 5 ns into the period and fans out to every read.
   logic [1:0] dec [3];
   logic [3:0] seg [3];
   logic [WORD_W-1:0] even [3], odd [3], t0 [3], t1 [3];
@@ -71,24 +72,27 @@ module kudrel_tables
   for (genvar s = 0; s < 3; s++) begin : g_read
     wire [3:0] je = 4'((5'(seg[s]) + 5'd1) >> 1);  // even end j = 2 je, 0..8
     wire [2:0] jo = seg[s][3:1];                   // odd end j = 2 jo + 1, 0..7
-    logic [WORD_W-1:0] pe [9], po [8];             // word of (bank, dec) at each end
-    for (genvar k = 0; k < 9; k++) begin : g_even
-      kudrel_pick u_pick (.bank, .dec(dec[s]), .w0(word[0][s][0][2 * k]), .w1(word[0][s][1][2 * k]),
-                          .w2(word[0][s][2][2 * k]), .w3(word[1][s][0][2 * k]),
-                          .w4(word[1][s][1][2 * k]), .w5(word[1][s][2][2 * k]), .y(pe[k]));
+    logic [WORD_W-1:0] even_b [2], odd_b [2];
+    for (genvar b = 0; b < 2; b++) begin : g_bank
+      logic [WORD_W-1:0] pe [9], po [8];           // word of the decision at each end
+      for (genvar k = 0; k < 9; k++) begin : g_even
+        kudrel_mux4 u_pick (.s(dec[s]), .a0(word[b][s][0][2 * k]), .a1(word[b][s][1][2 * k]),
+                            .a2(word[b][s][2][2 * k]), .a3(word[b][s][2][2 * k]), .y(pe[k]));
+      end
+      for (genvar k = 0; k < 8; k++) begin : g_odd
+        kudrel_mux4 u_pick (.s(dec[s]), .a0(word[b][s][0][2 * k + 1]), .a1(word[b][s][1][2 * k + 1]),
+                            .a2(word[b][s][2][2 * k + 1]), .a3(word[b][s][2][2 * k + 1]), .y(po[k]));
+      end
+      logic [WORD_W-1:0] e0, e1, o0, o1;
+      kudrel_mux4 u_e0 (.s(je[1:0]), .a0(pe[0]), .a1(pe[1]), .a2(pe[2]), .a3(pe[3]), .y(e0));
+      kudrel_mux4 u_e1 (.s(je[1:0]), .a0(pe[4]), .a1(pe[5]), .a2(pe[6]), .a3(pe[7]), .y(e1));
+      kudrel_mux4 u_e  (.s(je[3:2]), .a0(e0), .a1(e1), .a2(pe[8]), .a3(pe[8]), .y(even_b[b]));
+      kudrel_mux4 u_o0 (.s(jo[1:0]), .a0(po[0]), .a1(po[1]), .a2(po[2]), .a3(po[3]), .y(o0));
+      kudrel_mux4 u_o1 (.s(jo[1:0]), .a0(po[4]), .a1(po[5]), .a2(po[6]), .a3(po[7]), .y(o1));
+      kudrel_mux2 u_o  (.s(jo[2]), .a0(o0), .a1(o1), .y(odd_b[b]));
     end
-    for (genvar k = 0; k < 8; k++) begin : g_odd
-      kudrel_pick u_pick (.bank, .dec(dec[s]), .w0(word[0][s][0][2 * k + 1]), .w1(word[0][s][1][2 * k + 1]),
-                          .w2(word[0][s][2][2 * k + 1]), .w3(word[1][s][0][2 * k + 1]),
-                          .w4(word[1][s][1][2 * k + 1]), .w5(word[1][s][2][2 * k + 1]), .y(po[k]));
-    end
-    logic [WORD_W-1:0] e0, e1, o0, o1;
-    kudrel_mux4 u_e0 (.s(je[1:0]), .a0(pe[0]), .a1(pe[1]), .a2(pe[2]), .a3(pe[3]), .y(e0));
-    kudrel_mux4 u_e1 (.s(je[1:0]), .a0(pe[4]), .a1(pe[5]), .a2(pe[6]), .a3(pe[7]), .y(e1));
-    kudrel_mux4 u_e  (.s(je[3:2]), .a0(e0), .a1(e1), .a2(pe[8]), .a3(pe[8]), .y(even[s]));
-    kudrel_mux4 u_o0 (.s(jo[1:0]), .a0(po[0]), .a1(po[1]), .a2(po[2]), .a3(po[3]), .y(o0));
-    kudrel_mux4 u_o1 (.s(jo[1:0]), .a0(po[4]), .a1(po[5]), .a2(po[6]), .a3(po[7]), .y(o1));
-    kudrel_mux2 u_o  (.s(jo[2]), .a0(o0), .a1(o1), .y(odd[s]));
+    kudrel_mux2 u_e (.s(bank), .a0(even_b[0]), .a1(even_b[1]), .y(even[s]));
+    kudrel_mux2 u_o (.s(bank), .a0(odd_b[0]), .a1(odd_b[1]), .y(odd[s]));
     assign t0[s] = seg[s][0] ? odd[s] : even[s];
     assign t1[s] = seg[s][0] ? even[s] : odd[s];
   end
@@ -152,19 +156,6 @@ module kudrel_word #(
       sg13g2_dfrbpq_1 u_ff (.CLK, .D(D[i]), .RESET_B(RST_N), .Q(Q[i]));
     end
   end
-endmodule
-
-// The word of bank and decision (dec 0..2) among six, in two kit multiplexers a bit.
-module kudrel_pick (
-  input  logic                          bank,
-  input  logic [1:0]                    dec,
-  input  logic [kudrel_pkg::WORD_W-1:0] w0, w1, w2,   // bank 0, dec 0..2
-  input  logic [kudrel_pkg::WORD_W-1:0] w3, w4, w5,   // bank 1, dec 0..2
-  output logic [kudrel_pkg::WORD_W-1:0] y
-);
-  logic [kudrel_pkg::WORD_W-1:0] low;  // dec 0 or 1
-  kudrel_mux4 u_low (.s({bank, dec[0]}), .a0(w0), .a1(w1), .a2(w3), .a3(w4), .y(low));
-  kudrel_mux4 u_y   (.s({dec[1], bank}), .a0(low), .a1(low), .a2(w2), .a3(w5), .y(y));
 endmodule
 
 // Word-wide kit multiplexers: y = a[s].
