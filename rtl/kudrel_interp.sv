@@ -9,9 +9,8 @@ module kudrel_interp
   input  logic signed [WORD_W-1:0] t0, t1,
   output logic signed [X_W-1:0]    x
 );
-  // j = number of inner breakpoints at or below y, 0..15. The comparisons are
-  // a thermometer code (y at or above breakpoint k implies at or above every
-  // lower one), so j is its binary position rather than a 15-input count.
+  // j = number of inner breakpoints at or below y, 0..15. The comparisons form
+  // a thermometer code, so j is decoded from its edge rather than counted.
   logic [NBREAK-2:1] above;
   always_comb begin
     for (int k = 1; k < NBREAK - 1; k++)
@@ -23,9 +22,8 @@ module kudrel_interp
          | above[9] & ~above[10] | above[11] & ~above[12] | above[13] & ~above[14] | above[15];
   end
 
-  // Each value at the width that holds its range: r is -6912..7071 (below the
-  // first inner breakpoint, or above the last), dt -4095..4095, step
-  // |dt r| < 2^25 and prod < 2^39, so no wider word can change a bit of x.
+  // Widths follow the value ranges (r -6912..7071, |dt r| < 2^25, prod < 2^39),
+  // so a wider word would not change x.
   logic signed [13:0] r;       // y - y_j, U
   logic signed [12:0] dt;      // t1 - t0
   logic signed [25:0] step;

@@ -5,10 +5,9 @@
 // g = 1/w per bank, at TBL_ADDR = {bank, stage[1:0], dec[1:0], j[4:0]} (stage 0,
 // dec 0, j 0: the weight). Each stage reads the two ends of its segment j.
 //
-// Storage flops and read multiplexers are the kit's cells, placed here by name:
-// the synthesis maps 3,672 words' bits into about 20,000 gates and buffers
-// otherwise, which the router cannot finish in time (doc/notes/
-// flow-detailed-routing.md).
+// The storage flops and read multiplexers are kit cells placed by name. Mapped
+// by synthesis, the two reads grew to about 20,000 gates that the detailed
+// router could not finish.
 module kudrel_tables
   import kudrel_pkg::*;
 (
@@ -30,8 +29,8 @@ module kudrel_tables
   // Word storage
   // The kit has no enable flop, so every word is clocked through its own
   // sg13g2_lgcp_1. Each flop holds the word XOR its reset value, so that the
-  // whole memory resets to zero with the kit's reset flop; a bit whose reset
-  // value is 1 is read from the flop's inverted output.
+  // whole memory resets to zero with the kit's reset flop. A bit whose reset
+  // value is 1 is read from Q_N.
   for (genvar b = 0; b < 2; b++) begin : g_bank
     for (genvar s = 0; s < 3; s++) begin : g_stage
       for (genvar d = 0; d < 3; d++) begin : g_dec
@@ -60,9 +59,7 @@ module kudrel_tables
   // Correction reads
   // The ends of segment j are one even and one odd word, so each stage reads
   // through one 9-word and one 8-word multiplexer rather than two of 17. The
-  // decision, which is early, selects first and the segment, from the
-  // interpolator's comparators, next; the bank selects last, since SPEED is a
-  // host input that arrives 5 ns into the period and fans out to every read.
+  // bank selects last because SPEED arrives 5 ns into the period.
   logic [1:0] dec [3];
   logic [3:0] seg [3];
   logic [WORD_W-1:0] even [3], odd [3], t0 [3], t1 [3];
@@ -139,8 +136,7 @@ module kudrel_tables
     else        TBL_Q <= read;
 endmodule
 
-// One word of kit reset flops; Q is D's stored value XOR INIT, zero XOR INIT
-// after reset, with no inverter: a bit of INIT 1 is the flop's Q_N.
+// Word of reset flops, inverted where INIT is 1
 module kudrel_word #(
   parameter logic [kudrel_pkg::WORD_W-1:0] INIT = '0
 ) (
@@ -158,7 +154,7 @@ module kudrel_word #(
   end
 endmodule
 
-// Word-wide kit multiplexers: y = a[s].
+// Word-wide kit multiplexers
 module kudrel_mux4 (
   input  logic [1:0]                    s,
   input  logic [kudrel_pkg::WORD_W-1:0] a0, a1, a2, a3,
