@@ -61,7 +61,14 @@ a machine shared with two simulation workers (load 12 to 13 on 8 cores).
    the extra rules 44 min).
 2. Commit 06ae585 (bank last, interpolator widths, Booth multipliers;
    15,864 cells after synthesis), `NUM_CORES=4
-   FLOW_WORK=build/flow_head bash flow/run.sh`, started after attempt 1.
+   FLOW_WORK=build/flow_head bash flow/run.sh`. Repair and the clock tree
+   gave 19,246 cells. The router left 13,157 violations after the first
+   pass, then 3,817, 3,443 and 208, and 0 after the fifth pass. Six antenna
+   violations sent it round again (244, 33, 13, 1, 0), and the route step
+   took 28 min, place and route 37 min. OpenSTA on the routed design
+   (flow/sta.tcl) gave setup slack 4.086 ns slow and 6.526 ns fast, hold
+   slack 0.409 ns slow and 0.105 ns fast. The kit's deck was not run to the
+   end within the time box, so the flow bench printed no figures for it.
 
 ## Run time
 
