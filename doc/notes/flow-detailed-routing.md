@@ -67,8 +67,9 @@ a machine shared with two simulation workers (load 12 to 13 on 8 cores).
    violations sent it round again (244, 33, 13, 1, 0), and the route step
    took 28 min, place and route 37 min. OpenSTA on the routed design
    (flow/sta.tcl) gave setup slack 4.086 ns slow and 6.526 ns fast, hold
-   slack 0.409 ns slow and 0.105 ns fast. The kit's deck was not run to the
-   end within the time box, so the flow bench printed no figures for it.
+   slack 0.409 ns slow and 0.105 ns fast. The kit's main rules left 0
+   markers in 9 min. The extra rules were stopped unfinished at the time
+   box, so this run has no bench printout.
 
 ## Run time
 
