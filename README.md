@@ -17,8 +17,9 @@ tracking the row's sine, each amplifier's noise from .noise with each stage's
 sampled kT/C, and the comparators' trip points from a search at the corner,
 and drives the correction RTL in Icarus for the SNDR rows. The correction logic has a table
 read port and clock-gated table words, and a self-checking bench. Its
-OpenROAD flow is set up (flow/) but does not yet route clean, so the logic's
-slack and layout rows are not measured. The datasheet is doc/datasheet.md.
+OpenROAD flow (flow/) routes it clean with slack met, but a run takes 98 min,
+so the flow bench is not in CI and signoff does not measure the logic's
+slack and layout rows. The datasheet is doc/datasheet.md.
 What is not met or not built yet is listed in
 [signoff/pending](signoff/pending), which CI prints.
 
@@ -187,7 +188,7 @@ ngspice thread each.
 | gain_modes | deck | stage-1 G in both modes from one deck | 3 runs, up to 5.4 min |
 | logic | command (kudrel.logic) | the correction RTL in its self-checking Icarus bench on a transistor run's decisions (tests/cases) and on seeded random decisions and tables, from a reset: mismatches, unknown_bits, table_errors | 1 run, 6 s |
 | lut | command (kudrel.lut) | the tables for reading (make lut), stage gains; no row uses it | not run in CI |
-| flow | command (kudrel.flow) | kudrel_correct through ORFS (flow/run.sh, 2 threads), OpenSTA on the routed design at the slow and fast corners, the kit's KLayout DRC deck: setup_slack_ns, hold_slack_ns, drc_count, cells, power_mw, flow_minutes | not in kudrel.toml while its routing does not converge; `make flow` runs it |
+| flow | command (kudrel.flow) | kudrel_correct through ORFS (flow/run.sh, 2 threads), OpenSTA on the routed design at the slow and fast corners, the kit's KLayout DRC deck: setup_slack_ns, hold_slack_ns, drc_count, cells, power_mw, flow_minutes | not in kudrel.toml: 98 min a run on 4 threads (43 min place and route, 55 min kit deck); `make flow` runs it |
 
 The whole CI run took 79 min: crossed.toml 3 min, kudrel.toml 73 min (the
 fault reruns 20 of them), stage1.toml 3 min, pytest 11 s. It used 415 min of

@@ -126,10 +126,20 @@ tracks from CLK rising edge n appears on DOUT after rising edge n + 9.
 
 The logic bench runs the RTL in Icarus against the bit-exact Python
 reference. In the CI run it found no differing output word, no unknown
-output bit after reset and no table word read back wrong. The flow
-(flow/, `make flow`) maps the logic to about 30,000 cells, 3,829 flops and 308
-clock gates, and its detailed routing does not converge, so the setup, hold
-and layout figures are not yet measured (signoff/pending).
+output bit after reset and no table word read back wrong. The table
+memory and its two reads are kit cells placed by name: 3,829 flops, 308 clock
+gates and trees of sg13g2_mux4_1 and sg13g2_mux2_1. The flow (flow/, `make
+flow`) places 19,881 cells, and one run of the flow bench on commit 5247ba8
+(`NUM_CORES=4 python3 -m kudrel.flow`) gave the figures below. That run took
+98 min, so the bench is not in CI and signoff does not yet measure these rows
+(signoff/pending).
+
+| Figure | Slow library | Fast library | Limit |
+|---|---|---|---|
+| Setup slack at 40 MHz, 5 % derate | 2.330 ns | 6.788 ns | at least 0 |
+| Hold slack | 0.373 ns | 0.092 ns | at least 0 |
+| Router violations | 0 | | 0 |
+| Kit DRC deck markers | 0 | | 0 |
 
 ## 7. Model
 
