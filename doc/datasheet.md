@@ -128,11 +128,14 @@ The logic bench runs the RTL in Icarus against the bit-exact Python
 reference. In the CI run it found no differing output word, no unknown
 output bit after reset and no table word read back wrong. The table
 memory and its two reads are kit cells placed by name: 3,829 flops, 308 clock
-gates and trees of sg13g2_mux4_1 and sg13g2_mux2_1. The flow (flow/, `make
-flow`) places 19,881 cells, and one run of the flow bench on commit 5247ba8
-(`NUM_CORES=4 python3 -m kudrel.flow`) gave the figures below. That run took
+gates and trees of sg13g2_mux4_1 and sg13g2_mux2_1. One run of the flow
+bench (flow/, `make flow`) on commit 5247ba8 placed 19,881 cells and gave
+the figures below (`NUM_CORES=4 python3 -m kudrel.flow`). That run took
 98 min, so the bench is not in CI and signoff does not yet measure these rows
-(signoff/pending).
+(signoff/pending). The RTL of commit 06ae585, which the product carries,
+places 19,246 cells and routes with no violation. Its slack is 4.086 ns
+(setup) and 0.105 ns (hold) at worst, and the kit deck's main rules leave no
+marker. Its extra rules were not run to the end.
 
 | Figure | Slow library | Fast library | Limit |
 |---|---|---|---|
