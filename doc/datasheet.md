@@ -55,35 +55,36 @@ the supply and temperature ranges below.
 
 ## 4. Performance
 
-Every figure below is from the CI run of commit 963a7f7 (`bash .ci/run`
-on a clean clone, 2026-12-22), at the three corners in both modes unless the
+Every figure below is from the CI run of commit 6d87f39 (`bash .ci/run`
+on a clean clone, 2026-12-23), at the three corners in both modes unless the
 condition says otherwise. Stage 1 runs from its extracted netlist, the other
 blocks from their schematics with estimated wire loads, and the SNDR figures
 come from the model.
 
 | Parameter | Condition | Min | Max | Limit | Unit |
 |---|---|---|---|---|---|
-| Corrected SNDR, -1 dBFS | 40 MS/s, 4.912 MHz | 40.05 | 41.31 | >= 38 | dB |
-| Corrected SNDR, -1 dBFS | 10 MS/s, 1.199 MHz | 40.76 | 40.88 | >= 38 | dB |
-| Corrected SFDR, -1 dBFS | both modes | 56.49 | 59.32 | >= 50 (stretch) | dB |
-| SNDR before correction | both modes | 34.73 | 37.01 | | dB |
-| Corrected ramp error | 40 MS/s, 96 conversions, transistors | 0.81 | 1.42 | <= 2 | LSB |
+| Corrected SNDR, -1 dBFS | 40 MS/s, 4.912 MHz | 40.13 | 41.28 | >= 38 | dB |
+| Corrected SNDR, -1 dBFS | 10 MS/s, 1.199 MHz | 40.64 | 40.84 | >= 38 | dB |
+| Corrected SFDR, -1 dBFS | both modes | 57.14 | 59.60 | >= 50 (stretch) | dB |
+| SNDR before correction | both modes | 34.83 | 36.99 | | dB |
+| Corrected ramp error | 40 MS/s, 96 conversions, transistors | 0.81 | 1.48 | <= 2 | LSB |
 | Corrected ramp error | 10 MS/s, 96 conversions, transistors | 0.71 | 0.88 | <= 2 | LSB |
 | Model against transistor ramp, rms | both modes | 0.22 | 0.42 | <= 0.7 | LSB |
-| Supply current | tt, 40 MS/s | | 3.62 | <= 6 | mA |
+| Supply current | tt, 40 MS/s | | 3.63 | <= 6 | mA |
 | Supply current | tt, 10 MS/s | | 1.38 | <= 2 | mA |
-| Stage-1 amplifier offset, 3 sigma | 50 samples, extracted | -8.02 | 7.54 | +/-15 | mV |
+| Stage-1 amplifier offset, 3 sigma | 50 samples, extracted | -7.46 | 7.80 | +/-15 | mV |
 | Comparator offset, 3 sigma | 50 samples | -14.45 | 14.21 | +/-50 | mV |
 | Stage-1 settling error at 10 ns | ss_cold, 40 MS/s, extracted | | 1.67 | <= 3 | mV |
-| Stage gain, stages 1-3 | block runs | 1.804 | 1.946 | 1.88-1.96 (budget) | |
-| Replica loop phase margin | cores 1-3 | 63.94 | | >= 60 | deg |
-| Output common mode after power-up | 1 us after VDD is up | | 9.75 | <= 20 | mV |
+| Stage gain, stages 1-3 | block runs | 1.805 | 1.945 | 1.88-1.96 (budget) | |
+| Replica loop phase margin | cores 1-3 | 62.96 | | >= 60 | deg |
+| Output common mode after power-up | 1 us after VDD is up | | 9.72 | <= 20 | mV |
 | Mode change, outputs settled | SPEED down / up | | 1.50 / 0.85 | <= 2 (budget) | us |
-| Amplifier noise at the input | .noise estimate | 594 | 746 | | uV rms |
+| Noise at the input | .noise estimate and sampled kT/C | 682 | 836 | 800 (budget) | uV rms |
 
-The stage gain at ss_cold, 40 MS/s is 1.804, under the budget's 1.88, and
-the 41 dB stretch figure at 40 MS/s is missed at ss_cold (40.05 dB). Both are
-on signoff/pending, with the other misses.
+The stage gain at ss_cold, 40 MS/s is 1.805, under the budget's 1.88, the
+noise at 10 MS/s is above its budget at every corner, and the 41 dB stretch
+figure at 40 MS/s is missed at ss_cold (40.13 dB). All three are on
+signoff/pending, with the other misses.
 
 ## 5. SNDR budget
 
@@ -168,7 +169,8 @@ quarter of C_s, so the true kT/C is about 12 % above the figure
 
 Figure 1 shows the corrected ramp error of the whole converter in
 transistors, stage 1 extracted. Figure 2 shows the model's spectra at tt,
-40 MS/s. Figure 3 is stage 1's layout.
+40 MS/s. Both come from the CI run of commit 6d87f39 (`make plots` on its
+run folders). Figure 3 is stage 1's layout at commit ef292b8.
 
 ![Figure 1: ramp error](kudrel-ramp.png)
 
