@@ -171,24 +171,25 @@ Tools the project needs:
 ## Benches
 
 Each bench's runs and run times below are wall-clock from the run folders of
-the CI run of commit 963a7f7, up to eight runs at a time on 8 cores, one
-ngspice thread each.
+the CI run of commit 6d87f39 (first input file to last output file of each
+run folder, and the adc and sndr benches' own printed times), up to eight
+runs at a time on 8 cores, one ngspice thread each.
 
 | Bench | Kind | Prints | Runs and run time |
 |---|---|---|---|
-| adc | command (kudrel.adc) | stage 1-3 block runs with forced decisions for the tables, and beside them the whole converter on the 96-conversion ramp from a power-up; the correction RTL in Icarus; the model on the same ramp: raw and corrected codes, max_err_lsb, raw_err_lsb, model_rms_lsb, idd_ma, stage gains | 6 runs, up to 28 min each: converter transient 18-28 min, block runs 8-13 min beside it |
-| sndr | command (kudrel.sndr) | stage 1-3 block runs with a second stage 1 tracking the row's sine, a tracking-loop search of the stage and flash comparators' trip points, each core's .noise and sampling capacitors, the model and the RTL on 4096 samples: sndr_db, sfdr_db, sndr_raw_db, residue_rms_mv, the sampler fit, the thresholds, amplifier and kT/C noise | 6 runs, 12-19 min each |
-| settle | deck + kudrel.settle | stage-1 transfer points, G, output common mode, settling error 10 ns into the amplify phase at both full-scale steps, current; real clock generator and kudrel_stage2 load | 1 run, 11.9 min |
+| adc | command (kudrel.adc) | stage 1-3 block runs with forced decisions for the tables, and beside them the whole converter on the 96-conversion ramp from a power-up; the correction RTL in Icarus; the model on the same ramp: raw and corrected codes, max_err_lsb, raw_err_lsb, model_rms_lsb, idd_ma, stage gains | 6 runs, up to 28 min each: converter transient 19-28 min, block runs 8-13 min and the trip-point search 2-3 min beside it |
+| sndr | command (kudrel.sndr) | stage 1-3 block runs with a second stage 1 tracking the row's sine, a tracking-loop search of the stage and flash comparators' trip points, each core's .noise and sampling capacitors, the model and the RTL on 4096 samples: sndr_db, sfdr_db, sndr_raw_db, residue_rms_mv, the sampler fit, the thresholds, amplifier and kT/C noise | 6 runs, 13.5-20.6 min each, of which the trip-point search 1.5-2.4 min |
+| settle | deck + kudrel.settle | stage-1 transfer points, G, output common mode, settling error 10 ns into the amplify phase at both full-scale steps, current; real clock generator and kudrel_stage2 load | 1 run, 12.0 min |
 | amp_offset | deck | stage-1 amplifier input-referred offset, G and output common mode (50 seeded samples) | 306 runs of a few seconds; 16 at the crossings; 300 in stage1.toml |
 | comp_offset | deck | comparator trip point minus +Vref/4, one tracking transient (50 seeded samples) | 300 runs, up to 0.3 min each |
-| comp | deck | decision delay at 5 mV overdrive, input capacitance, current, the preamplifier cascodes' saturation margin | 1 run, 0.3 min; 8 at the crossings, up to 0.4 min |
-| flash | deck | the flash over +/-Vref: codes seen, each threshold's error | 6 runs, up to 1.5 min |
-| clkgen | deck | non-overlap gaps, early leads, edges, skew, current | 3 runs, up to 0.3 min; 8 at the crossings, up to 0.5 min |
+| comp | deck | decision delay at 5 mV overdrive, input capacitance, current, the preamplifier cascodes' saturation margin | 1 run, 0.3 min; 8 at the crossings, up to 0.6 min |
+| flash | deck | the flash over +/-Vref: codes seen, each threshold's error | 6 runs, up to 1.3 min |
+| clkgen | deck | non-overlap gaps, early leads, edges, skew, current | 3 runs, up to 0.4 min; 8 at the crossings, up to 0.5 min |
 | replica_pm | command (kudrel.replica_pm) | each core's replica loop and the bias generator's VTCM loop opened in a bench copy and measured by double injection: phase margin, crossover, DC gain, start-up current | 6 runs, under 0.2 min; 16 at the crossings |
-| gain_cm | deck | stage-1 G at vcm -/+ 15 mV, zero and outer codes | 6 runs, up to 0.7 min; 16 at the crossings, up to 0.9 min |
-| powerup | deck + kudrel.powerup | power-up from 0 V, SPEED down and up, 4 us past the move: common-mode error, settling times against the settled final value | 6 runs, up to 12.8 min |
-| gain_modes | deck | stage-1 G in both modes from one deck | 3 runs, up to 5.4 min |
-| logic | command (kudrel.logic) | the correction RTL in its self-checking Icarus bench on a transistor run's decisions (tests/cases) and on seeded random decisions and tables, from a reset: mismatches, unknown_bits, table_errors | 1 run, 6 s |
+| gain_cm | deck | stage-1 G at vcm -/+ 15 mV, zero and outer codes | 6 runs, up to 0.7 min; 16 at the crossings, up to 0.8 min |
+| powerup | deck + kudrel.powerup | power-up from 0 V, SPEED down and up, 4 us past the move: common-mode error, settling times against the settled final value | 6 runs, up to 13.4 min |
+| gain_modes | deck | stage-1 G in both modes from one deck | 3 runs, up to 6.3 min |
+| logic | command (kudrel.logic) | the correction RTL in its self-checking Icarus bench on a transistor run's decisions (tests/cases) and on seeded random decisions and tables, from a reset: mismatches, unknown_bits, table_errors | 1 run, about 12 s |
 | lut | command (kudrel.lut) | the tables for reading (make lut), stage gains; no row uses it | not run in CI |
 | flow | command (kudrel.flow) | kudrel_correct through ORFS (flow/run.sh, 2 threads), OpenSTA on the routed design at the slow and fast corners, the kit's KLayout DRC deck: setup_slack_ns, hold_slack_ns, drc_count, cells, power_mw, flow_minutes | not in kudrel.toml: 98 min a run on 4 threads (43 min place and route, 55 min kit deck); `make flow` runs it |
 
